@@ -1,0 +1,263 @@
+======================
+Design review findings
+======================
+
+The MDAC front stage is a 1.5-bit stage of a 10-bit, 20 MS/s pipeline
+converter at 1.2 V in IHP SG13G2, and it is the block that proves the loupgen
+library of matched layout primitives. The findings below come from the review
+of its plan (Design review of the MDAC plan, sections Serious and Minor), made
+before any design work. They were not re-simulated for this table.
+
+At present only the library foundation is being built. It contains the guard
+ring, mirror and differential pair primitives with their reference cells
+(lg_mirror_n, lg_mirror_p, lg_pair_n, lg_pair_p), signed off with DRC, LVS and
+benches for mirror ratio error and pair offset. No part of the stage exists
+yet (comparator, op amp, capacitor array, switches, sizing code, stage benches,
+faults or crossing study). Every row therefore names the test or run that is
+planned for the finding, and none of them is closed.
+
+Findings of the plan review
+===========================
+
+Severity follows the review, which groups its findings as serious or minor.
+No requirement was eased by a fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - DR-1
+     - In an operating-point run, nodes that only charge defines settle at
+       the wrong value (a bootstrapped gate at 0.31 V instead of Vin + VDD,
+       an SC-CMFB control node at 0.13 V instead of about 0.45 V). The loop
+       bench then loses the next stage's 0.8 pF and reads 77 degrees, and
+       with Cc halved it still reads 62 degrees, so the planted fault passes.
+     - serious
+     - These nets are labelled in the top cell and held through a bench-only
+       1 Tohm resistor at the value a short transient gives. Benches print
+       the held values and fail when a switch that should be on has less
+       than 90% of VDD. The loop bench prints the load it sees.
+     - not built yet: loop and noise bench checks, cc_halved fault run
+   * - DR-2
+     - A plain inductor in the DC loop of the opamp bench puts the input
+       common mode at 0.6 V instead of about 0.35 V. At slow_hot the tail is
+       left with 0.04 V and each side carries 22 uA instead of 54 uA, so the
+       bench measures a starved amplifier.
+     - serious
+     - A VCM - VCMI level shift is placed in series with the inductor. The
+       bench prints the input common mode and fails when it is more than
+       10 mV off.
+     - not built yet: opamp bench input common-mode check
+   * - DR-3
+     - The CMFB loop closes inside mdac_ota. A probe at any pin leaves it
+       closed, and cm_phase_margin then measures a path with no meaning.
+     - serious
+     - mdac_ota gets SENSEP and SENSEN pins, which mdac_stage joins to the
+       outputs. The CM probe is placed between the outputs and these pins.
+     - not built yet: loop bench (cm_pm_deg)
+   * - DR-4
+     - The stage transient starts with the CMFB node wherever leakage left
+       it. Two warm-up conversions remove only half of a 0.32 V error, and
+       at slow_hot the first test level then drives a PMOS load into triode.
+     - serious
+     - Labelled nodes start from .ic values. The bench warms up until the
+       output common mode moves less than 2 mV per conversion and fails when
+       it has not settled after eight conversions.
+     - not built yet: stage bench warm-up check
+   * - DR-5
+     - During the PH1 reset the op amp has its inputs tied and no feedback.
+       A 1 mV offset, which is a routine Monte Carlo sample with a pair sigma
+       near 1 mV, saturates the first stage and leaves 0.6 V differential
+       against the reset switches. Recovery costs 4 to 5 ns of amplify, or
+       about 1.33 mV of residue error at the output against 0.98 mV.
+     - serious
+     - A PH1 switch shorts the first-stage outputs together. A stage Monte
+       Carlo row is added.
+     - not built yet: stage_mc bench, residue_mismatch row
+   * - DR-6
+     - A triode-input latch with 0.13 um devices, tuned at 0.6 V common
+       mode, has a 101 mV threshold error at ss, -40 C and 0.55 V. With three
+       sigma of offset added this leaves the 125 mV correction range, while a
+       run at 0.6 V alone shows under 1 mV.
+     - serious
+     - The comparator and stage benches run at 0.55, 0.60 and 0.65 V and
+       each result is judged. The device length is chosen from that sweep,
+       and the shortest bench of every block is run at every crossing.
+     - not built yet: comparator_threshold row at three common modes,
+       crossing study
+   * - DR-7
+     - The residue budget closed at 976 of 977 uV with no margin. It took
+       the gain at the operating point, although at slow_hot the second
+       stage falls from a gain of about 15 to 5 near the top of the swing,
+       which adds 10 to 20% error. It had no line for the extracted Cs/Cf
+       ratio or for mismatch.
+     - serious
+     - The budget closes at 77%, with 74 dB of gain over the swing and a
+       line for the extracted ratio. A residue_mismatch stretch row is judged
+       after the constant stage offset is removed.
+     - not built yet: swing_gain stretch row, residue_mismatch row, sizing
+       test
+   * - DR-8
+     - A telescopic first stage with one fixed VCMI reaches only 62 to 66 dB
+       in all at slow_hot and 56 to 61 dB at the fast-hot-low crossing
+       within 1.08 V. Raising VCMI starves the tail at ss, -40 C.
+     - serious
+     - Gain-boosted cascodes are used from the start, the input pair sits in
+       its own NWell tied to its source, and a replica generates VCMI on
+       chip. The sizing code prints a headroom and gain table at ss -40 C,
+       ss 125 C and ff 125 C, at 1.08 V and with the +-42 mV common-mode
+       shift.
+     - not built yet: sizing test, opamp bench at corners and crossings
+   * - DR-9
+     - A noise factor of 2 is too low. The kit's PMOS pair has a gamma near
+       1.4 and its NMOS loads add more, which gives about 3.4 plus 9 to 14%
+       flicker. At 125 C with small capacitors the total reaches 232 to
+       246 uV against 244 uV. The sampled term of the plan was also
+       miscomputed (155 uV, not 135 uV).
+     - serious
+     - The noise factor is taken from a .noise run in the sizing code.
+       C = 0.5 pF and Cc = 0.7 pF give 202 uV, integrated from 1 kHz to
+       10 GHz.
+     - not built yet: noise row at corners, crossing study, trnoise study
+   * - DR-10
+     - With one unit size, Cf larger by 10% means 4.4 units or a change that
+       moves Cs as well. A change to the schematic alone fails LVS and is
+       never simulated. Under a layout fault sign-off reaches only top-cell
+       labels, so probes of inner nets would void the stage run, which does
+       not count as a catch.
+     - serious
+     - caparray takes a unit size per group. Stage figures come only from
+       ports and top-cell labels, and inner clock edges are measured in the
+       clocks bench.
+     - not built yet: cf_enlarged fault run
+   * - DR-11
+     - Edge order was printed but gated nothing. The comparators latched on
+       the same edge that opens the top plates, so the kickback argument
+       rested on a race, and the 0.5 ns between our PH2 fall and the opening
+       of the next stage's top plates was never checked.
+     - minor
+     - The comparators latch on a delayed copy of the PH1E fall. An own row,
+       clock_edge_gap, requires at least 0.1 ns over every ordered pair of
+       edges.
+     - not built yet: clocks bench (clock_edge_gap)
+   * - DR-12
+     - The settling arithmetic gave the same 23 ns to 7.6 time constants and
+       to 4 ns of slewing. The second pole left out the first-stage output
+       capacitance. The output step is 0.36 V per side, not 0.25 V, because
+       the next stage connects still holding its charge, and the slew
+       currents did not follow from the stated capacitors.
+     - minor
+     - Slewing and DAC delay together take at most 3.5 ns, computed with the
+       real 0.36 V step and a 160 uA tail. The crossover is at least 64 MHz
+       at slow_hot, the second pole includes C1, and Rz is sized as a
+       nulling resistor.
+     - not built yet: sizing tests, stage bench at slow_hot
+   * - DR-13
+     - At fast_cold a bootstrapped gate heads to about 2.2 V at turn-on
+       while the drain still holds 0.35 V. Sign-off does not check this
+       stress.
+     - minor
+     - An own row, switch_stress, limits it to 1.5 V, read from labelled
+       nets.
+     - not built yet: stage bench (stress_v)
+   * - DR-14
+     - A matching check that searches for pairs without hints flags the DAC
+       switch pairs and the reset gates.
+     - minor
+     - Matched groups are found by their primitive cells, and the check must
+       pass on the real stage layout.
+     - not built yet: matching test on mdac_stage
+   * - DR-15
+     - The loop bench used one DAC state, but the zero-level switch in
+       series with Cs is the weakest path.
+     - minor
+     - phase_margin is the smallest margin over the three DAC states.
+     - not built yet: loop bench in each DAC state
+   * - DR-16
+     - A transmission gate for the DAC zero level would need about
+       80/160 um to reach 1.25 kohm at ss, -40 C, because a 4/8 gate
+       measures 24 kohm.
+     - minor
+     - The zero level uses a bootstrapped switch to VCM or a switch that
+       shorts the two Cs bottom plates.
+     - not built yet: crossing study
+   * - DR-17
+     - Comparator figures that are signed or missing fail for the wrong
+       reason. A negative value meets a lone maximum whatever its size, and
+       a bisection that finds no trip point gives no measure at all.
+     - minor
+     - Figures judged against a lone maximum are printed as magnitudes, and
+       measures that a bisection can miss are listed under may_fail. Case 7.1
+       below limits the magnitude rule to figures judged directly against a
+       lone maximum.
+     - not built yet: comparator bench
+   * - DR-18
+     - The first CI budget came to about 51 CPU minutes of benches before
+       extraction, or 45 to 55 minutes of wall time on 2 cores, against a
+       60 minute limit.
+     - minor
+     - Every bench has a target time, the CPU budget is about 90 minutes,
+       and the CI script prints the time of each step.
+     - not built yet: step times in the CI log
+   * - DR-19
+     - A rough count puts the stage at about 18000 um2 against the
+       15000 um2 stretch row.
+     - minor
+     - None. The row is left as it is because it is a stretch row and gates
+       nothing.
+     - not built yet: area figure of mdac_stage (area_um2) in stage sign-off
+
+Second review of the plan (issue 7)
+===================================
+
+A second review of the plan was filed as issue 7. Its three cases were found by
+reading the plan, and nothing was simulated for them. Each gives the rule the
+part must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - Case
+     - Failing case
+     - Rule
+     - Status
+   * - 7.1
+     - The comparator offset rows judge a sigma, but the bench prints the
+       offsets as magnitudes. For zero-mean normal x the standard deviation
+       of \|x\| is about 0.60 sigma, so the rows read about 40% low. A true
+       sigma of 33 mV reads 19.9 mV and passes the 20 mV row, yet 3 sigma
+       (99 mV) plus 30 mV of threshold error exceeds the 125 mV correction
+       range.
+     - Figures judged by a sigma statistic are printed with their sign. Only
+       figures judged directly against a lone maximum are printed as
+       magnitudes. Note that this applies to the library's pair offset as
+       well, so the pair bench prints the signed offset of each mismatch
+       sample.
+     - not built yet
+   * - 7.2
+     - No bench checks that a comparator has decided before PH2 rises. A
+       comparator that needs 4 ns at 0.5 mV overdrive passes every row, but
+       the DAC is still undecided 2.7 ns into amplify. The settling error
+       then rises from about 150 uV to about 450 uV, and the output total to
+       about 1050 uV against 977 uV.
+     - The comparator bench measures the decision time at a stated small
+       overdrive on both sides of the trip point, at every corner and at
+       slow_cold. It fails when the outputs are not valid logic levels by
+       the rise of PH2.
+     - not built yet
+   * - 7.3
+     - Full-scale residue is never run with the input common mode shifted,
+       because only the four levels nearest the thresholds run at 0.55 and
+       0.65 V. At slow_hot with 0.65 V common mode and +0.49 V input, a total
+       gain of 67 dB gives about 510 uV of gain error instead of 240 uV, and
+       the budget total reaches about 1020 uV against 977 uV.
+     - The stage bench adds the -0.49 V and +0.49 V levels to its runs at
+       0.55 V and 0.65 V common mode. They are judged by the same residue,
+       code and stress rows.
+     - not built yet

@@ -1,0 +1,38 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .cells import REFERENCE
+from .errors import ParameterError
+
+
+def build(args):
+    names = args.cells or list(REFERENCE)
+    unknown = [n for n in names if n not in REFERENCE]
+    if unknown:
+        print(f"loupgen: unknown cell {', '.join(unknown)}; known: {', '.join(REFERENCE)}", file=sys.stderr)
+        return 2
+    out = Path(args.out)
+    for name in names:
+        primitive = REFERENCE[name]()
+        primitive.write(out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice")
+        print(f"built {name}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="loupgen")
+    commands = parser.add_subparsers(dest="command", required=True)
+    builder = commands.add_parser("build", help="draw the reference cells and write their GDS and netlists")
+    builder.add_argument("cells", nargs="*")
+    builder.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    try:
+        return build(args)
+    except ParameterError as error:
+        print(f"loupgen: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

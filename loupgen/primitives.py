@@ -1,0 +1,123 @@
+from . import rows, spice, tech
+from .errors import ParameterError
+from .mos import check_device, check_kit, make_block, symmetric, unit_columns, with_dummies
+
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+PAIR_PATTERNS = ("abba", "cross")
+
+
+class Primitive:
+    """A drawn cell with its own netlist, written from the same parameters."""
+
+    def __init__(self, block):
+        self.block = block
+        self.drawing = rows.build(block)
+        self.netlist = spice.subcircuit(block)
+
+    @property
+    def name(self):
+        return self.block.name
+
+    @property
+    def ports(self):
+        return self.block.ports
+
+    def write(self, gds_path, spice_path):
+        """Writes both views, or neither: a failed write leaves no partial file."""
+        gds_path.parent.mkdir(parents=True, exist_ok=True)
+        spice_path.parent.mkdir(parents=True, exist_ok=True)
+        staged = []
+        try:
+            gds_temporary = gds_path.with_name(gds_path.stem + ".partial.gds")
+            self.drawing.layout.write(str(gds_temporary))
+            staged.append((gds_temporary, gds_path))
+            spice_temporary = spice_path.with_name(spice_path.stem + ".partial.spice")
+            spice_temporary.write_text(self.netlist)
+            staged.append((spice_temporary, spice_path))
+        except BaseException:
+            for temporary, _ in staged:
+                temporary.unlink(missing_ok=True)
+            raise
+        for temporary, final in staged:
+            temporary.replace(final)
+
+
+def check_count(parameter, value, least=2, step=2):
+    if not isinstance(value, int) or value < least or value % step:
+        raise ParameterError(parameter, f"{value!r} cannot be drawn; it must be a whole number of at least {least}"
+                                        + (f" and a multiple of {step}" if step > 1 else ""))
+
+
+def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
+    """1:k current mirror; fingers is the input device's finger count, and each output has ratio times as many."""
+    check_kit(kit)
+    check_device(kind, w, l)
+    check_count("fingers", fingers)
+    if not ratios or any(not isinstance(r, int) or r < 1 for r in ratios):
+        raise ParameterError("ratios", f"{ratios!r} must be one or more whole numbers of at least 1")
+    rail = RAILS[kind]
+    outputs = ["OUT"] if len(ratios) == 1 else [f"OUT{i + 1}" for i in range(len(ratios))]
+    units = {"IN": fingers // 2}
+    units.update({out: ratio * fingers // 2 for out, ratio in zip(outputs, ratios)})
+    sequence = symmetric(units, "fingers")
+
+    if not cascode:
+        drains = {net: net for net in units}
+        columns, devices = unit_columns(sequence, drains, rail)
+        gates = ["IN"] * len(devices)
+        block_rows = [rows.Row([with_dummies(columns, gates, devices, rail)])]
+        device_list = [rows.Device(net, net, "IN", rail) for net in units]
+        ports = ["IN", *outputs, rail]
+        return Primitive(make_block(name, kind, w, l, block_rows, device_list, rail, ports, kit))
+
+    # CASCODE ROW
+    # Each cascode unit stands on its own diffusion, because neighbouring units carry different nets at both ends.
+    middle = {net: f"X{net}" for net in units}
+    columns, devices = unit_columns(sequence, middle, rail)
+    gates = ["IN"] * len(devices)
+    bottom = rows.Row([with_dummies(columns, gates, devices, rail)])
+    islands = []
+    for index, net in enumerate(sequence):
+        island_columns = [middle[net], net, middle[net]]
+        island_gates = ["VB", "VB"]
+        island_devices = [f"C{net}", f"C{net}"]
+        if index == 0:
+            island_columns = [middle[net]] + island_columns
+            island_gates = [rail] + island_gates
+            island_devices = ["dummy"] + island_devices
+        if index == len(sequence) - 1:
+            island_columns = island_columns + [middle[net]]
+            island_gates = island_gates + [rail]
+            island_devices = island_devices + ["dummy"]
+        islands.append(rows.Segment(island_columns, island_gates, island_devices))
+    top = rows.Row(islands, flipped=True)
+    device_list = [rows.Device(net, middle[net], "IN", rail) for net in units]
+    device_list += [rows.Device(f"C{net}", net, "VB", middle[net]) for net in units]
+    ports = ["IN", *outputs, "VB", rail]
+    return Primitive(make_block(name, kind, w, l, [bottom, top], device_list, rail, ports, kit))
+
+
+def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT):
+    """Differential pair in common centroid; fingers is each half's count, body defaults to the rail."""
+    check_kit(kit)
+    check_device(kind, w, l)
+    if pattern not in PAIR_PATTERNS:
+        raise ParameterError("pattern", f"unknown pattern {pattern!r}, expected one of {', '.join(PAIR_PATTERNS)}")
+    check_count("fingers", fingers, least=4, step=4)
+    body = body or RAILS[kind]
+    if body not in (RAILS[kind], "S"):
+        raise ParameterError("body", f"{body!r} must be the rail {RAILS[kind]} or the common source S")
+    drains = {"A": "D1", "B": "D2"}
+    units = fingers // 2
+    if pattern == "abba":
+        sequences = [symmetric({"A": units, "B": units}, "fingers")]
+    else:
+        sequences = [["A"] * (units // 2) + ["B"] * (units // 2), ["B"] * (units // 2) + ["A"] * (units // 2)]
+    block_rows = []
+    for index, sequence in enumerate(sequences):
+        columns, devices = unit_columns(sequence, drains, "S")
+        gates = ["G1" if d == "A" else "G2" for d in devices]
+        block_rows.append(rows.Row([with_dummies(columns, gates, devices, body)], flipped=index == 1))
+    device_list = [rows.Device("A", "D1", "G1", "S"), rows.Device("B", "D2", "G2", "S")]
+    ports = ["G1", "G2", "D1", "D2", "S"] + ([body] if body != "S" else [])
+    return Primitive(make_block(name, kind, w, l, block_rows, device_list, body, ports, kit))
