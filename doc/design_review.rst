@@ -203,7 +203,8 @@ No requirement was eased by a fix.
      - minor
      - Every bench has a target time, the CPU budget is about 90 minutes,
        and the CI script prints the time of each step.
-     - not built yet: step times in the CI log
+     - the CI script prints the wall and CPU time of each step; the stage
+       benches and their budget are not built yet
    * - DR-19
      - A rough count puts the stage at about 18000 um2 against the
        15000 um2 stretch row.
@@ -237,9 +238,9 @@ part must follow when it is built.
      - Figures judged by a sigma statistic are printed with their sign. Only
        figures judged directly against a lone maximum are printed as
        magnitudes. Note that this applies to the library's pair offset as
-       well, so the pair bench prints the signed offset of each mismatch
-       sample.
-     - not built yet
+       well.
+     - comparator bench not built yet; the library's pair bench prints the
+       signed offset of every run
    * - 7.2
      - No bench checks that a comparator has decided before PH2 rises. A
        comparator that needs 4 ns at 0.5 mV overdrive passes every row, but

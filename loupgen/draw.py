@@ -12,6 +12,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.name = name
         self.pins = []
+        self.channels = []  # (device, x0, y0, x1, y1) of every drawn finger
 
     def layer(self, spec):
         return self.layout.layer(*spec)

@@ -1,4 +1,6 @@
 from . import rows, spice, tech
+from .draw import Drawing
+from .guardring import draw_ring
 from .errors import ParameterError
 from .mos import check_device, check_kit, make_block, symmetric, unit_columns, with_dummies
 
@@ -9,18 +11,15 @@ PAIR_PATTERNS = ("abba", "cross")
 class Primitive:
     """A drawn cell with its own netlist, written from the same parameters."""
 
-    def __init__(self, block):
-        self.block = block
-        self.drawing = rows.build(block)
-        self.netlist = spice.subcircuit(block)
+    def __init__(self, name, ports, drawing, netlist):
+        self.name = name
+        self.ports = ports
+        self.drawing = drawing
+        self.netlist = netlist
 
-    @property
-    def name(self):
-        return self.block.name
-
-    @property
-    def ports(self):
-        return self.block.ports
+    @classmethod
+    def from_block(cls, block):
+        return cls(block.name, block.ports, rows.build(block), spice.subcircuit(block))
 
     def write(self, gds_path, spice_path):
         """Writes both views, or neither: a failed write leaves no partial file."""
@@ -68,7 +67,7 @@ def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
         block_rows = [rows.Row([with_dummies(columns, gates, devices, rail)])]
         device_list = [rows.Device(net, net, "IN", rail) for net in units]
         ports = ["IN", *outputs, rail]
-        return Primitive(make_block(name, kind, w, l, block_rows, device_list, rail, ports, kit))
+        return Primitive.from_block(make_block(name, kind, w, l, block_rows, device_list, rail, ports, kit))
 
     # CASCODE ROW
     # Each cascode unit stands on its own diffusion, because neighbouring units carry different nets at both ends.
@@ -94,7 +93,7 @@ def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
     device_list = [rows.Device(net, middle[net], "IN", rail) for net in units]
     device_list += [rows.Device(f"C{net}", net, "VB", middle[net]) for net in units]
     ports = ["IN", *outputs, "VB", rail]
-    return Primitive(make_block(name, kind, w, l, [bottom, top], device_list, rail, ports, kit))
+    return Primitive.from_block(make_block(name, kind, w, l, [bottom, top], device_list, rail, ports, kit))
 
 
 def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT):
@@ -120,4 +119,21 @@ def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT)
         block_rows.append(rows.Row([with_dummies(columns, gates, devices, body)], flipped=index == 1))
     device_list = [rows.Device("A", "D1", "G1", "S"), rows.Device("B", "D2", "G2", "S")]
     ports = ["G1", "G2", "D1", "D2", "S"] + ([body] if body != "S" else [])
-    return Primitive(make_block(name, kind, w, l, block_rows, device_list, body, ports, kit))
+    return Primitive.from_block(make_block(name, kind, w, l, block_rows, device_list, body, ports, kit))
+
+
+def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):
+    """A closed tap ring on its own, inner edge at box = (x0, y0, x1, y1) in nm, strapped on Metal1."""
+    check_kit(kit)
+    if len(box) != 4 or any(not isinstance(v, int) or not tech.on_grid(v) for v in box):
+        raise ParameterError("box", f"{box!r} must be four whole numbers of nanometres on the {tech.GRID} nm grid")
+    x0, y0, x1, y1 = box
+    least = 2 * tech.M1_SPACE
+    if x1 - x0 < least or y1 - y0 < least:
+        raise ParameterError("box", f"{box!r} leaves less than {least} nm inside the ring")
+    net = net or ("VSS" if kind == "ptap" else "VDD")
+    drawing = Drawing(name)
+    ring = draw_ring(drawing, kind, x0, y0, x1, y1, **({} if width is None else {"width": width}))
+    drawing.pin("Metal1", net, ring.left, ring.bottom, ring.right, y0)
+    netlist = f".subckt {name} {net}\n.ends {name}\n"
+    return Primitive(name, [net], drawing, netlist)

@@ -120,6 +120,7 @@ def draw_row(drawing, block, row, y_activ, gate_tracks, column_tracks):
                     drawing.box(tech.GATPOLY, gate_x, poly_bottom, gate_x + l, track.y)
                 else:
                     drawing.box(tech.GATPOLY, gate_x, track.y, gate_x + l, poly_top)
+                drawing.channels.append((segment.devices[index], gate_x, y_activ, gate_x + l, y_activ + w))
                 head = max(HEAD_SIZE, l) // 2
                 drawing.box(tech.GATPOLY, head_x - head, track.y - HEAD_SIZE // 2, head_x + head, track.y + HEAD_SIZE // 2)
                 drawing.contact(head_x, track.y)
