@@ -71,19 +71,11 @@ class Block:
         return sum(self.segment_width(s) for s in row.segments) + SEGMENT_GAP * (len(row.segments) - 1)
 
 
-def gate_nets(row):
+def row_nets(row, field):
+    """Nets of the row's gates or columns, in order of first use."""
     nets = []
     for segment in row.segments:
-        for net in segment.gates:
-            if net not in nets:
-                nets.append(net)
-    return nets
-
-
-def column_nets(row):
-    nets = []
-    for segment in row.segments:
-        for net in segment.columns:
+        for net in getattr(segment, field):
             if net not in nets:
                 nets.append(net)
     return nets
@@ -155,13 +147,13 @@ def build(block):
     placements = []
     first = rows[0]
     column_tracks_0 = {}
-    for index, net in enumerate(column_nets(first)):
+    for index, net in enumerate(row_nets(first, "columns")):
         column_tracks_0[net] = Track(net, y + index * TRACK_PITCH)
     tracks += column_tracks_0.values()
     channel_top = y + (len(column_tracks_0) - 1) * TRACK_PITCH
     y_activ = channel_top + CHANNEL_OFFSET
     gate_tracks_0 = {}
-    for index, net in enumerate(gate_nets(first)):
+    for index, net in enumerate(row_nets(first, "gates")):
         gate_tracks_0[net] = Track(net, y_activ + block.w + HEAD_OFFSET + index * TRACK_PITCH)
     tracks += gate_tracks_0.values()
     placements.append((first, y_activ, gate_tracks_0, column_tracks_0))
@@ -170,14 +162,14 @@ def build(block):
     if len(rows) == 2:
         second = rows[1]
         gate_tracks_1 = {}
-        nets = gate_nets(second)
+        nets = row_nets(second, "gates")
         for index, net in enumerate(reversed(nets)):
             gate_tracks_1[net] = Track(net, last_head + FACING_HEADS + index * TRACK_PITCH)
         tracks += gate_tracks_1.values()
         top_head = last_head + FACING_HEADS + (len(nets) - 1) * TRACK_PITCH
         y_activ_1 = top_head + HEAD_OFFSET
         column_tracks_1 = {}
-        for index, net in enumerate(column_nets(second)):
+        for index, net in enumerate(row_nets(second, "columns")):
             column_tracks_1[net] = Track(net, y_activ_1 + block.w + CHANNEL_OFFSET + index * TRACK_PITCH)
         tracks += column_tracks_1.values()
         placements.append((second, y_activ_1, gate_tracks_1, column_tracks_1))
