@@ -251,7 +251,9 @@ part must follow when it is built.
        overdrive on both sides of the trip point, at every corner and at
        slow_cold. It fails when the outputs are not valid logic levels by
        the rise of PH2.
-     - not built yet
+     - not built yet. The case holds: a first triode-input latch sized for
+       offset had not decided 3 ns after its clock edge at tt with 1 mV of
+       overdrive (comparator design study)
    * - 7.3
      - Full-scale residue is never run with the input common mode shifted,
        because only the four levels nearest the thresholds run at 0.55 and

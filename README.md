@@ -20,7 +20,8 @@ Both make a Python venv in build/venv first and install the package with its tes
 | loupgen/ | the library: rules, MOS rows, guard ring, primitives, netlists, command line, benches of the reference cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for our own test inputs |
-| doc/ | the library datasheet and the table of design review findings |
+| doc/ | the library datasheet, the comparator design study and the table of design review findings |
 | scripts/ | the build benchmark |
+| mdac/study/ | schematic-level studies for the stage, run by hand and not by CI |
 
 Nothing in build/ is committed, and neither are GDS files, waveforms or extraction output.
