@@ -52,7 +52,7 @@ def bisect(folder, candidate_spice, models, vdd, temp, seed, common_modes):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("candidate", choices=["a", "b"])
+    parser.add_argument("candidate", choices=["a", "b", "c"])
     parser.add_argument("--set", nargs="*", default=[], help="parameter overrides such as li=2u")
     parser.add_argument("--samples", type=int, default=0, help="mismatch samples at tt, seeds 1 to N")
     args = parser.parse_args()

@@ -18,12 +18,13 @@ and the threshold is r (REFB - REFA) = 125 mV, with Vt and the input common mode
 |---|---|---|
 | a | triode input devices from the latch NMOS sources to VSS, cross-coupled inverters, clocked PMOS header | latch nodes pulled to VSS while CLK is high, header off |
 | b | input devices from the latch NMOS sources to a clocked NMOS tail, cross-coupled inverters to VDD | latch nodes pulled to VDD while CLK is high, tail off |
+| c | two stages: triode input devices under clocked NMOS cascodes discharge two precharged nodes, which hold a latch of cross-coupled inverters low until they fall | first-stage nodes pulled to VDD, latch held at VSS, both stages unclocked from their supplies |
 
 Neither draws static current in reset or after a decision. Each latch node drives a small inverter, and the outputs are OUT and OUTB.
 
 ## Results
 
-The runs use mdac/study/comparator/explore.py, which bisects the trip point of both comparators in 14 steps over a 750 mV range in one ngspice deck (bisect.sp), on the hand netlists candidate_a.spice and candidate_b.spice with the kit's models. Values are the upper comparator's trip error in mV. The lower comparator's error without mismatch is the same with opposite sign, by symmetry of the cell.
+The runs use mdac/study/comparator/explore.py, which bisects the trip point of both comparators in 14 steps over a 750 mV range in one ngspice deck (bisect.sp), on the hand netlists candidate_a.spice, candidate_b.spice and candidate_c.spice with the kit's models. Values are the upper comparator's trip error in mV. The lower comparator's error without mismatch is the same with opposite sign, by symmetry of the cell.
 
 Candidate a, input devices 0.5 um / 2 um (4 and 2 fingers), latch NMOS and PMOS 4 um / 1 um (4 fingers), from `explore.py a --set wi=0.5u li=2u wl=4u ll=1u wp=4u lp=1u --samples 40`:
 
@@ -47,9 +48,21 @@ Candidate b, input devices 0.3 um / 1 um, latch 4 um / 0.5 um, from `explore.py 
 | slow_cold | 109.3 | 62.5 | 33.6 |
 | fast_hot_low | 44.7 | 32.1 | 21.8 |
 
+Candidate c, input devices 2 um / 0.5 um, cascodes 0.3 um / 0.5 um, latch 2 um / 0.13 um, from `explore.py c --set wc=0.3u lc=0.5u wi=2u li=0.5u --samples 40`:
+
+| Corner | 0.55 V | 0.60 V | 0.65 V |
+|---|---|---|---|
+| tt | -9.7 | -8.3 | -5.9 |
+| slow_hot | -5.0 | -4.4 | -3.3 |
+| fast_cold | -15.2 | -12.7 | -8.9 |
+| slow_cold | 3.2 | -0.8 | -2.5 |
+| fast_hot_low | -12.0 | -9.2 | -6.0 |
+
+Its mismatch run gave 355 mV sigma for the upper and 341 mV for the lower comparator, far beyond any latch or input mismatch, so many samples must have ended at the ends of the bisection range. The run logs were not read sample by sample. A likely cause is that both first-stage nodes fall through the latch's hold threshold before a difference has built up, so that the latch decides on its own mismatch.
+
 ## What follows for the design
 
 - Candidate a meets the threshold row by a wide margin at every corner and crossing, because its input devices stay in triode. Candidate b misses it by far, because its input devices integrate in saturation and the threshold follows the common-mode ratio above.
 - The offset of candidate a is set mostly by the latch, whose imbalance reaches the input through the low gain of the triode stage. In one-off transients (not committed), a 10 mV shift on one latch PMOS gate moved the trip point by about 48 mV in the sizing above, and a shorter latch (0.15 um) raised that to more than 250 mV.
 - The same sizing decides too slowly. In a one-off transient at tt with 1 mV of overdrive, both latch nodes still sat near 0.51 V 3 ns after the clock edge, against a budget of about 1.2 ns (review case 7.2). Long latch devices lower the mismatch but slow regeneration, so the plain triode-input latch cannot meet offset and decision time together.
-- The next step is a two-stage dynamic comparator: a triode-input first stage that keeps the threshold linear, and a separate short-channel latch for speed, with the first stage's gain set so that the latch offset referred to the input stays under a few millivolts.
+- Candidate c keeps the threshold within 15 mV when the cascodes are weak against the input devices (small X and Y voltages keep the inputs in triode), but its mismatch result shows that the hand-over from the first stage to the latch is not yet right. The next step is to look at single samples of candidate c, slow the first stage's common-mode fall against the latch, and then measure decision time at 1 mV of overdrive at every corner.
