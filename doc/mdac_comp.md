@@ -18,7 +18,7 @@ and the threshold is r (REFB - REFA) = 125 mV, with Vt and the input common mode
 |---|---|---|
 | a | triode input devices from the latch NMOS sources to VSS, cross-coupled inverters, clocked PMOS header | latch nodes pulled to VSS while CLK is high, header off |
 | b | input devices from the latch NMOS sources to a clocked NMOS tail, cross-coupled inverters to VDD | latch nodes pulled to VDD while CLK is high, tail off |
-| c | two stages: triode input devices under clocked NMOS cascodes discharge two precharged nodes, which hold a latch of cross-coupled inverters low until they fall | first-stage nodes pulled to VDD, latch held at VSS, both stages unclocked from their supplies |
+| c | two stages: triode input devices under clocked NMOS cascodes discharge two precharged nodes, which hold a latch of cross-coupled inverters low until they fall | first-stage nodes pulled to VDD with the cascodes off, latch held at VSS with its header off |
 
 Neither draws static current in reset or after a decision. Each latch node drives a small inverter, and the outputs are OUT and OUTB.
 
@@ -58,11 +58,11 @@ Candidate c, input devices 2 um / 0.5 um, cascodes 0.3 um / 0.5 um, latch 2 um /
 | slow_cold | 3.2 | -0.8 | -2.5 |
 | fast_hot_low | -12.0 | -9.2 | -6.0 |
 
-Its mismatch run gave 355 mV sigma for the upper and 341 mV for the lower comparator, far beyond any latch or input mismatch, so many samples must have ended at the ends of the bisection range. The run logs were not read sample by sample. A likely cause is that both first-stage nodes fall through the latch's hold threshold before a difference has built up, so that the latch decides on its own mismatch.
+Its mismatch run gave 355 mV sigma for the upper and 341 mV for the lower comparator. In the first five samples at least one comparator ended at an end of the bisection range, so its decision did not follow the input at all. The cascodes are weak, to keep the inputs in triode, so the first stage builds only a small difference between its nodes, and the latch's own mismatch (its PMOS pair pulls up against the holding devices from the clock edge on) decides instead.
 
 ## What follows for the design
 
 - Candidate a meets the threshold row by a wide margin at every corner and crossing, because its input devices stay in triode. Candidate b misses it by far, because its input devices integrate in saturation and the threshold follows the common-mode ratio above.
 - The offset of candidate a is set mostly by the latch, whose imbalance reaches the input through the low gain of the triode stage. In one-off transients (not committed), a 10 mV shift on one latch PMOS gate moved the trip point by about 48 mV in the sizing above, and a shorter latch (0.15 um) raised that to more than 250 mV.
 - The same sizing decides too slowly. In a one-off transient at tt with 1 mV of overdrive, both latch nodes still sat near 0.51 V 3 ns after the clock edge, against a budget of about 1.2 ns (review case 7.2). Long latch devices lower the mismatch but slow regeneration, so the plain triode-input latch cannot meet offset and decision time together.
-- Candidate c keeps the threshold within 15 mV when the cascodes are weak against the input devices (small X and Y voltages keep the inputs in triode), but its mismatch result shows that the hand-over from the first stage to the latch is not yet right. The next step is to look at single samples of candidate c, slow the first stage's common-mode fall against the latch, and then measure decision time at 1 mV of overdrive at every corner.
+- Candidate c keeps the threshold within 15 mV when the cascodes are weak against the input devices (small X and Y voltages keep the inputs in triode), but the same weak cascodes leave too little first-stage gain for the latch that follows. The next step is a first stage with more gain at small X and Y voltages (longer integration on smaller nodes, or a latch that starts only once the first stage has fallen), then offset over 40 samples and decision time at 1 mV of overdrive at every corner.
