@@ -2,7 +2,7 @@ from fractions import Fraction
 
 from . import tech
 from .errors import ParameterError
-from .rows import Block, Device, Row, Segment
+from .rows import Segment
 
 
 def check_kit(kit):
@@ -65,8 +65,3 @@ def with_dummies(columns, gates, devices, body):
     devices = ["dummy"] + devices + ["dummy"]
     return Segment(columns, gates, devices)
 
-
-def make_block(name, kind, w, l, rows, devices, body, ports, kit=tech.KIT):
-    check_kit(kit)
-    check_device(kind, w, l)
-    return Block(name, kind, w, l, rows, devices, body, ports)
