@@ -23,7 +23,11 @@ class Drawing:
         if y1 < y0:
             y0, y1 = y1, y0
         coordinates = [tech.snap(v) for v in (x0, y0, x1, y1)]
-        self.cell.shapes(self.layer(spec)).insert(kdb.Box(*coordinates))
+        return self.cell.shapes(self.layer(spec)).insert(kdb.Box(*coordinates))
+
+    def mark(self, shape, family):
+        """Names the primitive on a device shape, so the matching check finds the group without hints."""
+        shape.set_property(tech.MARK, f"loupgen {family}")
 
     def via(self, spec, x, y):
         half = tech.VIA_SIZE // 2

@@ -67,7 +67,7 @@ def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
         block_rows = [rows.Row([with_dummies(columns, gates, devices, rail)])]
         device_list = [rows.Device(net, net, "IN", rail) for net in units]
         ports = ["IN", *outputs, rail]
-        return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, rail, ports))
+        return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, rail, ports, "mirror"))
 
     # CASCODE ROW
     # Each cascode unit stands on its own diffusion, because neighbouring units carry different nets at both ends.
@@ -93,7 +93,7 @@ def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
     device_list = [rows.Device(net, middle[net], "IN", rail) for net in units]
     device_list += [rows.Device(f"C{net}", net, "VB", middle[net]) for net in units]
     ports = ["IN", *outputs, "VB", rail]
-    return Primitive.from_block(rows.Block(name, kind, w, l, [bottom, top], device_list, rail, ports))
+    return Primitive.from_block(rows.Block(name, kind, w, l, [bottom, top], device_list, rail, ports, "mirror"))
 
 
 def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT):
@@ -119,7 +119,7 @@ def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT)
         block_rows.append(rows.Row([with_dummies(columns, gates, devices, body)], flipped=index == 1))
     device_list = [rows.Device("A", "D1", "G1", "S"), rows.Device("B", "D2", "G2", "S")]
     ports = ["G1", "G2", "D1", "D2", "S"] + ([body] if body != "S" else [])
-    return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, body, ports))
+    return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, body, ports, "diffpair"))
 
 
 def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):

@@ -63,6 +63,7 @@ class Block:
     devices: list
     body: str
     ports: list
+    family: str  # the primitive, mirror or diffpair
 
     def segment_width(self, segment):
         return END_COLUMN + segment.fingers * (self.l + COLUMN_PITCH)
@@ -92,7 +93,8 @@ def draw_row(drawing, block, row, y_activ, gate_tracks, column_tracks):
     poly_bottom = y_activ - tech.POLY_ENDCAP
     contacts = contact_rows(w)
     for segment in row.segments:
-        drawing.box(tech.ACTIV, x, y_activ, x + block.segment_width(segment), y_activ + w)
+        activ = drawing.box(tech.ACTIV, x, y_activ, x + block.segment_width(segment), y_activ + w)
+        drawing.mark(activ, block.family)
         centre = x + END_COLUMN // 2
         for index, net in enumerate(segment.columns):
             for y in contacts:

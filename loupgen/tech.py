@@ -14,10 +14,20 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM = (129, 0)
 
 PIN_DATATYPE = 2
+MARK = 1  # GDS attribute naming the primitive that drew a device shape, read by the matching check
 TEXT_DATATYPE = 25
-METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3}
+METALS = {"Metal1": METAL1, "Metal2": METAL2, "Metal3": METAL3, "Metal4": METAL4, "Metal5": METAL5,
+          "TopMetal1": TOPMETAL1}
 
 # DEVICES
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
