@@ -1,8 +1,12 @@
-from .primitives import diffpair, mirror
+from .primitives import caparray, diffpair, mirror
+
+UNIT_125F = 9080  # side of a 125.1 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um, on Magic's 10 nm grid
 
 REFERENCE = {
     "lg_mirror_n": lambda: mirror("lg_mirror_n", "nmos", w=2000, l=1000, fingers=2, ratios=(2,)),
     "lg_mirror_p": lambda: mirror("lg_mirror_p", "pmos", w=2000, l=1000, fingers=4, ratios=(1,), cascode=True),
     "lg_pair_n": lambda: diffpair("lg_pair_n", "nmos", w=2000, l=1000, fingers=8, pattern="abba"),
     "lg_pair_p": lambda: diffpair("lg_pair_p", "pmos", w=2000, l=500, fingers=8, pattern="cross", body="S"),
+    "lg_caps": lambda: caparray("lg_caps", {"cs_p": 4, "cf_p": 4, "cs_n": 4, "cf_n": 4}, UNIT_125F,
+                                {"cs_p": "TOP_P", "cf_p": "TOP_P", "cs_n": "TOP_N", "cf_n": "TOP_N"}),
 }

@@ -1,4 +1,4 @@
-from . import rows, spice, tech
+from . import caparray as array, rows, spice, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
@@ -137,3 +137,11 @@ def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):
     drawing.pin("Metal1", net, ring.left, ring.bottom, ring.right, y0)
     netlist = f".subckt {name} {net}\n.ends {name}\n"
     return Primitive(name, [net], drawing, netlist)
+
+
+def caparray(name, groups, unit, tops, kit=tech.KIT):
+    """Common-centroid cap_cmim array in a full ring of dummies; groups maps a group to its unit count, unit is
+    the MIM side in nm (or a dict of one a group), tops maps a group to its top plate net."""
+    check_kit(kit)
+    drawing, ports, units = array.build(name, groups, unit, tops)
+    return Primitive(name, ports, drawing, array.netlist(name, ports, groups, tops, units))

@@ -1,0 +1,97 @@
+from collections import Counter, defaultdict
+
+import klayout.db as kdb
+import pytest
+
+from loupgen import caparray as array, tech
+from loupgen.errors import ParameterError
+from loupgen.primitives import caparray
+
+TOPS = {"cs_p": "TOP_P", "cf_p": "TOP_P", "cs_n": "TOP_N", "cf_n": "TOP_N"}
+ARRAY = dict(name="t", groups={"cs_p": 4, "cf_p": 4, "cs_n": 4, "cf_n": 4}, unit=5000, tops=TOPS)
+
+
+def mims(primitive):
+    drawing = primitive.drawing
+    return [shape for shape in drawing.cell.shapes(drawing.layout.layer(*tech.MIM)).each()]
+
+
+def unit_lines(primitive):
+    return [line.split() for line in primitive.netlist.splitlines() if line.startswith("XC")]
+
+
+# BAD INPUT
+@pytest.mark.parametrize("change, parameter", [
+    (dict(groups={}), "groups"),
+    (dict(groups={"cs_p": 4, "cf_p": 0, "cs_n": 4, "cf_n": 4}), "groups"),
+    (dict(groups={"cs_p": 3, "cf_p": 4, "cs_n": 4, "cf_n": 4}), "groups"),
+    (dict(groups={"cs_p": 6, "cf_p": 4, "cs_n": 4, "cf_n": 4}), "groups"),
+    (dict(groups={"cs_p": 4, "cf_p": 4.0, "cs_n": 4, "cf_n": 4}), "groups"),
+    (dict(unit=1135), "unit"),
+    (dict(unit=1500), "unit"),
+    (dict(unit=5002), "unit"),
+    (dict(unit=80000), "unit"),
+    (dict(unit=5000.0), "unit"),
+    (dict(unit={"cs_p": 5000}), "unit"),
+    (dict(tops={"cs_p": "TOP_P"}), "tops"),
+    (dict(tops={"cs_p": "A", "cf_p": "B", "cs_n": "C", "cf_n": "A"}), "tops"),
+    (dict(kit="nokit"), "kit"),
+])
+def test_caparray_refuses(change, parameter):
+    with pytest.raises(ParameterError) as error:
+        caparray(**{**ARRAY, **change})
+    assert error.value.parameter == parameter
+    assert parameter in str(error.value)
+
+
+def test_kit_minimum_named():
+    with pytest.raises(ParameterError, match="kit's minimum"):
+        caparray(**{**ARRAY, "unit": 1135})
+
+
+# NETLIST AND DRAWING
+def test_units_and_dummies():
+    primitive = caparray(**ARRAY)
+    shapes = mims(primitive)
+    assert len(shapes) == 6 * 6
+    lines = unit_lines(primitive)
+    active = {line[0]: int(line[-1].split("=")[1]) for line in lines if "DUMMY" not in line[0]}
+    assert active == {"XCCS_P": 4, "XCCF_P": 4, "XCCS_N": 4, "XCCF_N": 4}
+    dummies = [line for line in lines if "DUMMY" in line[0]]
+    assert len(dummies) == 6 * 6 - 16
+    assert all(line[1] == line[2] for line in dummies)
+    assert all(shape.property(tech.MARK) == "loupgen caparray" for shape in shapes)
+
+
+def test_pins_are_ports():
+    primitive = caparray(**ARRAY)
+    assert primitive.ports == ["TOP_P", "TOP_N", "CS_P", "CF_P", "CS_N", "CF_N", "VSS"]
+    assert sorted(net for net, _ in primitive.drawing.pins) == sorted(primitive.ports)
+
+
+def test_group_centroids_meet_in_the_middle():
+    _, _, units = array.build("t", ARRAY["groups"], ARRAY["unit"], TOPS)
+    places = defaultdict(list)
+    for unit in units:
+        places[unit.group].append((unit.row, unit.column))
+    middle = (2.5, 2.5)
+    for group in ARRAY["groups"]:
+        rows, columns = zip(*places[group])
+        assert (sum(rows) / len(rows), sum(columns) / len(columns)) == middle
+    assert len(places[None]) == 20
+    ring = {place for place in places[None]}
+    assert all(row in (0, 5) or column in (0, 5) for row, column in ring)
+
+
+def test_unit_size_a_group():
+    primitive = caparray(**{**ARRAY, "unit": {"cs_p": 5000, "cf_p": 5240, "cs_n": 5000, "cf_n": 5240}})
+    sizes = Counter(shape.box.width() for shape in mims(primitive))
+    assert sizes[5240] >= 8 and sizes[5000] >= 8
+    lines = {line[0]: line for line in unit_lines(primitive)}
+    assert "w=5.24u" in lines["XCCF_P"] and "w=5u" in lines["XCCS_P"]
+
+
+def test_one_top_plate():
+    primitive = caparray("t", {"a": 2, "b": 2}, 5000, {"a": "TOP", "b": "TOP"})
+    assert primitive.ports == ["TOP", "A", "B", "VSS"]
+    assert len(mims(primitive)) == 4 * 4
