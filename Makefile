@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 PAIRS := n p
 
-.PHONY: all views test signoff benchmark clean
+.PHONY: all views check test signoff benchmark clean
 
 all: views
 
@@ -13,6 +13,9 @@ $(PYTHON): pyproject.toml
 
 views: $(PYTHON)
 	$(PYTHON) -m loupgen.cli build --out build
+
+check: views
+	$(PYTHON) -m loupgen.cli check build/gds/*.gds
 
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import matching
 from .cells import REFERENCE
 from .errors import ParameterError
 
@@ -26,9 +27,13 @@ def main(argv=None):
     builder = commands.add_parser("build", help="draw the reference cells and write their GDS and netlists")
     builder.add_argument("cells", nargs="*")
     builder.add_argument("--out", default="build")
+    builder.set_defaults(handler=build)
+    checker = commands.add_parser("check", help="check guard rings, dummies and centroids of the matched groups in GDS files")
+    checker.add_argument("files", nargs="+")
+    checker.set_defaults(handler=lambda args: matching.run(args.files))
     args = parser.parse_args(argv)
     try:
-        return build(args)
+        return args.handler(args)
     except ParameterError as error:
         print(f"loupgen: {error}", file=sys.stderr)
         return 2

@@ -11,6 +11,7 @@ from loupgen.primitives import diffpair, guardring, mirror
 
 NMOS_MIRROR = dict(name="t", kind="nmos", w=2000, l=1000, fingers=2, ratios=(2,))
 PAIR = dict(name="t", kind="nmos", w=2000, l=500, fingers=4)
+MOS_CELLS = [name for name in REFERENCE if not name.startswith("lg_caps")]
 
 
 def region(primitive, spec):
@@ -115,7 +116,7 @@ def test_two_odd_groups_cannot_be_centred():
 
 
 # NETLIST AGAINST DRAWING
-@pytest.mark.parametrize("name", list(REFERENCE))
+@pytest.mark.parametrize("name", MOS_CELLS)
 def test_netlist_fingers_match_drawn_gates(name):
     primitive = REFERENCE[name]()
     drawn = len(list(gates(primitive)))
@@ -126,7 +127,7 @@ def test_netlist_fingers_match_drawn_gates(name):
     assert drawn == listed
 
 
-@pytest.mark.parametrize("name", list(REFERENCE))
+@pytest.mark.parametrize("name", MOS_CELLS)
 def test_channels_have_drawn_size(name):
     primitive = REFERENCE[name]()
     fields = device_lines(primitive)[0]
@@ -146,8 +147,8 @@ def test_pins_are_the_ports():
 
 
 def test_dummies_are_tied_off():
-    for factory in REFERENCE.values():
-        primitive = factory()
+    for name in MOS_CELLS:
+        primitive = REFERENCE[name]()
         dummies = [f for f in device_lines(primitive) if f[0].startswith("XMDUMMY")]
         assert len(dummies) >= 2
         for drain, gate, source, body in (f[1:5] for f in dummies):
@@ -165,8 +166,8 @@ def test_ring_is_closed(kind):
 
 
 def test_devices_sit_inside_their_ring():
-    for factory in REFERENCE.values():
-        primitive = factory()
+    for name in MOS_CELLS:
+        primitive = REFERENCE[name]()
         activ = list(region(primitive, tech.ACTIV).each())
         ring = max(activ, key=lambda p: p.bbox().area())
         inside = kdb.Region(kdb.Polygon(list(ring.each_point_hole(0))))
