@@ -197,8 +197,10 @@ def test_missing_file(tmp_path, capsys):
     assert "no such file" in err
 
 
-def test_garbled_file(capsys):
-    status, _, err = check(capsys, CASES / "garbled.gds")
+def test_garbled_file(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes((CASES / "garbled_layout.txt").read_bytes())
+    status, _, err = check(capsys, garbled)
     assert status == 2
     assert "not a GDS stream" in err
 
