@@ -8,13 +8,14 @@ library of matched layout primitives. The findings below come from the review
 of its plan (Design review of the MDAC plan, sections Serious and Minor), made
 before any design work. They were not re-simulated for this table.
 
-At present only the library foundation is being built. It contains the guard
-ring, mirror and differential pair primitives with their reference cells
-(lg_mirror_n, lg_mirror_p, lg_pair_n, lg_pair_p), signed off with DRC, LVS and
-benches for mirror ratio error and pair offset. No part of the stage exists
-yet (comparator, op amp, capacitor array, switches, sizing code, stage benches,
-faults or crossing study). Every row therefore names the test or run that is
-planned for the finding, and none of them is closed.
+The library now contains the guard ring, mirror, differential pair and
+capacitor array primitives with their reference cells (lg_mirror_n,
+lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps), signed off with DRC, LVS and
+benches for mirror ratio error, pair offset and capacitor group error, and the
+matching check (loupgen check) with its two planted faults. No part of the
+stage exists yet (comparator, op amp, switches, sizing code, stage benches or
+crossing study). Rows whose fix lives in the library name the test or run
+that covers it, and the others name the test or run that is planned.
 
 Findings of the plan review
 ===========================
@@ -134,7 +135,8 @@ No requirement was eased by a fix.
      - caparray takes a unit size per group. Stage figures come only from
        ports and top-cell labels, and inner clock edges are measured in the
        clocks bench.
-     - not built yet: cf_enlarged fault run
+     - built in the library: a unit size a group (test_unit_size_a_group in
+       the caparray tests). Not built yet: cf_enlarged fault run
    * - DR-11
      - Edge order was printed but gated nothing. The comparators latched on
        the same edge that opens the top plates, so the kickback argument
@@ -171,7 +173,10 @@ No requirement was eased by a fix.
      - minor
      - Matched groups are found by their primitive cells, and the check must
        pass on the real stage layout.
-     - not built yet: matching test on mdac_stage
+     - built in the library: loupgen check judges only cells whose device
+       shapes carry the primitive's marker, and an unmarked pair beside a
+       marked one is not judged (matching tests). Not built yet: the check
+       on mdac_stage
    * - DR-15
      - The loop bench used one DAC state, but the zero-level switch in
        series with Cs is the weakest path.

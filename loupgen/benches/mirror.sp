@@ -28,5 +28,16 @@ let magnitude_n = abs(error_n)
 let magnitude_p = abs(error_p)
 echo "ratio_error_pct = $&magnitude_n"
 echo "ratio_error_pct = $&magnitude_p"
+
+* OUTPUTS 0.3 V FROM THEIR INPUTS
+* Both sources read -0.3 V because they face opposite ways.
+* out_n ends 0.3 V above in_n and out_p 0.3 V below in_p.
+alter vout_n dc = -0.3
+alter vout_p dc = -0.3
+op
+let offset_error_n = abs(100 * (i(vout_n) / (2 * 20u) - 1))
+let offset_error_p = abs(100 * (i(vout_p) / 20u - 1))
+echo "ratio_error_offset_pct = $&offset_error_n"
+echo "ratio_error_offset_pct = $&offset_error_p"
 .endc
 .end

@@ -16,7 +16,7 @@ Vd2 vdd d2 0.4
 .control
 dc vid -30m 30m 0.02m
 let balance = i(vd1) - i(vd2)
-meas dc offset find v(id) when balance=0
+meas dc offset find v(id) when balance=0 rise=1
 let offset_mv = 1000 * offset
 echo "offset_mv = $&offset_mv"
 .endc

@@ -16,7 +16,7 @@ Vd2 d2 0 0.3
 .control
 dc vid -30m 30m 0.02m
 let balance = i(vd1) - i(vd2)
-meas dc offset find v(id) when balance=0
+meas dc offset find v(id) when balance=0 fall=1
 let offset_mv = 1000 * offset
 echo "offset_mv = $&offset_mv"
 .endc

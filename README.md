@@ -1,6 +1,6 @@
 # loupgen
 
-loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs and the guard rings around them) and writes each cell's netlist from the same parameters. Every primitive has a reference cell that is signed off on its own in DRC, LVS and simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, which is not built yet.
+loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies) and writes each cell's netlist from the same parameters. Every primitive has a reference cell that is signed off on its own in DRC, LVS and simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, which is not built yet.
 
 ## Commands
 
@@ -11,13 +11,15 @@ On a fresh machine, from the repository root:
 | `make signoff` | builds every layout and netlist from source into build/, then signs off the library with `signoff run` |
 | `make test` | runs the tests |
 
-Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic, netgen and `signoff` are taken from the machine. `make views` only draws the cells, and `make benchmark` times the build against the kit's own PCells.
+Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic and netgen are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells, and `make benchmark` times the build against the kit's own PCells.
+
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending and is still unmet.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
-| loupgen/ | the library: rules, MOS rows, guard ring, primitives, netlists, command line, benches of the reference cells |
+| loupgen/ | the library: rules, MOS rows, guard ring, capacitor array, primitives, netlists, the matching check, command line, benches of the reference cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for our own test inputs |
 | doc/ | the library datasheet, the comparator design study and the table of design review findings |

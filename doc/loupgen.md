@@ -1,6 +1,6 @@
 # loupgen library
 
-loupgen draws matched MOS structures for IHP SG13G2 with klayout.db and writes each cell's netlist from the parameters it was drawn from, not from the geometry, so LVS compares the drawing with the intent. Every coordinate is on the 5 nm grid, and every rule value the generators use is in loupgen/tech.py with the kit's rule name beside it. The devices are the kit's sg13_lv_nmos and sg13_lv_pmos.
+loupgen draws matched MOS structures and MIM capacitor arrays for IHP SG13G2 with klayout.db and writes each cell's netlist from the parameters it was drawn from, not from the geometry, so LVS compares the drawing with the intent. Every coordinate is on the 5 nm grid, and every rule value the generators use is in loupgen/tech.py or loupgen/caparray.py with the kit's rule name beside it. The devices are the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 
 ## Drawing
 
@@ -17,6 +17,20 @@ A primitive is built from rows of fingers of one kind and size.
 
 A PMOS block is covered by one pSD box over all its fingers and gate heads, and its NWell is the ring's well.
 
+Every row's Activ carries a GDS property (attribute 1, "loupgen mirror" or "loupgen diffpair"), and every MIM of an array carries "loupgen caparray". The matching check uses it to find the matched groups, and nothing else.
+
+## Capacitor array
+
+A caparray places cap_cmim units on a square grid. Each top plate net takes two columns, placed mirror-symmetric about the array's vertical axis, and the second column of a pair runs its sequence upside down. With two top plates (the positive and negative summing nodes) the columns read P N N P, and every group's centroid falls on the centre of the array. A full ring of dummy units surrounds the active ones, each the size of the active unit beside it.
+
+- Unit: MIM square, Metal5 bottom plate 0.6 um beyond it at the sides and 1.2 um above and below, and Vmim squares 0.6 um inside the MIM edge (1.26 um pitch).
+- Top plates: one TopMetal1 strap over each column, joined by a bus above the array (outer columns) or below it (inner columns). TopMetal1 never crosses a MIM of another net (the kit's 0.6 um rule for unrelated TopMetal1).
+- Bottom plates: one Metal4 line a group under each column, dropping a Via4 in the Metal5 band below each of its units, 0.85 um from the MIM (Via4 may not come within 0.81 um of a MIM). Every line has the same length and runs under its own column's strap, and the lines meet Metal3 buses below the array.
+- Dummies: the dummies at the ends of an active column are shorted to that column's top plate, with TopVia1 from the strap onto their outer Metal5 band. The dummy columns and corners are shorted to VSS. A shorted dummy is dropped by LVS.
+- Spacing: 3 um between MIMs, which leaves 0.6 um between Metal5 plates (wide-metal spacing) and more than 1.64 um between straps.
+
+The groups are named with their unit counts, each group gets its top plate net, and a group's bottom plate port is its name in capitals. The unit side can be one value or one a group, so a single group can be enlarged as a planted fault would. Counts must be even, and the top plates must have equal unit counts, so that the mirrored columns have equal height. The array refuses, naming the parameter, an empty group list or a group with no units, an odd count, unequal top plates, more than two top plate nets, a unit under the kit's minimum MIM (1.14 um, 1.3 um2) or over its largest (5625 um2), a unit under the 1.62 um that one Vmim with its enclosure needs, and a side off the grid.
+
 ## Primitives
 
 | Primitive | Parameters | Ports |
@@ -24,6 +38,7 @@ A PMOS block is covered by one pSD box over all its fingers and gate heads, and 
 | guardring | kind (ptap, ntap), box, ring width (0.4 um), net | the ring net (VSS or VDD) |
 | mirror | kind, w, l, fingers of the input, ratios (1:k for each output), cascode | IN, OUT (OUT1, OUT2, ... for several outputs), VB with a cascode, the rail |
 | diffpair | kind, w, l, fingers of each half, pattern (abba, cross), body (rail or S) | G1, G2, D1, D2, S, and the rail when it is the body |
+| caparray | groups with unit counts, unit side (or one a group), top plate net of each group | top plate nets, one bottom plate port a group, VSS |
 
 The rail is VSS for NMOS and VDD for PMOS. Sizes are given in nanometres. A cascoded mirror puts its cascode devices in a second row, one diffusion island a unit, because neighbouring cascode units carry different nets at both ends. The cross pattern places the pair as A B over B A, so the halves share a centroid in both directions.
 
@@ -47,13 +62,15 @@ A build writes the GDS and the netlist to temporary names and renames both only 
 | lg_mirror_p | PMOS 1:1 cascoded, 2 um / 1 um fingers, 4 input and 4 output fingers in each row | IN OUT OUT IN | IN OUT VB VDD | 242.9 um2 |
 | lg_pair_n | NMOS pair, 2 um / 1 um fingers, 8 a half | ABAB BABA | G1 G2 D1 D2 S VSS | 194.5 um2 |
 | lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 166.2 um2 |
+| lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6188 um2 |
 
-They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all four cells. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
+They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all five cells. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
 
 ## Benches
 
-- mirror: 20 uA into each mirror, with the output held at the input's voltage by a voltage-controlled source, so that the figure is the ratio error of the drawn devices and their wiring rather than the output conductance. The cascode gate of lg_mirror_p is biased by a bench PMOS of one input finger at 20 uA. The bench prints ratio_error_pct as a magnitude for each mirror.
-- pair_n and pair_p: a 40 uA ideal tail, drains held by voltage sources (0.4 V below VDD for NMOS, 0.3 V for PMOS), input common mode 0.7 V (NMOS) and 0.45 V (PMOS). A DC sweep of the differential input over +-30 mV in 20 uV steps finds where the drain currents balance. The offset is printed with its sign, because the sigma row needs the signed spread.
+- mirror: 20 uA into each mirror, with the output held at the input's voltage by a voltage-controlled source, so that the figure is the ratio error of the drawn devices and their wiring rather than the output conductance. The cascode gate of lg_mirror_p is biased by a bench PMOS of one input finger at 20 uA. The bench prints ratio_error_pct as a magnitude for each mirror. It then moves each output 0.3 V away from its input and prints ratio_error_offset_pct in the same way (see Mirror output conductance below).
+- pair_n and pair_p: a 40 uA ideal tail, drains held by voltage sources (0.4 V below VDD for NMOS, 0.3 V for PMOS), input common mode 0.7 V (NMOS) and 0.45 V (PMOS). A DC sweep of the differential input over +-30 mV in 20 uV steps finds where the drain currents balance. The measure accepts only a crossing with the slope of a correctly wired pair, so a pair with its drains exchanged voids the run. The offset is printed with its sign, because the sigma row needs the signed spread.
+- caps: four copies of lg_caps, each with one group's bottom plate driven by 1 V of AC at 1 MHz and every other port at AC ground, plates biased at VDD/2 and dummies at ground. The current into the group's top plate gives its capacitance, wiring included. The bench prints the four group capacitances, the mean unit, and group_error_pct, the largest minus the least group over their mean.
 
 The measurements in these decks have their own tests (tests/test_benches.py), which run them in ngspice on stand-in cells of known ratio and offset.
 
@@ -70,9 +87,51 @@ From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1
 | offset sigma, 40 samples (mV) | lg_pair_n | 1.26 | | | at most 2 (stretch) |
 | offset sigma, 40 samples (mV) | lg_pair_p | 1.08 | | | at most 2 (stretch) |
 
-DRC and LVS pass on all four cells. The capacitor array row (cap_group_error) is still pending.
+DRC and LVS pass on all five cells.
+
+The capacitor group error comes from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c) on the working tree of commit 47ea3a8, extracted with parasitics = "rc". DRC and LVS pass on lg_caps.
+
+| Figure | tt | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| cap_group_error (%) | 0.031 | 0.028 | 0.034 | at most 0.1 |
+| group capacitance at tt (fF) | 509.64 to 509.80 | | | |
+| unit with its wiring at tt (fF) | 127.43 | | | |
+
+By hand, a 9.08 um unit is 1.5 fF/um2 x 82.45 um2 + 0.04 fF/um x 36.32 um = 125.12 fF. The caps bench on the drawn netlist gives exactly that (caps bench tests), and the extracted unit is 2.3 fF (1.8%) larger because of the Metal5 bands and Metal4 lines under the TopMetal1 straps. The groups differ mostly between the two top plates (the P groups read 0.14 fF a group less), because the outer P columns have the VSS dummy column beside them and the inner N columns have each other.
 
 The remaining mirror error and the lg_pair_n offset come from wire resistance, since both fall to a few ppm with capacitance-only extraction. The common-source track of a one-row pair is fed from the strap on the left, so the A and B units see slightly different source resistance. The cross pattern of lg_pair_p balances this in both directions.
+
+### Mirror output conductance
+
+In its second operating point the mirror bench holds the output of lg_mirror_n 0.3 V above its input and that of lg_mirror_p 0.3 V below, so that the output devices stay in saturation. The figure (ratio_error_offset_pct) has no limit and no spec row. `signoff sim` prints it on the console and in each run's log, but does not write it to spec/values.csv, which holds spec rows only.
+
+The figure shows how much output conductance each cell has. The plain NMOS mirror gains about 10 % of its 40 uA for 0.3 V, an output resistance of about 75 kohm. The cascoded PMOS mirror gains 0.235 % of its 20 uA at tt, an output resistance of about 6 Mohm and about 40 times less change than the NMOS mirror. The held lg_mirror_p error is negative (-0.048 % at tt in a hand rerun of the same deck with signed prints), so the change for that cell is the sum of its two magnitudes in the table.
+
+The figures below come from `signoff sim signoff/loupgen.toml mirror --corner CORNER -D pair=p` (signoff 1.6c), run once at each of tt, slow_hot and fast_cold on the extracted layouts with parasitics = "rc", in a working tree at commit 86ba8ee. They are ratio errors in %, as magnitudes.
+
+| Cell | Output | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| lg_mirror_n | held at the input | 0.101 | 0.076 | 0.124 |
+| lg_mirror_n | 0.3 V above the input | 10.2 | 8.40 | 11.9 |
+| lg_mirror_p | held at the input | 0.048 | 0.042 | 0.055 |
+| lg_mirror_p | 0.3 V below the input | 0.187 | 0.198 | 0.215 |
+
+As a hand estimate, one kit NMOS finger (2 um / 1 um) at the mirror's 10 uA a finger has gds/id = 0.38 /V at Vds = Vgs in ngspice-45 (mos_tt, 27 C, deck tests/cases/nmos_output_conductance.sp, run by the bench tests), which predicts 11.5 % for 0.3 V against the 10.2 % measured at tt.
+
+## Matching check
+
+`loupgen check GDS...` reads layouts with klayout.db and judges every cell whose shapes carry a loupgen marker, flattened with its subcells and once however often it is placed. Connectivity and devices are extracted with klayout.db's LayoutToNetlist, with the MIM layers joined as the kit's LVS deck joins them. Nothing is taken from the generator except the marker, so a missing ring or dummy is found in the layout itself.
+
+| Rule | Applies to | Fails when |
+|---|---|---|
+| guard ring | every MOS device of a mirror or pair | the gate is not inside the hole of a closed ptap ring (NMOS) or ntap ring (PMOS) |
+| dummy | every active unit of an array | there is no unit of the same size one pitch away on each of its four sides |
+| array centroid | every group of an array (top net, bottom net) | its centroid is more than 1% of the pitch from the centre of the active units, in x or y |
+| pair centroid | the two halves of a pair (active devices by gate net) | their centroids are more than 1% of the finger pitch apart, or there are not exactly two halves |
+
+A unit whose two plates are on one net is a dummy. Each violation is printed as CELL: RULE: message at (x, y) um, with the worst centroid figure of each array and pair. The exit status is 0 only when at least one group was judged and nothing failed, 1 for violations, and 2 for a file that cannot be judged (missing, not GDS, cut short, no marked cell, an unknown marker, a marked cell with no devices or units).
+
+CI runs it on the reference cells (`make check`), and signoff/loupgen.toml plants two faults that it must catch: guard_ring_removed (MOS blocks drawn without their ring, checked on lg_pair_n, must print "guard ring") and dummies_removed (the array drawn without its dummy ring, checked on lg_caps, must print "dummy"). Both were caught in the sign-off run above.
 
 ## Build time
 
