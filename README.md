@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 | `make signoff` | builds every layout and netlist from source into build/, then signs off the library with `signoff run` |
 | `make test` | runs the tests |
 
-Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic and netgen are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells, and `make benchmark` times the build against the kit's own PCells.
+Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic and netgen are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells, `make check` runs the matching check on them, and `make benchmark` times the build against the kit's own PCells.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending and is still unmet.
 
