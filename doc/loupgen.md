@@ -76,7 +76,7 @@ The measurements in these decks have their own tests (tests/test_benches.py), wh
 
 ## Results
 
-From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1.6c, runs loupgen-n and loupgen-p), extracted layouts.
+From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1.6c, runs loupgen-n and loupgen-p), extracted layouts, repeated unchanged at commit ba7d035.
 
 | Figure | Cell | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1
 
 DRC and LVS pass on all five cells.
 
-The capacitor group error comes from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c) on the working tree of commit 47ea3a8, extracted with parasitics = "rc". DRC and LVS pass on lg_caps.
+The capacitor group error comes from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c) in the CI script on a clean clone of commit ba7d035 (both variants give the same figures), extracted with parasitics = "rc". DRC and LVS pass on lg_caps.
 
 | Figure | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ As a hand estimate, one kit NMOS finger (2 um / 1 um) at the mirror's 10 uA a fi
 
 A unit whose two plates are on one net is a dummy. Each violation is printed as CELL: RULE: message at (x, y) um, with the worst centroid figure of each array and pair. The exit status is 0 only when at least one group was judged and nothing failed, 1 for violations, and 2 for a file that cannot be judged (missing, not GDS, cut short, no marked cell, an unknown marker, a marked cell with no devices or units).
 
-CI runs it on the reference cells (`make check`), and signoff/loupgen.toml plants two faults that it must catch: guard_ring_removed (MOS blocks drawn without their ring, checked on lg_pair_n, must print "guard ring") and dummies_removed (the array drawn without its dummy ring, checked on lg_caps, must print "dummy"). Both were caught in the sign-off run above.
+CI runs it on the reference cells (`make check`), and signoff/loupgen.toml plants two faults that it must catch: guard_ring_removed (MOS blocks drawn without their ring, checked on lg_pair_n, must print "guard ring") and dummies_removed (the array drawn without its dummy ring, checked on lg_caps, must print "dummy"). Both were caught in the sign-off runs above.
 
 ## Build time
 
