@@ -1,0 +1,179 @@
+import math
+
+import pytest
+
+from mdac import sizing
+from mdac.sizing import BudgetError, SizingError
+
+ALLOCATIONS = [("Charge injection", 80e-6), ("Op amp offset", 50e-6), ("Reference settling", 40e-6)]
+RESIDUE_LIMIT = 1.0 / 1024
+
+
+def residue(allocations=ALLOCATIONS, gain_db=74.0):
+    crossover = math.log(1 / 3e-4) / (2 * math.pi * 20e-9)
+    return sizing.residue_budget(gain_db, 0.42, 0.5, 20e-9, crossover, 5e-4, 0.375, allocations, RESIDUE_LIMIT)
+
+
+# THESIS WORKED NUMBERS
+
+@pytest.mark.parametrize("capacitance, printed", [(0.01e-12, 640e-6), (1e-12, 64e-6), (100e-12, 6.4e-6)])
+def test_table_2_ktc_noise_at_room_temperature(capacitance, printed):
+    assert float(f"{sizing.ktc_noise(capacitance, 27):.2g}") == pytest.approx(printed)
+
+
+def test_room_temperature_4kt():
+    assert 4 * sizing.thermal(27) == pytest.approx(1.66e-20, rel=5e-3)
+
+
+@pytest.mark.parametrize("bits, printed", [(10, 6.9), (12, 8.3)])
+def test_eq_39_time_constants(bits, printed):
+    assert round(sizing.time_constants(bits), 1) == printed
+
+
+@pytest.mark.parametrize("stage_bits", [1, 2, 3])
+def test_eq_38_without_opamp_capacitance_is_2_to_the_n(stage_bits):
+    assert sizing.minimum_gain(10, stage_bits, 0.5e-12, 0) == pytest.approx(2 ** 10)
+
+
+def test_table_5_bounds():
+    ideal = sizing.stage_requirements(10, 1, 20e6, sizing.feedback_factor(1e-12, 0), 1.0)
+    loaded = sizing.stage_requirements(10, 1, 20e6, sizing.feedback_factor(1e-12, 0.2e-12), 1.0)
+    assert ideal["gain"] == pytest.approx(2 ** 10)
+    assert loaded["gain"] > 2 ** 10
+    assert loaded["gain"] == pytest.approx(sizing.minimum_gain(10, 1, 1e-12, 0.2e-12))
+    assert ideal["time_constant"] == pytest.approx(1 / (2 * 20e6) / sizing.time_constants(10))
+    assert ideal["capacitor_match"] == 1 / 1024
+    assert ideal["noise"] == pytest.approx(1.0 / 1024)
+
+
+def test_eq_30_and_31_for_one_bit():
+    unit, opamp = 0.5e-12, 0.2e-12
+    assert sizing.feedback_factor(unit, opamp) == pytest.approx(unit / (2 * unit + opamp))
+    terms = sizing.load_terms(unit, opamp, 0.5e-12, 0.015e-12)
+    assert terms["series"] == pytest.approx(unit * (unit + opamp) / (2 * unit + opamp))
+    assert terms["next_stage"] == pytest.approx(1.0e-12)
+    assert terms["comparators"] == pytest.approx(0.03e-12)
+
+
+# PLAN FIGURES
+
+def test_noise_of_the_plan_sizing_case():
+    budget = sizing.noise_budget(0.45e-12, 0.18e-12, 0.63e-12, 3.8, 0.42, 125, 244e-6)
+    assert [round(value * 1e6) for _, value in budget.terms] == [121, 162]
+    assert round(budget.total * 1e6) == 202
+
+
+def test_residue_of_the_plan_closes_at_77_percent():
+    budget = residue()
+    assert budget.terms[1][1] == pytest.approx(150e-6)
+    assert budget.fraction == pytest.approx(0.77, abs=0.01)
+
+
+def test_supply_of_the_plan_closes_at_exactly_80_percent():
+    branches = [("tail", 160e-6), ("second", 380e-6), ("boost", 80e-6), ("bias", 100e-6), ("dynamic", 80e-6)]
+    assert sizing.supply_budget(branches, 1e-3).fraction == pytest.approx(0.8)
+
+
+def test_halving_cc_costs_phase_margin():
+    with_cc = sizing.phase_margin(0.95e-3, 2e-3, 0.4167, 0.7e-12, 1.45e-12, 0.125e-12, 1000)
+    halved = sizing.phase_margin(0.95e-3, 2e-3, 0.4167, 0.35e-12, 1.45e-12, 0.125e-12, 1000)
+    assert halved < 60 < with_cc
+
+
+# PAST THE LIMITS
+
+def test_noise_just_past_the_limit_raises():
+    budget = sizing.noise_budget(0.45e-12, 0.18e-12, 0.63e-12, 3.8, 0.42, 125, 244e-6)
+    factor = 3.8 * (1 + (244e-6 ** 2 - budget.total ** 2) / budget.terms[1][1] ** 2) * 1.001
+    with pytest.raises(BudgetError):
+        sizing.noise_budget(0.45e-12, 0.18e-12, 0.63e-12, factor, 0.42, 125, 244e-6)
+
+
+def test_residue_just_past_80_percent_raises():
+    spare = 0.8 * RESIDUE_LIMIT - residue().total
+    with pytest.raises(BudgetError) as caught:
+        residue(ALLOCATIONS + [("Extra", spare + 1e-7)])
+    assert not caught.value.budget.closes
+
+
+def test_supply_one_microamp_past_80_percent_raises():
+    with pytest.raises(BudgetError):
+        sizing.supply_budget([("tail", 160e-6), ("rest", 641e-6)], 1e-3)
+
+
+def test_slewing_past_the_allowance_raises():
+    assert sizing.slew_budget(0.36, 80e-6, 0.77e-12, 3.5e-9).closes
+    with pytest.raises(BudgetError):
+        sizing.slew_budget(0.37, 80e-6, 0.77e-12, 3.5e-9)
+
+
+def test_headroom_row_short_of_swing_gain_is_not_met():
+    row = {"process": "ss", "temperature": 125, "shift_mv": -42, "dc_gain_db": 80.0, "swing_gain_db": 73.9,
+           "margin_mv": 40.0, "run": "opamp ss_125 cm-42"}
+    lines = sizing.headroom_table([row])
+    assert "| opamp ss_125 cm-42 | not met |" in "\n".join(lines)
+    assert sum("not measured" in line for line in lines) == 8
+
+
+def test_headroom_table_without_rows_says_so():
+    assert "no rows" in sizing.headroom_table([])[0]
+
+
+# BAD INPUTS
+
+def test_negative_capacitance_is_refused():
+    with pytest.raises(SizingError):
+        sizing.sampled_noise(-0.5e-12, 0.2e-12, 125)
+
+
+def test_missing_keys_are_refused():
+    devices = {name: dict(device) for name, device in sizing.FIRST_STAGE.items()}
+    del devices["pair"]["current"]
+    with pytest.raises(SizingError, match="current"):
+        sizing.size(devices=devices)
+    stage = dict(sizing.STAGE)
+    del stage["cc"]
+    with pytest.raises(SizingError, match="cc"):
+        sizing.size(stage=stage)
+
+
+def test_garbled_headroom_rows_are_refused():
+    row = {"process": "ss", "temperature": 27, "shift_mv": 0, "dc_gain_db": 80.0, "swing_gain_db": 75.0,
+           "margin_mv": 40.0, "run": "opamp"}
+    with pytest.raises(SizingError, match="nine cases"):
+        sizing.headroom_table([row])
+    del row["run"]
+    with pytest.raises(SizingError, match="run"):
+        sizing.headroom_table([row])
+
+
+def test_unknown_kit_corner_is_refused():
+    with pytest.raises(SizingError, match="nokit"):
+        sizing.render_deck(sizing.FIRST_STAGE, "nokit", 27, 1.2)
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(sizing.shutil, "which", lambda name: None)
+    with pytest.raises(SizingError, match="ngspice"):
+        sizing.run_first_stage("tt_27", sizing.FIRST_STAGE, "mos_tt", 27, 1.2, tmp_path / "run")
+
+
+def test_unparsable_noise_output_is_an_error(tmp_path):
+    spectrum = tmp_path / "inoise.txt"
+    with pytest.raises(SizingError, match="missing"):
+        sizing.parse_spectrum(spectrum)
+    spectrum.write_text("".join(f"{1e3 * 10 ** (k / 10):e} {1e-8:e}\n" for k in range(30)) + "1e9 nan-ish\n")
+    with pytest.raises(SizingError, match="line 31"):
+        sizing.parse_spectrum(spectrum)
+    with pytest.raises(SizingError, match="gm1"):
+        sizing.parse_figures("id1 = 8e-05\n", ("gm1", "id1"))
+
+
+# FIRST STAGE RUN
+
+def test_first_stage_noise_run(tmp_path):
+    run = sizing.run_first_stage("tt_27", sizing.FIRST_STAGE, "mos_tt", 27, 1.2, tmp_path / "tt_27")
+    assert run.figures["id1"] == pytest.approx(80e-6, rel=1e-3)
+    factor = sizing.noise_factor(run, 0.4167, 0.7e-12)
+    assert 2 < factor.white < 6
+    assert factor.flicker >= 0
