@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 PAIRS := n p
 
-.PHONY: all views check test signoff benchmark clean
+.PHONY: all views netlists check test signoff benchmark clean
 
 all: views
 
@@ -13,20 +13,30 @@ $(PYTHON): pyproject.toml
 	$(PYTHON) -m pip install --quiet '.[test]'
 	touch $(PYTHON)
 
-views: $(PYTHON)
+views: $(PYTHON) netlists
 	$(PYTHON) -m loupgen.cli build --out build
+
+# Schematic netlists of the stage's cells, written by xschem with the kit's symbols.
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+netlists:
+	mkdir -p build/spice $(HOME)/.xschem
+	cd mdac/xschem && xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/spice mdac_ota.sch
+	test -s build/spice/mdac_ota.spice
 
 check: views
 	$(PYTHON) -m loupgen.cli check build/gds/*.gds
 
-test: $(PYTHON)
+test: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q
 
 # Each reference pair is its own variant, because a sigma row takes one offset a sample.
 signoff: views
 	@status=0; for pair in $(PAIRS); do \
 		signoff run signoff/loupgen.toml -D pair=$$pair || status=1; \
-	done; exit $$status
+	done; \
+	signoff run signoff/mdac.toml || status=1; \
+	exit $$status
 
 benchmark: $(PYTHON)
 	$(PYTHON) scripts/benchmark_build.py

@@ -75,10 +75,11 @@ end
 * the node near the level that leakage sets. Vhold is corrected by secant steps instead, until the
 * node sits at the target within 10 uV.
 let const.hold = const.target
-while const.steps < 8
+while const.steps < 16
   alter vhold dc = $&const.hold
   op
   let const.miss = const.target - v(x1.cmfb)
+  echo "hold step $&const.steps: $&const.hold V leaves $&const.miss V"
   if abs(const.miss) < 10u
     break
   end
@@ -108,7 +109,7 @@ echo "vcmi_v = $&vcmi_v"
 echo "output_cm_v = $&output_cm_v"
 echo "input_cm_error_mv = $&input_cm_error_mv"
 if abs(const.miss) >= 10u
-  echo "Error: the hold did not bring x1.cmfb to $&const.target V in 8 steps"
+  echo "Error: the hold did not bring x1.cmfb to $&const.target V in 16 steps"
 end
 if input_cm_error_mv > 10
   echo "Error: the level shift would put the input common mode $&input_cm_error_mv mV from VCMI + cm_shift"
