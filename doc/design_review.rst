@@ -12,9 +12,11 @@ The library now contains the guard ring, mirror, differential pair and
 capacitor array primitives with their reference cells (lg_mirror_n,
 lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps), signed off with DRC, LVS and
 benches for mirror ratio error, pair offset and capacitor group error, and the
-matching check (loupgen check) with its two planted faults. No part of the
-stage exists yet (comparator, op amp, switches, sizing code, stage benches or
-crossing study). Rows whose fix lives in the library name the test or run
+matching check (loupgen check) with its two planted faults. Of the stage, the
+sizing code and the op amp schematic (mdac_ota) exist, with the opamp bench
+run on the schematic at the corners and at three crossings. The comparator,
+switches, capacitor network, layouts of the stage and the stage benches do
+not exist yet. Rows whose fix lives in the library name the test or run
 that covers it, and the others name the test or run that is planned.
 
 Findings of the plan review
@@ -53,14 +55,20 @@ No requirement was eased by a fix.
      - A VCM - VCMI level shift is placed in series with the inductor. The
        bench prints the input common mode and fails when it is more than
        10 mV off.
-     - not built yet: opamp bench input common-mode check
+     - opamp bench (input_cm_error_mv, failing past 10 mV, with stand-in
+       tests of 8 and 12 mV in the opamp bench tests). The bench holds the
+       inputs at VCMI plus the shift and reports where the level shift
+       alone would put them, because a held CMFB leaves the common mode
+       unregulated (see the op amp note). Measured 0.8 to 7.0 mV over the
+       corners and crossings on the schematic
    * - DR-3
      - The CMFB loop closes inside mdac_ota. A probe at any pin leaves it
        closed, and cm_phase_margin then measures a path with no meaning.
      - serious
      - mdac_ota gets SENSEP and SENSEN pins, which mdac_stage joins to the
        outputs. The CM probe is placed between the outputs and these pins.
-     - not built yet: loop bench (cm_pm_deg)
+     - built: the SENSEP and SENSEN pins of mdac_ota (netlist test holds
+       the port order). Not built yet: loop bench (cm_pm_deg)
    * - DR-4
      - The stage transient starts with the CMFB node wherever leakage left
        it. Two warm-up conversions remove only half of a 0.32 V error, and
@@ -79,7 +87,8 @@ No requirement was eased by a fix.
      - serious
      - A PH1 switch shorts the first-stage outputs together. A stage Monte
        Carlo row is added.
-     - not built yet: stage_mc bench, residue_mismatch row
+     - built: the PH1 switch MSH in mdac_ota. Not built yet: stage_mc
+       bench, residue_mismatch row
    * - DR-6
      - A triode-input latch with 0.13 um devices, tuned at 0.6 V common
        mode, has a 101 mV threshold error at ss, -40 C and 0.55 V. With three
@@ -101,8 +110,9 @@ No requirement was eased by a fix.
      - The budget closes at 77%, with 74 dB of gain over the swing and a
        line for the extracted ratio. A residue_mismatch stretch row is judged
        after the constant stage offset is removed.
-     - not built yet: swing_gain stretch row, residue_mismatch row, sizing
-       test
+     - swing_gain stretch row on the schematic (80.2 dB at slow_hot, 76.8
+       dB at the weakest crossing case) and the residue budget in the
+       sizing tests. Not built yet: residue_mismatch row
    * - DR-8
      - A telescopic first stage with one fixed VCMI reaches only 62 to 66 dB
        in all at slow_hot and 56 to 61 dB at the fast-hot-low crossing
@@ -113,7 +123,12 @@ No requirement was eased by a fix.
        chip. The sizing code prints a headroom and gain table at ss -40 C,
        ss 125 C and ff 125 C, at 1.08 V and with the +-42 mV common-mode
        shift.
-     - not built yet: sizing test, opamp bench at corners and crossings
+     - opamp bench at the three corners and, through the crossing
+       configuration, at slow_cold, fast_hot_low and
+       slow_devices_fast_passives with -42, 0 and +42 mV: every run meets
+       66 dB DC and 74 dB swing gain on the schematic (op amp note). Only
+       the NMOS cascodes are boosted; the reason is in the op amp note.
+       Headroom and gain table of the sizing code
    * - DR-9
      - A noise factor of 2 is too low. The kit's PMOS pair has a gamma near
        1.4 and its NMOS loads add more, which gives about 3.4 plus 9 to 14%
@@ -124,7 +139,11 @@ No requirement was eased by a fix.
      - The noise factor is taken from a .noise run in the sizing code.
        C = 0.5 pF and Cc = 0.7 pF give 202 uV, integrated from 1 kHz to
        10 GHz.
-     - not built yet: noise row at corners, crossing study, trnoise study
+     - n from a .noise run of the first stage in the sizing code (sizing
+       tests), 3.4 at tt. Its deck's fixed biases leave the PMOS cascode out
+       of saturation with the real sizes, so n is still to be measured again
+       (sizing note, open points). Not built yet: noise row at corners,
+       trnoise study
    * - DR-10
      - With one unit size, Cf larger by 10% means 4.4 units or a change that
        moves Cs as well. A change to the schematic alone fails LVS and is
@@ -158,7 +177,8 @@ No requirement was eased by a fix.
        real 0.36 V step and a 160 uA tail. The crossover is at least 64 MHz
        at slow_hot, the second pole includes C1, and Rz is sized as a
        nulling resistor.
-     - not built yet: sizing tests, stage bench at slow_hot
+     - slew, settling and crossover in the sizing code and its tests. Not
+       built yet: stage bench at slow_hot
    * - DR-13
      - At fast_cold a bootstrapped gate heads to about 2.2 V at turn-on
        while the drain still holds 0.35 V. Sign-off does not check this

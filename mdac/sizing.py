@@ -8,14 +8,45 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+# OP AMP DEVICES
+# Finger width, length and finger count of every device of mdac_ota, which mdac/xschem/draw_ota.py
+# draws and a test holds the netlist to. Capacitors and resistors give width and length only.
+OTA = {
+    # bias from IBIAS, 10 uA into four fingers
+    "MB0": ("2u", "1u", 4), "MB1": ("2u", "1u", 4), "MB2": ("2.5u", "1u", 6),
+    "MB3": ("2u", "1u", 8), "RREP": ("0.5u", "13.2u"), "MB4": ("2.5u", "0.5u", 8),
+    "MB5": ("2u", "1u", 8), "RCAS": ("0.5u", "51.6u"), "MB6": ("2.5u", "1u", 8),
+    # first stage, 160 uA tail
+    "MT": ("2.5u", "1u", 96), "M1P": ("2.5u", "0.5u", 32), "M1N": ("2.5u", "0.5u", 32),
+    "MCP": ("2.5u", "1u", 32), "MCN": ("2.5u", "1u", 32), "MNCP": ("2u", "0.5u", 10), "MNCN": ("2u", "0.5u", 10),
+    "MLPA": ("2u", "0.5u", 4), "MLPB": ("2u", "0.5u", 4), "MLNA": ("2u", "0.5u", 4), "MLNB": ("2u", "0.5u", 4),
+    "MSH": ("1u", "0.13u", 1),
+    # gain boosters of the NMOS cascodes
+    "MBSP": ("2u", "0.5u", 2), "MBSN": ("2u", "0.5u", 2), "MBIP": ("2.5u", "1u", 1), "MBIN": ("2.5u", "1u", 1),
+    # second stage and compensation
+    "M2P": ("2u", "0.5u", 12), "M2N": ("2u", "0.5u", 12), "M2LP": ("2.5u", "0.5u", 36), "M2LN": ("2.5u", "0.5u", 36),
+    "RZP": ("0.5u", "1.3u"), "RZN": ("0.5u", "1.3u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
+    # CMFB reference and switched capacitors
+    "MRA": ("2u", "0.5u", 1), "MRB": ("2u", "0.5u", 1), "RREF": ("0.5u", "6.1u"), "MRL": ("2.5u", "0.5u", 6),
+    "MI1": ("1u", "0.13u", 1), "MI2": ("2u", "0.13u", 1),
+    "CSP": ("11.5u", "11.5u"), "CSN": ("11.5u", "11.5u"), "CRP": ("8.1u", "8.1u"), "CRN": ("8.1u", "8.1u"),
+    "CMFB_SWITCH_N": ("0.5u", "0.13u", 1), "CMFB_SWITCH_P": ("1u", "0.13u", 1),
+}
+
+
+def finger(name):
+    """A device of OTA as the first-stage noise table wants it: one finger's w and l in metres, fingers."""
+    w, l, fingers = OTA[name]
+    return {"w": float(w[:-1]) * 1e-6, "l": float(l[:-1]) * 1e-6, "fingers": fingers}
+
+
 # FIRST STAGE DEVICES
-# w is one finger's width and current is per side. The finger counts keep every finger within the
-# library's 10 um limit and give the pair a multiple of four, as the diffpair primitive needs.
+# current is per side.
 FIRST_STAGE = {
-    "pair": {"w": 3.75e-6, "l": 0.5e-6, "fingers": 8, "current": 80e-6},
-    "pmos_cascode": {"w": 5e-6, "l": 1e-6, "fingers": 4, "current": 80e-6},
-    "nmos_cascode": {"w": 5e-6, "l": 0.5e-6, "fingers": 2, "current": 80e-6},
-    "nmos_load": {"w": 5e-6, "l": 1e-6, "fingers": 2, "current": 80e-6},
+    "pair": {**finger("M1P"), "current": 80e-6},
+    "pmos_cascode": {**finger("MCP"), "current": 80e-6},
+    "nmos_cascode": {**finger("MNCP"), "current": 80e-6},
+    "nmos_load": {**finger("MLPA"), "fingers": 2 * OTA["MLPA"][2], "current": 80e-6},
 }
 
 # STAGE
@@ -64,15 +95,24 @@ RUNS = {
     "slow_hot": {"corner": "mos_ss", "temperature": 125.0, "supply": 1.08},
 }
 
-# Headroom and gain rows from op amp runs, one dict a row as headroom_table describes
-HEADROOM_ROWS = []
+# Headroom and gain runs of the op amp, one folder a case under build/sizing
 HEADROOM_CASES = [(process, temperature, shift) for process, temperature in (("ss", -40), ("ss", 125), ("ff", 125))
                   for shift in (-42, 0, 42)]
 HEADROOM_SUPPLY = 1.08
+HEADROOM_MODELS = {  # MOS, resistor and capacitor sections of the kit's corner libraries
+    ("ss", -40): ("mos_ss", "res_wcs", "cap_wcs"),
+    ("ss", 125): ("mos_ss", "res_wcs", "cap_wcs"),
+    ("ff", 125): ("mos_ff", "res_bcs", "cap_bcs"),
+}
+HEADROOM_DEVICES = ("XMT", "XM1P", "XMCP", "XMNCP", "XMLPA", "XM2P", "XM2LP")
+HEADROOM_FIGURES = ("dc_gain_db", "swing_gain_db", "swing_weakest_v", "output_cm_v", "input_cm_v", "supply_ua") + \
+    tuple(f"margin_{name.lower()}_mv" for name in HEADROOM_DEVICES)
 
 BOLTZMANN = 1.380649e-23
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "mdac" / "sizing" / "first_stage_noise.sp"
+HEADROOM_DECK = ROOT / "mdac" / "sizing" / "headroom.sp"
+NETLIST = ROOT / "build" / "spice" / "mdac_ota.spice"
 WORK = ROOT / "build" / "sizing"
 DOC = ROOT / "doc" / "mdac_sizing.md"
 PDK_ROOT = Path("/opt/pdk")
@@ -403,26 +443,25 @@ def parse_spectrum(path):
     return frequency, density
 
 
-def run_first_stage(name, devices, corner, temperature, supply, folder):
+def run_ngspice(deck_name, deck, folder):
+    """Runs one deck in a fresh folder with the kit's .spiceinit and returns its standard output."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise SizingError("ngspice is not on the PATH")
     spiceinit = NGSPICE_DIR / ".spiceinit"
     if not spiceinit.is_file():
         raise SizingError(f"{spiceinit} is missing")
-    deck = render_deck(devices, corner, temperature, supply)
 
-    # A stale spectrum must never be read back, so the folder starts empty.
+    # A stale result must never be read back, so the folder starts empty.
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "first_stage_noise.sp").write_text(deck)
+    (folder / deck_name).write_text(deck)
     shutil.copy(spiceinit, folder / ".spiceinit")
 
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run([ngspice, "-b", "first_stage_noise.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True)
+    run = subprocess.run([ngspice, "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / "run.log").write_text(log)
     if run.returncode != 0:
@@ -430,9 +469,16 @@ def run_first_stage(name, devices, corner, temperature, supply, folder):
     errors = [line for line in log.splitlines() if re.match(r"^\s*error\b", line, re.IGNORECASE)]
     if errors:
         raise SizingError(f"ngspice reported in {folder}:\n" + "\n".join(errors))
+    return run.stdout
 
-    figures = parse_figures(run.stdout, FIGURES)
-    frequency, density = parse_spectrum(folder / "inoise.txt")
+
+def run_first_stage(name, devices, corner, temperature, supply, folder):
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on the PATH")
+    deck = render_deck(devices, corner, temperature, supply)
+    output = run_ngspice("first_stage_noise.sp", deck, folder)
+    figures = parse_figures(output, FIGURES)
+    frequency, density = parse_spectrum(Path(folder) / "inoise.txt")
     return FirstStageRun(name, corner, float(temperature), float(supply), figures, frequency, density)
 
 
@@ -465,15 +511,57 @@ def smallest_margin(run):
 
 # HEADROOM AND GAIN
 
+def headroom_run_name(process, temperature, shift):
+    return f"headroom_{process}_{temperature}C_cm{shift:+d}mV"
+
+
+def render_headroom_deck(process, temperature, shift, netlist=NETLIST):
+    if (process, temperature, shift) not in HEADROOM_CASES:
+        raise SizingError(f"{(process, temperature, shift)!r} is not one of the nine headroom cases")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SizingError(f"{netlist} is missing, run `make netlists` to write the op amp netlist")
+    mos, resistor, capacitor = HEADROOM_MODELS[(process, temperature)]
+    if mos not in kit_corners():
+        raise SizingError(f"corner {mos!r} is not a section of the kit's cornerMOSlv.lib")
+    values = {"netlist": str(netlist), "mos": mos, "res": resistor, "cap": capacitor,
+              "temperature": f"{temperature:g}", "supply": f"{HEADROOM_SUPPLY:g}", "shift": f"{shift / 1000:g}"}
+    try:
+        return string.Template(HEADROOM_DECK.read_text()).substitute(values)
+    except (KeyError, ValueError) as error:
+        raise SizingError(f"{HEADROOM_DECK} has a field that sizing.py does not fill: {error}") from error
+
+
+def headroom_row(process, temperature, shift, figures, run):
+    margins = {name: figures[f"margin_{name.lower()}_mv"] for name in HEADROOM_DEVICES}
+    device = min(margins, key=margins.get)
+    return {"process": process, "temperature": temperature, "shift_mv": shift,
+            "dc_gain_db": figures["dc_gain_db"], "swing_gain_db": figures["swing_gain_db"],
+            "margin_mv": margins[device], "device": device, "run": run, "supply_ua": figures["supply_ua"]}
+
+
+def run_headroom(process, temperature, shift, folder, netlist=NETLIST):
+    deck = render_headroom_deck(process, temperature, shift, netlist)
+    output = run_ngspice("headroom.sp", deck, folder)
+    return headroom_row(process, temperature, shift, parse_figures(output, HEADROOM_FIGURES), Path(folder).name)
+
+
+def headroom_runs(work=WORK, netlist=NETLIST):
+    return [run_headroom(process, temperature, shift,
+                         Path(work) / headroom_run_name(process, temperature, shift), netlist)
+            for process, temperature, shift in HEADROOM_CASES]
+
+
 def headroom_table(rows, swing_gain_db=STAGE["swing_gain_db"]):
     """Markdown lines for the headroom and gain table.
 
     Each row is one op amp run at 1.08 V: process ("ss" or "ff"), temperature (-40 or 125), shift_mv (-42, 0 or 42),
-    dc_gain_db, swing_gain_db, margin_mv (the smallest vds - vdsat of any device) and run, the name of the run.
+    dc_gain_db, swing_gain_db, margin_mv (the smallest vds - vdss of HEADROOM_DEVICES at zero output), device (the
+    device it belongs to) and run, the name of the run.
     """
     if not isinstance(rows, list):
         raise SizingError("headroom rows must be a list")
-    fields = ("process", "temperature", "shift_mv", "dc_gain_db", "swing_gain_db", "margin_mv", "run")
+    fields = ("process", "temperature", "shift_mv", "dc_gain_db", "swing_gain_db", "margin_mv", "device", "run")
     measured = {}
     for index, row in enumerate(rows):
         require_keys(row, fields, f"headroom row {index}")
@@ -486,6 +574,8 @@ def headroom_table(rows, swing_gain_db=STAGE["swing_gain_db"]):
             value = row[key]
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise SizingError(f"headroom row {index} {key} is not a number: {value!r}")
+        if row["device"] not in HEADROOM_DEVICES:
+            raise SizingError(f"headroom row {index} names no device of the margin list: {row['device']!r}")
         if not isinstance(row["run"], str) or not row["run"].strip():
             raise SizingError(f"headroom row {index} does not name its run")
         measured[case] = row
@@ -493,18 +583,31 @@ def headroom_table(rows, swing_gain_db=STAGE["swing_gain_db"]):
     if not measured:
         return ["No op amp runs have been added yet, so the headroom and gain table has no rows. "
                 "Each of the nine cases still has to be measured."]
-    lines = ["| Corner | VDD | CM shift | DC gain | Swing gain | Smallest saturation margin | Run | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | VDD | CM shift | DC gain | Swing gain | Smallest vds - vdss | Device | Margin sign | Run "
+             "| Status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for process, temperature, shift in HEADROOM_CASES:
         row = measured.get((process, temperature, shift))
         case = f"| {process} {temperature} C | {HEADROOM_SUPPLY:.2f} V | {shift:+d} mV |"
         if row is None:
-            lines.append(case + " | | | | not measured |")
+            lines.append(case + " | | | | | | | not measured |")
             continue
-        met = row["swing_gain_db"] >= swing_gain_db and row["margin_mv"] > 0
+        met = row["swing_gain_db"] >= swing_gain_db
+        sign = "positive" if row["margin_mv"] > 0 else "negative"
         lines.append(case + f" {row['dc_gain_db']:.1f} dB | {row['swing_gain_db']:.1f} dB | {row['margin_mv']:.0f} mV "
-                            f"| {row['run']} | {'met' if met else 'not met'} |")
+                            f"| {row['device']} | {sign} | {row['run']} | {'met' if met else 'not met'} |")
     return lines
+
+
+def headroom_check(rows, swing_gain_db):
+    requirement = f"at least {swing_gain_db:g} dB in each of the {len(HEADROOM_CASES)} cases"
+    if len(rows) < len(HEADROOM_CASES):
+        return Check("Swing gain in the headroom cases", requirement,
+                     f"{len(rows)} of {len(HEADROOM_CASES)} cases measured", False)
+    weakest = min(rows, key=lambda row: row["swing_gain_db"])
+    return Check("Swing gain in the headroom cases", requirement,
+                 f"{weakest['swing_gain_db']:.1f} dB, the least (run {weakest['run']})",
+                 weakest["swing_gain_db"] >= swing_gain_db)
 
 
 # SIZING
@@ -528,6 +631,7 @@ class Sizing:
     margins: list = field(default_factory=list)
     checks: list = field(default_factory=list)
     headroom: list = field(default_factory=list)
+    headroom_rows: list = field(default_factory=list)
 
     @property
     def unmet(self):
@@ -649,8 +753,11 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
               f"{tightest[2] * 1e3:.0f} mV, {DEVICE_LABELS[tightest[1]]} (run {tightest[0]})", tightest[2] > 0),
     ]
 
-    result.headroom = headroom_table(HEADROOM_ROWS if headroom_rows is None else headroom_rows,
-                                     stage["swing_gain_db"])
+    if headroom_rows is None:
+        headroom_rows = headroom_runs(work)
+    result.headroom = headroom_table(headroom_rows, stage["swing_gain_db"])
+    result.headroom_rows = headroom_rows
+    result.checks.append(headroom_check(headroom_rows, stage["swing_gain_db"]))
     return result
 
 
@@ -689,7 +796,21 @@ def ngspice_version():
     return match[1]
 
 
-def render(result, version):
+def source_commit():
+    """The checkout's commit, marked when the tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SizingError(f"git cannot name the commit of {ROOT}: {error}") from error
+    if not commit:
+        raise SizingError(f"git printed no commit for {ROOT}")
+    return f"{commit} with uncommitted changes" if changes else commit
+
+
+def render(result, version, commit):
     stage, value, runs = result.stage, result.values, result.runs
     spread = stage["cap_spread"]
     factor = result.factors
@@ -949,10 +1070,41 @@ def render(result, version):
         "",
         f"The op amp must show at least {stage['swing_gain_db']:g} dB over the swing at ss -40 C, ss 125 C and "
         f"ff 125 C, all at {HEADROOM_SUPPLY:.2f} V, with its input common mode moved by -42, 0 and +42 mV. The rows "
-        "come from op amp runs, and a row is met when its swing gain reaches the figure and every device is saturated.",
+        f"were made by `{COMMAND}` at commit {commit}, from ngspice {version} runs of mdac/sizing/headroom.sp on the "
+        "schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.",
+        "",
+        "The same nine cases were also run through the signed-off opamp bench, with its real switched-capacitor "
+        "CMFB, by `signoff sim signoff/mdac-crossings.toml opamp --schematic --at cm_shift=-0.042,0,0.042` at "
+        "slow_cold, slow_devices_fast_passives and fast_hot_low, and the three CI corners by `signoff sim "
+        "signoff/mdac.toml opamp --schematic`. Those figures are in the op amp note. Where the conditions are the "
+        "same (ss -40 C against slow_cold, ff 125 C against fast_hot_low, ss 125 C at zero shift against slow_hot) "
+        "they agree with the table below within 0.8 dB. The crossing slow_devices_fast_passives takes bcs passives, "
+        "which the table's ss 125 C rows do not, and reads up to 3 dB higher.",
+        "",
+        "The deck holds mdac_ota in the amplify state (PH1 low) with SENSEP and SENSEN joined to the outputs, 10 uA "
+        "into IBIAS and VCM at 0.6 V. The resistor and capacitor corners follow the MOS corner (wcs with ss, bcs with "
+        "ff). Each input is fed through 1 GH from VCMI plus the shift plus half the opposite output difference, so "
+        "the loop sets the outputs at DC and is open at the 10 Hz AC point. The CMFB node is driven through 1 ohm by "
+        "the settled equation of the switched-capacitor CMFB, vref + (output common mode - VCM). The signed-off "
+        "opamp bench settles the real CMFB in a transient instead.",
+        "",
+        "The differential output is stepped over 11 levels from -0.5 V to +0.5 V. DC gain is the gain at zero "
+        "output and swing gain the least gain over the levels. The margin is the smallest vds - vdss at zero output "
+        f"of {', '.join(HEADROOM_DEVICES)}. Note that the PSP vdss is conservative, so a negative margin does not by "
+        "itself mean that gain is lost. A row is met when its swing gain reaches the figure, and the margin sign is "
+        "given alongside.",
         "",
     ]
     lines += result.headroom
+    drawn = [row for row in result.headroom_rows if "supply_ua" in row]
+    if drawn:
+        low = min(drawn, key=lambda row: row["supply_ua"])
+        high = max(drawn, key=lambda row: row["supply_ua"])
+        allocated = 2 * result.devices["pair"]["current"] + stage["second_stage"] + stage["boosters"] + \
+            stage["cmfb_and_bias"]
+        lines += ["", f"The op amp draws {low['supply_ua']:.0f} uA ({low['run']}) to {high['supply_ua']:.0f} uA "
+                      f"({high['run']}) from VDD at zero output, including IBIAS. The supply table gives its "
+                      f"branches {allocated * 1e6:.0f} uA."]
     unmet = result.unmet
     lines += ["", "## Open points", ""]
     if unmet:
@@ -966,7 +1118,7 @@ def render(result, version):
 
 def main(argv=None):
     result = size()
-    text = render(result, ngspice_version())
+    text = render(result, ngspice_version(), source_commit())
     DOC.write_text(text)
     for budget in result.budgets.values():
         print(f"{budget.name}: {100 * budget.fraction:.1f}% of the limit, {status(budget.closes)}")

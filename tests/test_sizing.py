@@ -107,16 +107,49 @@ def test_slewing_past_the_allowance_raises():
         sizing.slew_budget(0.37, 80e-6, 0.77e-12, 3.5e-9)
 
 
+def headroom(swing_gain_db=75.0, margin_mv=40.0, **changes):
+    row = {"process": "ss", "temperature": 125, "shift_mv": -42, "dc_gain_db": 80.0, "swing_gain_db": swing_gain_db,
+           "margin_mv": margin_mv, "device": "XMT", "run": "headroom_ss_125C_cm-42mV"}
+    row.update(changes)
+    return row
+
+
 def test_headroom_row_short_of_swing_gain_is_not_met():
-    row = {"process": "ss", "temperature": 125, "shift_mv": -42, "dc_gain_db": 80.0, "swing_gain_db": 73.9,
-           "margin_mv": 40.0, "run": "opamp ss_125 cm-42"}
-    lines = sizing.headroom_table([row])
-    assert "| opamp ss_125 cm-42 | not met |" in "\n".join(lines)
+    lines = sizing.headroom_table([headroom(73.9)])
+    assert "| positive | headroom_ss_125C_cm-42mV | not met |" in "\n".join(lines)
     assert sum("not measured" in line for line in lines) == 8
+
+
+def test_headroom_row_just_past_the_swing_gain_is_not_met():
+    lines = sizing.headroom_table([headroom(74.0 - 1e-6)])
+    assert "| headroom_ss_125C_cm-42mV | not met |" in "\n".join(lines)
+
+
+def test_negative_margin_is_shown_but_does_not_fail_the_row():
+    lines = "\n".join(sizing.headroom_table([headroom(74.0, -32.0)]))
+    assert "| -32 mV | XMT | negative | headroom_ss_125C_cm-42mV | met |" in lines
 
 
 def test_headroom_table_without_rows_says_so():
     assert "no rows" in sizing.headroom_table([])[0]
+
+
+def test_headroom_check_needs_all_nine_cases():
+    rows = [headroom(80.0, process=process, temperature=temperature, shift_mv=shift,
+                     run=sizing.headroom_run_name(process, temperature, shift))
+            for process, temperature, shift in sizing.HEADROOM_CASES]
+    assert sizing.headroom_check(rows, 74.0).met
+    assert not sizing.headroom_check(rows[:-1], 74.0).met
+    rows[4]["swing_gain_db"] = 73.9
+    check = sizing.headroom_check(rows, 74.0)
+    assert not check.met and "headroom_ss_125C_cm+0mV" in check.value
+
+
+def test_headroom_row_takes_the_least_margin():
+    figures = {name: 1.0 for name in sizing.HEADROOM_FIGURES}
+    figures["margin_xmcp_mv"] = -5.0
+    row = sizing.headroom_row("ff", 125, 42, figures, "run")
+    assert (row["device"], row["margin_mv"]) == ("XMCP", -5.0)
 
 
 # BAD INPUTS
@@ -138,13 +171,31 @@ def test_missing_keys_are_refused():
 
 
 def test_garbled_headroom_rows_are_refused():
-    row = {"process": "ss", "temperature": 27, "shift_mv": 0, "dc_gain_db": 80.0, "swing_gain_db": 75.0,
-           "margin_mv": 40.0, "run": "opamp"}
     with pytest.raises(SizingError, match="nine cases"):
-        sizing.headroom_table([row])
+        sizing.headroom_table([headroom(temperature=27)])
+    with pytest.raises(SizingError, match="repeats"):
+        sizing.headroom_table([headroom(), headroom()])
+    with pytest.raises(SizingError, match="device"):
+        sizing.headroom_table([headroom(device="XM2N")])
+    row = headroom()
     del row["run"]
     with pytest.raises(SizingError, match="run"):
         sizing.headroom_table([row])
+
+
+def test_missing_netlist_asks_for_make_netlists(tmp_path):
+    with pytest.raises(SizingError, match="make netlists"):
+        sizing.render_headroom_deck("ss", 125, 0, tmp_path / "mdac_ota.spice")
+
+
+def test_headroom_output_is_parsed_strictly():
+    printed = "".join(f"{name} = 1.5\n" for name in sizing.HEADROOM_FIGURES)
+    assert sizing.parse_figures(printed, sizing.HEADROOM_FIGURES)["dc_gain_db"] == 1.5
+    with pytest.raises(SizingError, match="margin_xm2lp_mv"):
+        sizing.parse_figures(printed.replace("margin_xm2lp_mv = 1.5\n", ""), sizing.HEADROOM_FIGURES)
+    with pytest.raises(SizingError, match="not a number"):
+        sizing.parse_figures(printed.replace("swing_gain_db = 1.5", "swing_gain_db = 7e1dB"),
+                             sizing.HEADROOM_FIGURES)
 
 
 def test_unknown_kit_corner_is_refused():

@@ -8,10 +8,10 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds every layout and netlist from source into build/, then signs off the library with `signoff run` |
+| `make signoff` | builds every layout and netlist from source into build/, then signs off the library and the stage with `signoff run` |
 | `make test` | runs the tests |
 
-Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic and netgen are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells, `make check` runs the matching check on them, and `make benchmark` times the build against the kit's own PCells.
+Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic, netgen and xschem are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells and writes the schematic netlists, `make check` runs the matching check on them, and `make benchmark` times the build against the kit's own PCells.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending and is still unmet.
 
@@ -22,8 +22,8 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | loupgen/ | the library: rules, MOS rows, guard ring, capacitor array, primitives, netlists, the matching check, command line, benches of the reference cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for our own test inputs |
-| doc/ | the library datasheet, the comparator design study and the table of design review findings |
+| doc/ | the library datasheet, the op amp note, the stage sizing (generated), the comparator design study and the table of design review findings |
 | scripts/ | the build benchmark |
-| mdac/study/ | schematic-level studies for the stage, run by hand and not by CI |
+| mdac/ | the stage: sizing.py, xschem/ (schematics and their generator), benches/, and study/ with schematic-level studies run by hand and not by CI |
 
 Nothing in build/ is committed, and neither are GDS files, waveforms or extraction output.
