@@ -31,7 +31,7 @@ The plan asked for gain boosting of both cascodes (four boosters). The PMOS casc
 
 ## Results on the schematic
 
-Opamp bench (mdac/benches/opamp.sp) through `signoff sim signoff/mdac.toml opamp --schematic` at the three corners, and through signoff/mdac-crossings.toml at three crossings with the input common mode moved by -42, 0 and +42 mV (`--at cm_shift=-0.042,0,0.042`). All runs on the netlist of the commit that adds this note, signoff 1.6c.
+Opamp bench (mdac/benches/opamp.sp) through `signoff sim signoff/mdac.toml opamp --schematic` at the three corners, and through signoff/mdac-crossings.toml at three crossings with the input common mode moved by -42, 0 and +42 mV (`--at cm_shift=-0.042,0,0.042`). All runs used the netlist of commit c857cdb (later commits leave it unchanged), signoff 1.6c. The three corner rows were repeated, to the last printed digit, by the CI script on a clean clone of commit 5a28931.
 
 | Corner | CM shift | DC gain | Swing gain | Input CM error |
 |---|---|---|---|---|
