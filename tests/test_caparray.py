@@ -1,6 +1,5 @@
 from collections import Counter, defaultdict
 
-import klayout.db as kdb
 import pytest
 
 from loupgen import caparray as array, tech
