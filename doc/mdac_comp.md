@@ -66,3 +66,88 @@ Its mismatch run gave 355 mV sigma for the upper and 341 mV for the lower compar
 - The offset of candidate a is set mostly by the latch, whose imbalance reaches the input through the low gain of the triode stage. In one-off transients (not committed), a 10 mV shift on one latch PMOS gate moved the trip point by about 48 mV in the sizing above, and a shorter latch (0.15 um) raised that to more than 250 mV.
 - The same sizing decides too slowly. In a one-off transient at tt with 1 mV of overdrive, both latch nodes still sat near 0.51 V 3 ns after the clock edge, against a budget of about 1.2 ns (review case 7.2). Long latch devices lower the mismatch but slow regeneration, so the plain triode-input latch cannot meet offset and decision time together.
 - Candidate c keeps the threshold within 15 mV when the cascodes are weak against the input devices (small X and Y voltages keep the inputs in triode), but the same weak cascodes leave too little first-stage gain for the latch that follows. The next step is a first stage with more gain at small X and Y voltages (longer integration on smaller nodes, or a latch that starts only once the first stage has fallen), then offset over 40 samples and decision time at 1 mV of overdrive at every corner.
+
+## Capacitor-ratio comparator
+
+Following the ratio-threshold results above, we simulated a first comparator that sets the threshold with capacitors and decides with a StrongARM latch (see MDAC front stage and the loupgen library, section Comparators and sub-DAC). This is a schematic-level study with the kit's models and ideal clocks. The netlist, the testbench and the driver are in mdac/study/comparator_cap/ (comparator.spice, bench.sp and run.py), and every run writes its own folder under mdac/study/comparator_cap/runs/, which git ignores.
+
+### Circuit
+
+Each side has CIN (four cap_cmim units) and CREF (one unit), both with their top plates on one latch input. While CLKS is high the top plates are held at VCML through transmission gates (2 um NMOS, 4 um PMOS). While CLKB is high the CIN bottom plates follow the input and the CREF bottom plates sit on VCM. When CLKB falls, the two CIN bottom plates are shorted to each other, and the CREF bottom plates move to VREFA on the positive side and VREFB on the negative side. CLKL then fires a StrongARM latch: NMOS input pair (4 um / 0.4 um) on the top plates with a clocked NMOS tail, cross-coupled NMOS and PMOS (2 um / 0.2 um), and four reset PMOS on the latch and integration nodes. An inverter on each latch node drives OUTP and OUTN, which are both low in reset. No path draws static current.
+
+| Port | Function |
+|---|---|
+| VINP, VINN | stage input |
+| VCM | CREF bottom plates while CLKB is high |
+| VREFA, VREFB | CREF bottom plates after CLKB falls, positive and negative side |
+| VCML | top-plate level while CLKS is high |
+| CLKS | top plates held at VCML while high, falling edge is the sampling instant |
+| CLKB | bottom plates track while high, shorted and switched to the references while low |
+| CLKL | latch resets while low and decides on the rising edge |
+| OUTP, OUTN | OUTP high when VINP - VINN is above the threshold |
+
+The upper comparator takes VREFA = VREFP and VREFB = VREFN, the lower one the references swapped. Every switch is a kit transmission gate. The CIN short in particular is a plain transmission gate (80 um NMOS, 160 um PMOS), not the bootstrapped switch the stage needs, and the input switches are plain transmission gates as well. The complement of CLKB is made by one inverter in the cell (24 um / 48 um) that drives the short directly.
+
+The unit is a 9.08 um square, which gives 123.7 fF of area and 1.5 fF of fringe capacitance in the kit's cap_cmim model, 125.1 fF in all. Four units of CIN per side keep the top-plate parasitic small against the array, and five equal units can be placed in a common-centroid group.
+
+### VCML
+
+VCML is a fixed level of 0.8 V, chosen for the latch's speed at slow_cold. Near the trip point the top plates return to VCML, so VCML sets the input pair's gate voltage while the latch decides. Because the bottom-plate common mode and the reference common mode both stay at their tracking values, the top plates move only by the differential signal, about 0.24 V either way at full scale. At 0.8 V the top plates stay below VDD at 1.08 V, so neither reset transmission gate device turns on. We measured the decision time at slow_cold with the latch edge 0.3 ns after CLKB falls:
+
+| VCML | Decision time at slow_cold, 1 mV overdrive | Command |
+|---|---|---|
+| 0.7 V | 0.77 ns | `run.py --corners slow_cold --vcml 0.7` |
+| 0.8 V | 0.74 to 0.75 ns | `run.py --corners slow_cold` |
+| 0.9 V | 0.76 to 0.77 ns | `run.py --corners slow_cold --vcml 0.9` |
+
+### Testbench
+
+bench.sp runs the upper and lower comparator side by side, with 50 ohm per input side and 25 ohm on VREFP, VREFN and VCM. CLKS falls at 2.0 ns, CLKB at 2.1 ns, and CLKL rises at the time given by `--latch`. The trip point is found by bisection over the differential input in 14 steps, from -100 mV to 350 mV for the upper comparator and from -350 mV to 100 mV for the lower, reading the outputs at 5.9 ns. The decision time is then taken at the trip point plus and minus 1 mV of input, from the 50 % point of CLKL until one output is above 0.9 VDD and the other below 0.1 VDD. run.py runs every corner in its own folder with one ngspice thread and seed 1, and the mismatch samples at tt with `mos_tt_mismatch` and `cap_typ_mismatch` and seeds 1 to N.
+
+### Hand calculation
+
+With the top plates floating after CLKS falls, the differential top-plate voltage is
+
+    VTP - VTN = (CREF (VREFA - VREFB) - CIN (VINP - VINN)) / (CIN + CREF + CPAR)
+
+where CPAR is the latch input and switch capacitance on each top plate. The trip point is CREF (VREFA - VREFB) / CIN = 0.5 V / 4 = +125 mV for the upper comparator and -125 mV for the lower, independent of CPAR. CPAR only sets the gain to the latch, CIN / (CIN + CREF + CPAR). At zero input the hand value of the top-plate step is 125.1 fF x 0.5 V / (625.5 fF + CPAR), which is 100.0 mV without CPAR. Every corner measured 98.35 to 98.39 mV, which gives CPAR of about 10 fF and a gain of 0.79, so 1 mV at the input reaches the latch as 0.79 mV. The simulated trip points agree with the hand value in sign and magnitude to within 4 mV.
+
+### Results
+
+The latch edge was first placed 0.3 ns after CLKB falls. At slow_cold the 80 um short had not settled by then and the error grew with the input common mode, to 17.3 mV (upper) and 17.5 mV (lower) at 0.65 V (`run.py --corners slow_cold`). We therefore moved the latch edge to 0.5 ns after CLKB falls. Trip points with the latch at 2.6 ns, from `run.py --latch 2.6 --samples 40`, in mV:
+
+| Corner | CM | Upper trip | Error | Lower trip | Error | Decision time |
+|---|---|---|---|---|---|---|
+| tt | 0.55 V | 124.52 | 0.48 | -124.55 | 0.45 | 0.45 ns |
+| tt | 0.60 V | 124.49 | 0.51 | -124.52 | 0.48 | 0.45 ns |
+| tt | 0.65 V | 124.49 | 0.51 | -124.52 | 0.48 | 0.45 ns |
+| slow_hot | 0.55 V | 125.01 | 0.01 | -125.07 | 0.07 | 0.73 ns |
+| slow_hot | 0.60 V | 125.01 | 0.01 | -125.10 | 0.10 | 0.73 ns |
+| slow_hot | 0.65 V | 124.99 | 0.01 | -125.10 | 0.10 | 0.73 ns |
+| fast_cold | 0.55 V | 124.41 | 0.59 | -124.44 | 0.56 | 0.29 ns |
+| fast_cold | 0.60 V | 124.44 | 0.56 | -124.44 | 0.56 | 0.29 ns |
+| fast_cold | 0.65 V | 124.44 | 0.56 | -124.46 | 0.54 | 0.29 ns |
+| slow_cold | 0.55 V | 125.23 | 0.23 | -125.34 | 0.34 | 0.74 ns |
+| slow_cold | 0.60 V | 125.59 | 0.59 | -125.86 | 0.86 | 0.74 ns |
+| slow_cold | 0.65 V | 128.45 | 3.45 | -128.69 | 3.69 | 0.75 ns |
+
+The decision time is the worst of the four cases (both comparators, both sides of the trip point), and every case decided in the right direction. The largest threshold error is 3.7 mV at slow_cold and 0.65 V, which we attribute to the remaining settling of the short, because a short of twice the width removes most of it (below).
+
+Note that the latch edge 0.6 ns after the sampling instant and a decision time of 0.75 ns leave about 0.15 ns before PH2 rises at slow_cold, so the edge chain must not add delay. A short of twice the width (`--set ws=160u`) settled within the original 0.3 ns at slow_cold, with errors of 0.07 to 1.52 mV and decision times of 0.74 ns (`run.py --corners slow_cold --set ws=160u`). It has not been run at the other corners or with mismatch.
+
+The mismatch run of the same command had finished only seeds 1 to 8 and 11 to 15 (13 of 40) when these notes were written, read from runs/vcml0.8_latch2.6/sample_N/run.log at 0.60 V and tt:
+
+| Comparator | Samples | Mean trip | Sigma | Range |
+|---|---|---|---|---|
+| upper | 13 | 126.33 mV | 7.47 mV | 116.31 to 139.41 mV |
+| lower | 13 | -127.20 mV | 6.50 mV | -140.42 to -114.88 mV |
+
+Both are within the 12 mV target on these samples, but the 40-sample figure must be read from the finished run before it is quoted.
+
+### Not done
+
+- Layout and parasitic extraction. CPAR and the bottom-plate parasitics come from the schematic only.
+- The bootstrapped switches for the input and for the CIN short. Both are plain transmission gates here, so the aperture match with the stage's sampling network is not known.
+- The stage's own clock buffers. The clocks are ideal sources with fixed edges.
+- The sign-off comparator bench, the fast_hot_low crossing and the cap_wcs and cap_bcs corners.
+- Kickback onto a shared reference and input network with both comparators and the MDAC connected.
