@@ -135,14 +135,14 @@ The decision time is the worst of the four cases (both comparators, both sides o
 
 Note that the latch edge 0.6 ns after the sampling instant and a decision time of 0.75 ns leave about 0.15 ns before PH2 rises at slow_cold, so the edge chain must not add delay. A short of twice the width (`--set ws=160u`) settled within the original 0.3 ns at slow_cold, with errors of 0.07 to 1.52 mV and decision times of 0.74 ns (`run.py --corners slow_cold --set ws=160u`). It has not been run at the other corners or with mismatch.
 
-The mismatch run of the same command had finished only seeds 1 to 8 and 11 to 15 (13 of 40) when these notes were written, read from runs/vcml0.8_latch2.6/sample_N/run.log at 0.60 V and tt:
+The mismatch run of the same command (`run.py --latch 2.6 --samples 40`, seeds 1 to 40, mos_tt_mismatch and cap_typ_mismatch, tt, 0.60 V) gave:
 
 | Comparator | Samples | Mean trip | Sigma | Range |
 |---|---|---|---|---|
-| upper | 13 | 126.33 mV | 7.47 mV | 116.31 to 139.41 mV |
-| lower | 13 | -127.20 mV | 6.50 mV | -140.42 to -114.88 mV |
+| upper | 40 | 124.75 mV | 8.71 mV | 108.18 to 147.40 mV |
+| lower | 40 | -124.54 mV | 8.46 mV | -148.11 to -108.42 mV |
 
-Both are within the 12 mV target on these samples, but the 40-sample figure must be read from the finished run before it is quoted.
+Both sigmas are within the 12 mV target and the 20 mV limit. Three sigma plus the worst threshold error (3.7 mV) is about 30 mV, well inside the 125 mV correction range.
 
 ### Not done
 
