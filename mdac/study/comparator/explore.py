@@ -2,17 +2,17 @@
 import argparse
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ngspice_run import fill, run_deck  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent.parent
 WORK = ROOT / "build" / "study" / "comparator"
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CORNERS = {
     "tt": ("mos_tt", 1.2, 27),
     "slow_hot": ("mos_ss", 1.08, 125),
@@ -34,18 +34,11 @@ def candidate_text(candidate, overrides):
 
 def bisect(folder, candidate_spice, models, vdd, temp, seed, common_modes):
     """Upper and lower trip errors in mV at each common mode, from one ngspice run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "candidate.spice").write_text(candidate_spice)
-    deck = (HERE / "bisect.sp").read_text()
-    for key, value in (("MODELS", models), ("VDD", vdd), ("TEMP", temp), ("SEED", seed), ("COMMON_MODES", " ".join(common_modes))):
-        deck = deck.replace(key, str(value))
-    (folder / "bisect.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bisect.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=600)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    found = re.findall(r"^cm (\S+) trip_upper_mv = (\S+) trip_lower_mv = (\S+)$", result.stdout, re.MULTILINE)
-    if result.returncode or len(found) != len(common_modes):
+    values = {"MODELS": models, "VDD": vdd, "TEMP": temp, "SEED": seed, "COMMON_MODES": " ".join(common_modes)}
+    deck = fill((HERE / "bisect.sp").read_text(), values)
+    stdout = run_deck(folder, {"candidate.spice": candidate_spice, "bisect.sp": deck}, "bisect.sp", 600, "explore")
+    found = re.findall(r"^cm (\S+) trip_upper_mv = (\S+) trip_lower_mv = (\S+)$", stdout, re.MULTILINE)
+    if len(found) != len(common_modes):
         sys.exit(f"explore: bisection failed in {folder}, see run.log")
     return [(float(upper) - NOMINAL, float(lower) + NOMINAL) for _, upper, lower in found]
 

@@ -2,15 +2,15 @@
 import argparse
 import os
 import re
-import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ngspice_run import fill, run_deck  # noqa: E402
+
 HERE = Path(__file__).resolve().parent
-SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CORNERS = {
     "tt": ("mos_tt", 1.2, 27),
     "slow_hot": ("mos_ss", 1.08, 125),
@@ -32,24 +32,16 @@ def cell_text(overrides):
 
 
 def simulate(folder, cell, models, caps, vdd, temp, seed, vcml, latch, common_modes, decide):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    (folder / "comparator.spice").write_text(cell)
-    deck = (HERE / "bench.sp").read_text()
     values = {"MODELS": models, "CAPLIB": caps, "VDD": vdd, "TEMP": temp, "SEED": seed, "VCML": vcml,
               "COMMON_MODES": " ".join(common_modes), "STEPS": STEPS, "DECIDE": int(decide), "LATCH": f"{latch}n"}
-    for key, value in values.items():
-        deck = deck.replace(key, str(value))
-    (folder / "bench.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=1800)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    trips = re.findall(r"^cm (\S+) trip_upper_mv = (\S+) trip_lower_mv = (\S+)$", result.stdout, re.MULTILINE)
-    if result.returncode or len(trips) != len(common_modes):
+    deck = fill((HERE / "bench.sp").read_text(), values)
+    stdout = run_deck(folder, {"comparator.spice": cell, "bench.sp": deck}, "bench.sp", 1800, "run")
+    trips = re.findall(r"^cm (\S+) trip_upper_mv = (\S+) trip_lower_mv = (\S+)$", stdout, re.MULTILINE)
+    if len(trips) != len(common_modes):
         sys.exit(f"run: simulation failed in {folder}, see run.log")
-    divider = re.search(r"^divider step_upper_mv = (\S+) step_lower_mv = (\S+) step_at_latch_mv = (\S+)$", result.stdout, re.MULTILINE)
+    divider = re.search(r"^divider step_upper_mv = (\S+) step_lower_mv = (\S+) step_at_latch_mv = (\S+)$", stdout, re.MULTILINE)
     decisions = re.findall(r"^cm (\S+) overdrive (\S+) decide_upper_ns = (\S+) decide_lower_ns = (\S+) "
-                           r"out_upper = (\S+) out_lower = (\S+) settle_upper_mv = (\S+)$", result.stdout, re.MULTILINE)
+                           r"out_upper = (\S+) out_lower = (\S+) settle_upper_mv = (\S+)$", stdout, re.MULTILINE)
     return {
         "trips": [(float(upper), float(lower)) for _, upper, lower in trips],
         "divider": tuple(float(v) for v in divider.groups()),
