@@ -1,0 +1,182 @@
+Trip points and decision time of the upper and lower mdac_comp
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.6
+Vrefp vrefp 0 0.85
+Vrefn vrefn 0 0.35
+Vcml vcml 0 0.4
+
+* INPUTS
+* Each comparator has its own differential input about the common mode vic, through 50 ohm a side.
+Vic ic 0 0.6
+Vdu du 0 0.125
+Vdl dl 0 -0.125
+Epu inpus ic du 0 0.5
+Enu innus ic du 0 -0.5
+Epl inpls ic dl 0 0.5
+Enl innls ic dl 0 -0.5
+Rpu inpus inpu 50
+Rnu innus innu 50
+Rpl inpls inpl 50
+Rnl innls innl 50
+
+* CLOCK
+* CLK is PH1E. It falls at 0.2 ns (50 % at 0.225 ns), and PH2 rises 1.5 ns later, at 1.725 ns.
+Vclk clk 0 pulse({vdd} 0 0.2n 50p 50p 10n 20n)
+
+* COMPARATORS
+XU inpu innu vcm vrefp vrefn vcml clk outpu outnu vdd 0 mdac_comp
+XL inpl innl vcm vrefn vrefp vcml clk outpl outnl vdd 0 mdac_comp
+
+* VALID LEVELS
+* Positive once the expected output is above 90 % of VDD and the other below 10 %.
+Bhu hu 0 V = min(v(outpu) - 0.9 * v(vdd), 0.1 * v(vdd) - v(outnu))
+Blu lu 0 V = min(v(outnu) - 0.9 * v(vdd), 0.1 * v(vdd) - v(outpu))
+Bhl hl 0 V = min(v(outpl) - 0.9 * v(vdd), 0.1 * v(vdd) - v(outnl))
+Bll ll 0 V = min(v(outnl) - 0.9 * v(vdd), 0.1 * v(vdd) - v(outpl))
+
+.control
+set cms = ( 0.55 0.60 0.65 )
+let nominal = 0.125
+let span = 0.1
+let steps = 12
+let deadline = 1.725n
+let tend = 2.7n
+let worst_error = 0
+let worst_decision = 0
+let least_slack = 1
+let worst_settle = 0
+
+let index = 0
+foreach c $cms
+  alter vic dc = $c
+
+* BISECTION
+* A step is decided by the sign of the outputs at the end of the run, about 1 ns after PH2 rise, so that
+* the tiny overdrives of the last steps are resolved; outputs still apart by less than VDD/2 there
+* leave the step undecided, and the run prints no trip point.
+  let lou = nominal - span
+  let hiu = nominal + span
+  let lol = -nominal - span
+  let hil = -nominal + span
+  let step = 0
+  let undecided = 0
+  while step < steps
+    let midu = (lou + hiu) / 2
+    let midl = (lol + hil) / 2
+    alter vdu dc = $&midu
+    alter vdl dc = $&midl
+    tran 10p 2.7n
+    meas tran supply find v(vdd) at=2.7n
+    meas tran pu find v(outpu) at=2.7n
+    meas tran nu find v(outnu) at=2.7n
+    meas tran pl find v(outpl) at=2.7n
+    meas tran nl find v(outnl) at=2.7n
+    if abs(pu - nu) < supply / 2
+      let undecided = undecided + 1
+    end
+    if abs(pl - nl) < supply / 2
+      let undecided = undecided + 1
+    end
+    if pu > nu
+      let hiu = midu
+    else
+      let lou = midu
+    end
+    if pl > nl
+      let hil = midl
+    else
+      let lol = midl
+    end
+    let step = step + 1
+    destroy $curplot
+  end
+  if undecided > 0
+    echo "cm $c: $&undecided bisection steps left undecided"
+    quit 1
+  end
+  let tripu = (lou + hiu) / 2
+  let tripl = (lol + hil) / 2
+  let tripu_mv = 1000 * tripu
+  let tripl_mv = 1000 * tripl
+  echo "cm $c trip_upper_mv = $&tripu_mv trip_lower_mv = $&tripl_mv"
+  let erru = 1000 * abs(tripu - nominal)
+  let errl = 1000 * abs(tripl + nominal)
+  if erru > worst_error
+    let worst_error = erru
+  end
+  if errl > worst_error
+    let worst_error = errl
+  end
+  if index = 1
+    let offset_upper = 1000 * (tripu - nominal)
+    let offset_lower = 1000 * (tripl + nominal)
+  end
+
+* DECISION AT 1 MV OVERDRIVE
+* Below the trip point OUTN must become valid, above it OUTP. A run whose outputs never reach valid
+* levels keeps the end of the run as its time, which is later than PH2 rise.
+  let side = -1
+  while side < 2
+    let du = tripu + side * 1m
+    let dl = tripl + side * 1m
+    alter vdu dc = $&du
+    alter vdl dc = $&dl
+    tran 10p 2.7n
+    meas tran supply find v(vdd) at=2.7n
+    let half = supply / 2
+    meas tran latchu when v(xu.clkl)=$&half rise=1
+    meas tran latchl when v(xl.clkl)=$&half rise=1
+    let validu = tend
+    let validl = tend
+    if side > 0
+      meas tran validu when v(hu)=0 rise=1
+      meas tran validl when v(hl)=0 rise=1
+    else
+      meas tran validu when v(lu)=0 rise=1
+      meas tran validl when v(ll)=0 rise=1
+    end
+    let decideu = 1e9 * (validu - latchu)
+    let decidel = 1e9 * (validl - latchl)
+    let slacku = 1e9 * (deadline - validu)
+    let slackl = 1e9 * (deadline - validl)
+    echo "cm $c overdrive $&side decide_upper_ns = $&decideu decide_lower_ns = $&decidel slack_upper_ns = $&slacku slack_lower_ns = $&slackl"
+    if decideu > worst_decision
+      let worst_decision = decideu
+    end
+    if decidel > worst_decision
+      let worst_decision = decidel
+    end
+    if slacku < least_slack
+      let least_slack = slacku
+    end
+    if slackl < least_slack
+      let least_slack = slackl
+    end
+
+* SETTLING AT THE LATCH EDGE
+* The bottom-plate residues at the latch edge, referred to the input: the CIN short's and a quarter
+* of the CREF steps'.
+    meas tran bipu find v(xu.bip) at=$&latchu
+    meas tran binu find v(xu.bin) at=$&latchu
+    meas tran brpu find v(xu.brp) at=$&latchu
+    meas tran brnu find v(xu.brn) at=$&latchu
+    let settle = 1000 * abs((bipu - binu) + (brpu - brnu - 0.5) / 4)
+    if settle > worst_settle
+      let worst_settle = settle
+    end
+    destroy $curplot
+    let side = side + 2
+  end
+  let index = index + 1
+end
+
+echo "threshold_error_mv = $&worst_error"
+echo "offset_upper_mv = $&offset_upper"
+echo "offset_lower_mv = $&offset_lower"
+echo "decision_ns = $&worst_decision"
+echo "decision_slack_ns = $&least_slack"
+echo "settle_error_mv = $&worst_settle"
+.endc
+.end
