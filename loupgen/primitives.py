@@ -1,4 +1,4 @@
-from . import caparray as array, rows, spice, tech
+from . import blocks, caparray as array, rows, spice, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
@@ -42,7 +42,7 @@ class Primitive:
 
 
 def check_count(parameter, value, least=2, step=2):
-    if not isinstance(value, int) or value < least or value % step:
+    if isinstance(value, bool) or not isinstance(value, int) or value < least or value % step:
         raise ParameterError(parameter, f"{value!r} cannot be drawn; it must be a whole number of at least {least}"
                                         + (f" and a multiple of {step}" if step > 1 else ""))
 
@@ -120,6 +120,29 @@ def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT)
     device_list = [rows.Device("A", "D1", "G1", "S"), rows.Device("B", "D2", "G2", "S")]
     ports = ["G1", "G2", "D1", "D2", "S"] + ([body] if body != "S" else [])
     return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, body, ports, "diffpair"))
+
+
+def block(name, kind, w, l, devices, kit=tech.KIT):
+    """Unmatched devices of one kind and size; devices holds (name, drain, gate, source, fingers) tuples, and
+    each device stands on its own diffusion between two tied-off dummies."""
+    check_kit(kit)
+    check_device(kind, w, l)
+    blocks.check_devices(devices)
+    rail = RAILS[kind]
+    ports = blocks.port_order(devices, rail)
+    return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ports))
+
+
+def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
+    """NMOS or PMOS switch between A (source) and B (drain) with gate G, built as a block of one device."""
+    check_kit(kit)
+    check_device(kind, w, l)
+    check_count("fingers", fingers, least=1, step=1)
+    if not isinstance(dummies, bool):
+        raise ParameterError("dummies", f"{dummies!r} must be True or False")
+    rail = RAILS[kind]
+    devices = [("M", "B", "G", "A", fingers)]
+    return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ["A", "B", "G", rail], dummies))
 
 
 def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):

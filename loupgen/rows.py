@@ -63,7 +63,7 @@ class Block:
     devices: list
     body: str
     ports: list
-    family: str  # the primitive, mirror or diffpair
+    family: str | None  # mirror or diffpair; None for an unmatched block, which gets no marker
 
     def segment_width(self, segment):
         return END_COLUMN + segment.fingers * (self.l + COLUMN_PITCH)
@@ -94,7 +94,8 @@ def draw_row(drawing, block, row, y_activ, gate_tracks, column_tracks):
     contacts = contact_rows(w)
     for segment in row.segments:
         activ = drawing.box(tech.ACTIV, x, y_activ, x + block.segment_width(segment), y_activ + w)
-        drawing.mark(activ, block.family)
+        if block.family:
+            drawing.mark(activ, block.family)
         centre = x + END_COLUMN // 2
         for index, net in enumerate(segment.columns):
             for y in contacts:
@@ -196,6 +197,11 @@ def build(block):
 
     # NET STRAPS
     # Every net gets a Metal3 strap left of the ring, and its tracks run on Metal2 from the strap to their last via.
+    # A block without dummies may leave the body on no gate or column, so the body then gets a track of its own
+    # on the ring's bottom side, clear of the tracks inside the ring.
+    x_ring = ring_left + ring_width // 2
+    if not any(t.net == block.body for t in tracks):
+        tracks.append(Track(block.body, ring.bottom + ring_width // 2, [x_ring]))
     nets = list(block.ports) + [t.net for t in tracks if t.net not in block.ports]
     order = list(dict.fromkeys(nets))
     strap_x = {}
@@ -208,7 +214,6 @@ def build(block):
         drawing.box(tech.METAL2, x_strap - VIA_END, track.y - half, right, track.y + half)
         drawing.via(tech.VIA2, x_strap, track.y)
         if track.net == block.body:
-            x_ring = ring_left + ring_width // 2
             drawing.via(tech.VIA1, x_ring, track.y)
     for net in order:
         ys = [t.y for t in tracks if t.net == net]
@@ -222,8 +227,6 @@ def build(block):
         drawing.box(tech.METAL3, x - half, bottom, x + half, top)
         if net in block.ports:
             drawing.pin("Metal3", net, x - half, bottom, x + half, top)
-    if not any(t.net == block.body for t in tracks):
-        raise AssertionError(f"body net {block.body} has no track to reach the ring")
     return drawing
 
 

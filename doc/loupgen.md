@@ -1,6 +1,6 @@
 # loupgen library
 
-loupgen draws matched MOS structures and MIM capacitor arrays for IHP SG13G2 with klayout.db and writes each cell's netlist from the parameters it was drawn from, not from the geometry, so LVS compares the drawing with the intent. Every coordinate is on the 5 nm grid, and every rule value the generators use is in loupgen/tech.py or loupgen/caparray.py with the kit's rule name beside it. The devices are the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
+loupgen draws matched MOS structures, MIM capacitor arrays and blocks of unmatched MOS devices for IHP SG13G2 with klayout.db and writes each cell's netlist from the parameters it was drawn from, not from the geometry, so LVS compares the drawing with the intent. Every coordinate is on the 5 nm grid, and every rule value the generators use is in loupgen/tech.py or loupgen/caparray.py with the kit's rule name beside it. The devices are the kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim.
 
 ## Drawing
 
@@ -17,7 +17,7 @@ A primitive is built from rows of fingers of one kind and size.
 
 A PMOS block is covered by one pSD box over all its fingers and gate heads, and its NWell is the ring's well.
 
-Every row's Activ carries a GDS property (attribute 1, "loupgen mirror" or "loupgen diffpair"), and every MIM of an array carries "loupgen caparray". The matching check uses it to find the matched groups, and nothing else.
+Every row's Activ of a mirror or pair carries a GDS property (attribute 1, "loupgen mirror" or "loupgen diffpair"), and every MIM of an array carries "loupgen caparray". The matching check uses it to find the matched groups, and nothing else. Blocks and switches are not matched groups, so their rows carry no property.
 
 ## Capacitor array
 
@@ -52,6 +52,38 @@ The library refuses, with an error that names the parameter, and draws nothing f
 
 A build writes the GDS and the netlist to temporary names and renames both only when both are complete, so a failed build leaves no partial file.
 
+## Block and switch
+
+A block holds MOS devices of one kind and size that are not matched to each other, such as latch devices, clock inverters and switches. It is drawn with the same rows, tracks, guard ring and Metal3 straps as a mirror.
+
+- Every device stands on its own diffusion segment, and the segments are placed left to right in the order given, 0.3 um apart, in one row.
+- A device's fingers alternate source and drain columns, starting with a source (S D S D ...), so a device with an even finger count ends on its source and one with an odd count ends on its drain.
+- Each segment has a dummy finger at both ends, with its gate on the rail and both columns on the segment's end net, so LVS drops it.
+- The body is the rail of the kind (VSS for NMOS, VDD for PMOS), tied to the guard ring.
+- Every net is a port with a Metal3 pin. The ports are the nets in the order they first appear in the device list (drain, gate, then source of each device), with the rail last.
+- The netlist has one line a device with ng=1 and m set to its finger count, and one line a dummy.
+
+A switch is a block of one device (M) with its source on A, its drain on B and its gate on G. Because a switch is not matched, its end dummies can be dropped with dummies=False to save area. This shortens the row by l + 0.38 um at each end. Without dummies the body may reach no finger, and it then gets its own Metal2 track to the bottom-left corner of the ring.
+
+| Primitive | Parameters | Ports |
+|---|---|---|
+| block | kind (nmos, pmos), w, l, devices as (name, drain, gate, source, fingers) | the device nets, then the rail |
+| switch | kind (nmos, pmos), w, l, fingers, dummies (default True) | A, B, G, the rail |
+
+A block with many devices is one long row, because rows are not folded yet. The transmission gate is not drawn as a primitive. It will be composed from an NMOS and a PMOS switch.
+
+Besides the refusals that every MOS primitive shares (listed under Primitives), a block refuses, naming the parameter devices:
+
+- an empty device list, or a device that is not a tuple of five values;
+- a finger count that is not a whole number of at least 1;
+- two devices with one name, compared without case because SPICE names are case-blind;
+- a device named dummy, or dummy followed by digits, because those names are kept for the end dummies;
+- a device or net name that is empty, not a string or holds a space.
+
+A switch refuses a finger count that is not a whole number of at least 1 (naming fingers), a dummies value other than True or False, and a kind other than nmos and pmos, which includes a transmission gate.
+
+The matching check does not judge blocks and switches. It fails a file in which no cell carries a marker ("no matched group"), so `make check` is given only the GDS files of the matched reference cells, listed as MATCHED in the Makefile, and a test keeps that list equal to the reference cells that carry a marker.
+
 ## Reference cells
 
 `loupgen build` writes build/gds/NAME.gds and build/spice/NAME.spice for each reference cell.
@@ -63,8 +95,10 @@ A build writes the GDS and the netlist to temporary names and renames both only 
 | lg_pair_n | NMOS pair, 2 um / 1 um fingers, 8 a half | ABAB BABA | G1 G2 D1 D2 S VSS | 194.5 um2 |
 | lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 166.2 um2 |
 | lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6188 um2 |
+| lg_switch | NMOS switch, 2 um / 0.13 um fingers, 4 fingers | dummy, 4 fingers, dummy | A B G VSS | 40.7 um2 |
+| lg_block | PMOS block, 2 um / 0.13 um fingers, MA (OUTA IN VDD) 2 fingers, MB (OUTB OUTA VDD) 3, MC (VDD IN OUTB) 1 | one segment a device, a dummy at both ends of each | OUTA IN OUTB VDD | 86.7 um2 |
 
-They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all five cells. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
+They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all seven cells. The switch and block cells have no bench. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
 
 ## Benches
 
@@ -101,6 +135,17 @@ By hand, a 9.08 um unit is 1.5 fF/um2 x 82.45 um2 + 0.04 fF/um x 36.32 um = 125.
 
 The remaining mirror error and the lg_pair_n offset come from wire resistance, since both fall to a few ppm with capacitance-only extraction. The common-source track of a one-row pair is fed from the strap on the left, so the A and B units see slightly different source resistance. The cross pattern of lg_pair_p balances this in both directions.
 
+### Block and switch
+
+The switch and block cells come from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c), run in a working tree based on commit c016fb9, which ended in SIGNOFF PASS. They have no bench, so only the drawn checks judge them.
+
+| Cell | DRC | LVS | Extraction |
+|---|---|---|---|
+| lg_switch | no violation | 3 devices and 4 ports match | 6.0 fF and 50 resistors of wiring |
+| lg_block | no violation | 9 devices and 4 ports match | 12.5 fF and 72 resistors of wiring |
+
+The reference cells do not cover a switch without dummies, so DRC, LVS and extraction were also run once with signoff on cells that are not kept in the repository: a 4-finger NMOS and a 3-finger PMOS switch without dummies (2 um / 0.13 um), a one-finger PMOS switch of 0.3 um / 0.13 um, and an NMOS block of 0.5 um / 0.5 um fingers with four devices of 1, 1, 2 and 5 fingers, one of them diode-connected and one with its gate on VDD. All four passed. Without dummies the 4-finger NMOS switch takes 34.0 um2 against the 40.7 um2 of lg_switch.
+
 ### Mirror output conductance
 
 In its second operating point the mirror bench holds the output of lg_mirror_n 0.3 V above its input and that of lg_mirror_p 0.3 V below, so that the output devices stay in saturation. The figure (ratio_error_offset_pct) has no limit and no spec row. `signoff sim` prints it on the console and in each run's log, but does not write it to spec/values.csv, which holds spec rows only.
@@ -131,7 +176,7 @@ As a hand estimate, one kit NMOS finger (2 um / 1 um) at the mirror's 10 uA a fi
 
 A unit whose two plates are on one net is a dummy. Each violation is printed as CELL: RULE: message at (x, y) um, with the worst centroid figure of each array and pair. The exit status is 0 only when at least one group was judged and nothing failed, 1 for violations, and 2 for a file that cannot be judged (missing, not GDS, cut short, no marked cell, an unknown marker, a marked cell with no devices or units).
 
-CI runs it on the reference cells (`make check`), and signoff/loupgen.toml plants two faults that it must catch: guard_ring_removed (MOS blocks drawn without their ring, checked on lg_pair_n, must print "guard ring") and dummies_removed (the array drawn without its dummy ring, checked on lg_caps, must print "dummy"). Both were caught in the sign-off runs above.
+CI runs it on the matched reference cells (`make check`), and signoff/loupgen.toml plants two faults that it must catch: guard_ring_removed (MOS blocks drawn without their ring, checked on lg_pair_n, must print "guard ring") and dummies_removed (the array drawn without its dummy ring, checked on lg_caps, must print "dummy"). Both were caught in the sign-off runs above.
 
 ## Build time
 
