@@ -22,7 +22,10 @@ netlists:
 	mkdir -p build/spice $(HOME)/.xschem
 	cd mdac/xschem && xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(CURDIR)/build/spice mdac_ota.sch
+	cd mdac/xschem && xschem -q -x -n -s --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/spice mdac_comp.sch
 	test -s build/spice/mdac_ota.spice
+	test -s build/spice/mdac_comp.spice
 
 check: views
 	$(PYTHON) -m loupgen.cli check build/gds/*.gds
