@@ -30,6 +30,13 @@ PLATE_BUS_PITCH = 1000
 DUMMY_NET = "VSS"
 SMALLEST = 2 * MIM_OVER_VMIM + VMIM_SIZE  # one Vmim with its enclosure
 
+# PIN ACCESS
+ACCESS_WIDTH = 2000  # TopMetal1 risers
+STRIP_WIDTH = 300  # Metal5 strips of the top plates, narrow to keep their crossings of the plate buses small
+STRIP_PAD = TOPVIA_SIZE + 2 * tech.M5_OVER_TOPVIA
+ACCESS_DEPTH = 1750  # lowest plate bus centre to the array's bottom edge
+PIN_LENGTH = 1000
+
 
 @dataclass
 class Unit:
@@ -189,17 +196,21 @@ def build(name, groups, unit, tops):
             draw_topvias(drawing, x, drawing_y)
 
     # TOP PLATE BUSES
-    first_x, last_x = pitch - strap_half, columns * pitch + strap_half
-    drawing.box(tech.TOPMETAL1, first_x, up_bus, last_x, up_bus + BUS_WIDTH)
-    drawing.pin("TopMetal1", nets[0], first_x, up_bus, last_x, up_bus + BUS_WIDTH)
+    # The upper bus runs on past the right dummy column to a TopMetal1 riser clear of that column's strap.
+    right_x = (columns + 1) * pitch + strap_half + TM1_SPACE + ACCESS_WIDTH // 2
+    first_x = pitch - strap_half
+    drawing.box(tech.TOPMETAL1, first_x, up_bus, right_x + ACCESS_WIDTH // 2, up_bus + BUS_WIDTH)
+    via_y = down_bus + BUS_WIDTH // 2
+    drawing.box(tech.TOPMETAL1, right_x - ACCESS_WIDTH // 2, via_y - BUS_WIDTH // 2, right_x + ACCESS_WIDTH // 2,
+                up_bus + BUS_WIDTH)
+    strips = {nets[0]: right_x}
     if len(nets) == 2:
         inner = [c + 1 for c, net in enumerate(order) if net == nets[1]]
         left, right = min(inner) * pitch - strap_half, max(inner) * pitch + strap_half
         drawing.box(tech.TOPMETAL1, left, down_bus, right, down_bus + BUS_WIDTH)
-        drawing.pin("TopMetal1", nets[1], left, down_bus, right, down_bus + BUS_WIDTH)
+        strips[nets[1]] = tech.snap((columns + 1) * pitch / 2)
     left, right = -strap_half, (columns + 1) * pitch + strap_half
     drawing.box(tech.TOPMETAL1, left, dummy_bus, right, dummy_bus + BUS_WIDTH)
-    drawing.pin("TopMetal1", DUMMY_NET, left, dummy_bus, right, dummy_bus + BUS_WIDTH)
 
     # BOTTOM PLATE LINES
     # Each active column carries one Metal4 line a group under its units, mirrored in the partner column;
@@ -209,7 +220,6 @@ def build(name, groups, unit, tops):
     line_bottom = min(bus_y.values()) - PLATE_BUS_WIDTH // 2 - LINE_PITCH // 2
     line_top = height * pitch
     seen = set()
-    line_x = {g: [] for g in group_names}
     for index, net in enumerate(order):
         column = index + 1
         members = list(dict.fromkeys(u.group for u in units if u.column == column and u.group))
@@ -219,21 +229,40 @@ def build(name, groups, unit, tops):
         seen.add(net)
         for slot, group in enumerate(members):
             x = column * pitch + tech.snap((slot - (len(members) - 1) / 2) * LINE_PITCH)
-            line_x[group].append(x)
             drawing.box(tech.METAL4, x - LINE_WIDTH // 2, line_bottom, x + LINE_WIDTH // 2, line_top)
             for u in units:
                 if u.column == column and u.group == group:
                     _, y = centre(u.row, u.column)
                     drawing.via(tech.VIA4, x, y - u.side // 2 - VIA4_FROM_MIM - tech.VIA_SIZE // 2)
             drawing.via(tech.VIA3, x, bus_y[group])
-    bus_left = -pitch // 2
-    bus_right = max(max(xs) for xs in line_x.values()) + PLATE_BUS_PITCH
-    for group, y in bus_y.items():
-        half = PLATE_BUS_WIDTH // 2
-        drawing.box(tech.METAL3, bus_left, y - half, bus_right, y + half)
-        drawing.pin("Metal3", group.upper(), bus_left, y - half, bus_left + PLATE_BUS_PITCH, y + half)
+
+    # PIN ACCESS
+    # Every port drops to a pin at the bottom edge. A higher plate bus reaches further left than every bus
+    # below it, so its Metal3 riser passes clear of them. Both top plates cross the plate buses on equal Metal5
+    # strips (the lower one in the middle, under the dummy bus), so each top plate crosses every group alike.
+    edge = min(bus_y.values()) - ACCESS_DEPTH
+    half = PLATE_BUS_WIDTH // 2
+    bus_right = right_x + 2 * PLATE_BUS_PITCH
+    pins = {}
+    for index, (group, y) in enumerate(bus_y.items()):
+        x = -pitch // 2 - (len(bus_y) - 1 - index) * PLATE_BUS_PITCH
+        drawing.box(tech.METAL3, x - half, y - half, bus_right, y + half)
+        drawing.box(tech.METAL3, x - half, edge, x + half, y + half)
+        pins[group.upper()] = ("Metal3", x - half, x + half)
+    for net, x in strips.items():
+        pad = STRIP_PAD // 2
+        drawing.box(tech.TOPVIA1, x - TOPVIA_SIZE // 2, via_y - TOPVIA_SIZE // 2, x + TOPVIA_SIZE // 2,
+                    via_y + TOPVIA_SIZE // 2)
+        drawing.box(tech.METAL5, x - pad, via_y - pad, x + pad, via_y + pad)
+        drawing.box(tech.METAL5, x - STRIP_WIDTH // 2, edge, x + STRIP_WIDTH // 2, via_y)
+        pins[net] = ("Metal5", x - STRIP_WIDTH // 2, x + STRIP_WIDTH // 2)
+    drawing.box(tech.TOPMETAL1, -ACCESS_WIDTH // 2, edge, ACCESS_WIDTH // 2, dummy_bus + BUS_WIDTH)
+    pins[DUMMY_NET] = ("TopMetal1", -ACCESS_WIDTH // 2, ACCESS_WIDTH // 2)
 
     ports = nets + [g.upper() for g in group_names] + [DUMMY_NET]
+    for net in ports:
+        metal, left, right = pins[net]
+        drawing.pin(metal, net, left, edge, right, edge + PIN_LENGTH)
     return drawing, ports, units
 
 

@@ -1,6 +1,20 @@
-from .primitives import caparray, diffpair, mirror
+from .primitives import caparray, compose, diffpair, mirror
 
 UNIT_125F = 9080  # side of a 125.1 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um, on Magic's 10 nm grid
+
+
+def compose_reference():
+    """A pair whose tail is a mirror output and whose gates are the top plates of a two-group array."""
+    tail = mirror("lg_compose_mirror", "nmos", w=2000, l=1000, fingers=4, ratios=(1,))
+    pair = diffpair("lg_compose_pair", "nmos", w=2000, l=1000, fingers=4, pattern="abba")
+    caps = caparray("lg_compose_caps", {"b1": 2, "b2": 2}, 5000, {"b1": "TOP1", "b2": "TOP2"})
+    parts = [
+        ("TAIL", tail, {"IN": "BIAS", "OUT": "TAIL", "VSS": "VSS"}),
+        ("PAIR", pair, {"G1": "IN1", "G2": "IN2", "D1": "OUT1", "D2": "OUT2", "S": "TAIL", "VSS": "VSS"}),
+        ("CAPS", caps, {"TOP1": "IN1", "TOP2": "IN2", "B1": "B1", "B2": "B2", "VSS": "VSS"}),
+    ]
+    return compose("lg_compose", parts, ["IN1", "IN2", "OUT1", "OUT2", "BIAS", "B1", "B2", "VSS"])
+
 
 REFERENCE = {
     "lg_mirror_n": lambda: mirror("lg_mirror_n", "nmos", w=2000, l=1000, fingers=2, ratios=(2,)),
@@ -9,4 +23,5 @@ REFERENCE = {
     "lg_pair_p": lambda: diffpair("lg_pair_p", "pmos", w=2000, l=500, fingers=8, pattern="cross", body="S"),
     "lg_caps": lambda: caparray("lg_caps", {"cs_p": 4, "cf_p": 4, "cs_n": 4, "cf_n": 4}, UNIT_125F,
                                 {"cs_p": "TOP_P", "cf_p": "TOP_P", "cs_n": "TOP_N", "cf_n": "TOP_N"}),
+    "lg_compose": compose_reference,
 }

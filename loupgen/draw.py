@@ -1,6 +1,15 @@
+from dataclasses import dataclass
+
 import klayout.db as kdb
 
 from . import tech
+
+
+@dataclass
+class Pin:
+    net: str
+    metal: str
+    box: tuple  # (x0, y0, x1, y1) in nm, as drawn on the pin datatype
 
 
 class Drawing:
@@ -39,10 +48,10 @@ class Drawing:
 
     def pin(self, metal, net, x0, y0, x1, y1):
         layer, _ = tech.METALS[metal]
-        self.box((layer, tech.PIN_DATATYPE), x0, y0, x1, y1)
+        box = self.box((layer, tech.PIN_DATATYPE), x0, y0, x1, y1).box
         text = kdb.Text(net, kdb.Trans(kdb.Point(tech.snap((x0 + x1) / 2), tech.snap((y0 + y1) / 2))))
         self.cell.shapes(self.layer((layer, tech.TEXT_DATATYPE))).insert(text)
-        self.pins.append((net, metal))
+        self.pins.append(Pin(net, metal, (box.left, box.bottom, box.right, box.top)))
 
     def bbox(self):
         return self.cell.bbox()

@@ -1,4 +1,4 @@
-from . import caparray as array, rows, spice, tech
+from . import caparray as array, compose as composition, rows, spice, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
@@ -145,3 +145,9 @@ def caparray(name, groups, unit, tops, kit=tech.KIT):
     check_kit(kit)
     drawing, ports, units = array.build(name, groups, unit, tops)
     return Primitive(name, ports, drawing, array.netlist(name, ports, groups, tops, units))
+
+
+def compose(name, parts, ports, kit=tech.KIT):
+    """Primitives side by side in one cell, wired below them on a Metal4 channel; parts lists (instance name,
+    primitive, connections from its ports to nets of the cell)."""
+    return composition.compose(name, parts, ports, kit)

@@ -58,17 +58,25 @@ NWELL_OVER_NTAP = 240  # NW.e
 M1_WIDTH = 160  # M1.a
 M1_SPACE = 180  # M1.b
 M1_WIDE_SPACE = 220  # M1.e, lines over 0.3 um wide
+M1_WIDE = 300  # M1.e
 M1_OVER_CONT_END = 50  # M1.c1
 M1_MIN_AREA = 90000  # M1.d, nm2
 VIA_SIZE = 190  # V1.a, Vn.a
 VIA_SPACE = 220  # V1.b, Vn.b
 M1_OVER_VIA = 10  # V1.c
 M1_OVER_VIA_END = 50  # V1.c1
-MN_WIDTH = 200  # M2.a, M3.a
-MN_SPACE = 210  # M2.b, M3.b
+MN_WIDTH = 200  # Mn.a, Metal2 to Metal5
+MN_SPACE = 210  # Mn.b
+MN_WIDE_SPACE = 240  # Mn.e
+MN_WIDE = 390  # Mn.e, lines over this width
 MN_OVER_VIA = 5  # Mn.c
 MN_OVER_VIA_END = 50  # Mn.c1
 MN_MIN_AREA = 144000  # Mn.d, nm2
+TOPVIA_SIZE = 420  # TV1.a
+M5_OVER_TOPVIA = 100  # TV1.c
+TM1_OVER_TOPVIA = 420  # TV1.d
+TM1_WIDTH = 1640  # TM1.a
+TM1_SPACE = 1640  # TM1.b
 
 
 def snap(value):

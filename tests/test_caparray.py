@@ -1,8 +1,9 @@
 from collections import Counter, defaultdict
 
+import klayout.db as kdb
 import pytest
 
-from loupgen import caparray as array, tech
+from loupgen import caparray as array, compose as composition, tech
 from loupgen.errors import ParameterError
 from loupgen.primitives import caparray
 
@@ -65,7 +66,7 @@ def test_units_and_dummies():
 def test_pins_are_ports():
     primitive = caparray(**ARRAY)
     assert primitive.ports == ["TOP_P", "TOP_N", "CS_P", "CF_P", "CS_N", "CF_N", "VSS"]
-    assert sorted(net for net, _ in primitive.drawing.pins) == sorted(primitive.ports)
+    assert sorted(pin.net for pin in primitive.drawing.pins) == sorted(primitive.ports)
 
 
 def test_group_centroids_meet_in_the_middle():
@@ -94,3 +95,53 @@ def test_one_top_plate():
     primitive = caparray("t", {"a": 2, "b": 2}, 5000, {"a": "TOP", "b": "TOP"})
     assert primitive.ports == ["TOP", "A", "B", "VSS"]
     assert len(mims(primitive)) == 4 * 4
+
+
+# PIN ACCESS
+ONE_TOP = dict(name="t", groups={"a": 2, "b": 2}, unit=5000, tops={"a": "TOP", "b": "TOP"})
+
+
+@pytest.mark.parametrize("arguments", [ARRAY, ONE_TOP])
+def test_pins_stand_at_the_bottom_edge(arguments):
+    primitive = caparray(**arguments)
+    bottom = primitive.drawing.bbox().bottom
+    assert sorted(pin.net for pin in primitive.drawing.pins) == sorted(primitive.ports)
+    for pin in primitive.drawing.pins:
+        assert pin.box[1] == bottom, pin.net
+        assert composition.blocked(primitive, pin, pin.box[0], pin.box[2]).is_empty(), pin.net
+
+
+def test_higher_plate_bus_reaches_further_left():
+    primitive = caparray(**ARRAY)
+    drawing = primitive.drawing
+    metal = kdb.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(*tech.METAL3))).merged()
+    buses = {}
+    for pin in drawing.pins:
+        if pin.metal == "Metal3":
+            (polygon,) = metal.interacting(kdb.Region(kdb.Box(*pin.box))).each()
+            buses[pin.net] = polygon.bbox()
+    assert list(buses) == ["CS_P", "CF_P", "CS_N", "CF_N"]
+    lefts = [box.left for box in buses.values()]
+    assert lefts == sorted(lefts)
+    tops = [box.top for box in buses.values()]
+    assert tops == sorted(tops, reverse=True)
+
+
+def test_top_plates_cross_the_plate_buses_alike():
+    primitive = caparray(**ARRAY)
+    drawing = primitive.drawing
+
+    def region(spec):
+        return kdb.Region(drawing.cell.begin_shapes_rec(drawing.layout.layer(*spec))).merged()
+
+    def net_of(metal, net):
+        pin = next(pin for pin in drawing.pins if pin.net == net)
+        return metal.interacting(kdb.Region(kdb.Box(*pin.box)))
+
+    metal3, metal5 = region(tech.METAL3), region(tech.METAL5)
+    crossings = {}
+    for top, groups in (("TOP_P", ("CS_P", "CF_P")), ("TOP_N", ("CS_N", "CF_N"))):
+        strip = net_of(metal5, top)
+        crossings[top] = [(strip & net_of(metal3, group)).area() for group in groups]
+    assert crossings["TOP_P"] == crossings["TOP_N"]
+    assert all(area > 0 for area in crossings["TOP_P"])

@@ -11,7 +11,7 @@ from loupgen.primitives import diffpair, guardring, mirror
 
 NMOS_MIRROR = dict(name="t", kind="nmos", w=2000, l=1000, fingers=2, ratios=(2,))
 PAIR = dict(name="t", kind="nmos", w=2000, l=500, fingers=4)
-MOS_CELLS = [name for name in REFERENCE if not name.startswith("lg_caps")]
+MOS_CELLS = [name for name in REFERENCE if not name.startswith(("lg_caps", "lg_compose"))]
 
 
 def region(primitive, spec):
@@ -141,8 +141,8 @@ def test_channels_have_drawn_size(name):
 def test_pins_are_the_ports():
     for name, factory in REFERENCE.items():
         primitive = factory()
-        assert sorted(net for net, _ in primitive.drawing.pins) == sorted(primitive.ports), name
-        header = primitive.netlist.splitlines()[0].split()
+        assert sorted(pin.net for pin in primitive.drawing.pins) == sorted(primitive.ports), name
+        header = [line.split() for line in primitive.netlist.splitlines() if line.startswith(".subckt")][-1]
         assert header[:2] == [".subckt", name] and header[2:] == primitive.ports
 
 

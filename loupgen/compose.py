@@ -1,0 +1,317 @@
+import re
+from collections import Counter
+from dataclasses import dataclass
+
+import klayout.db as kdb
+
+from . import primitives, tech
+from .draw import Drawing
+from .errors import ParameterError
+from .mos import check_kit
+
+PART_GAP = 3000  # bounding box to bounding box; clears NWell of another net (NW.b1) and TopMetal1 (TM1.b)
+CHANNEL_GAP = 2000  # bottom edge of the parts to the first track
+TRACK_PITCH = tech.MN_WIDTH + tech.MN_SPACE
+TRACK_LEAST = 1000  # a track that only one riser reaches still meets Mn.d
+PAD_LENGTH = 800  # Metal2 and Metal3 landing pads, Mn.d
+NAME = re.compile(r"[A-Za-z0-9_]+")
+
+# RISER RULES
+# layer: least riser width, space, wide space, width above which the wide space applies
+RULES = {
+    "Metal1": (tech.VIA_SIZE + 2 * tech.M1_OVER_VIA, tech.M1_SPACE, tech.M1_WIDE_SPACE, tech.M1_WIDE),
+    "Metal2": (tech.MN_WIDTH, tech.MN_SPACE, tech.MN_WIDE_SPACE, tech.MN_WIDE),
+    "Metal3": (tech.MN_WIDTH, tech.MN_SPACE, tech.MN_WIDE_SPACE, tech.MN_WIDE),
+    "Metal5": (tech.MN_WIDTH, tech.MN_SPACE, tech.MN_WIDE_SPACE, tech.MN_WIDE),
+    "TopMetal1": (tech.TM1_WIDTH, tech.TM1_SPACE, tech.TM1_SPACE, tech.TM1_WIDTH),
+}
+STEPS = {  # layer: via towards Metal4, layer above or below it
+    "Metal1": (tech.VIA1, "Metal2"),
+    "Metal2": (tech.VIA2, "Metal3"),
+    "Metal3": (tech.VIA3, "Metal4"),
+    "Metal5": (tech.VIA4, "Metal4"),
+    "TopMetal1": (tech.TOPVIA1, "Metal5"),
+}
+
+
+@dataclass
+class Riser:
+    instance: str
+    port: str
+    net: str
+    metal: str
+    left: int  # composed cell, nm
+    right: int
+    top: int
+
+    @property
+    def centre(self):
+        return tech.snap((self.left + self.right) / 2)
+
+
+def compose(name, parts, ports, kit=tech.KIT):
+    """Parts side by side above a Metal4 channel with one track a net; parts lists (instance, primitive,
+    connections), and connections maps every port of the primitive to a net of the composed cell."""
+    check_kit(kit)
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise ParameterError("name", f"{name!r} must be letters, digits and underscores")
+    check_parts(name, parts)
+    nets = check_nets(parts, ports)
+    text = netlist(name, parts, ports)
+
+    drawing = Drawing(name)
+    risers = place(drawing, parts)
+    check_crossings(risers)
+    route(drawing, risers, ports, nets)
+    return primitives.Primitive(name, list(ports), drawing, text)
+
+
+# CHECKS
+def check_parts(name, parts):
+    if not isinstance(parts, (list, tuple)) or not parts:
+        raise ParameterError("parts", f"{parts!r} must list at least one (instance, primitive, connections)")
+    seen = set()
+    for entry in parts:
+        if not isinstance(entry, (list, tuple)) or len(entry) != 3:
+            raise ParameterError("parts", f"{entry!r} is not an (instance, primitive, connections) triple")
+        instance, part, connections = entry
+        if not isinstance(instance, str) or not NAME.fullmatch(instance):
+            raise ParameterError("parts", f"instance name {instance!r} must be letters, digits and underscores")
+        if instance in seen:
+            raise ParameterError("parts", f"instance name {instance} is used twice")
+        seen.add(instance)
+        if not isinstance(part, primitives.Primitive):
+            raise ParameterError("parts", f"part {instance} is a {type(part).__name__}, not a loupgen Primitive")
+        if part.name == name:
+            raise ParameterError("parts", f"part {instance} has the composed cell's own name {name}")
+        if not isinstance(connections, dict):
+            raise ParameterError("connections", f"part {instance} needs a dict from its ports to nets, "
+                                                f"not {connections!r}")
+        unknown = [str(pin) for pin in connections if pin not in part.ports]
+        if unknown:
+            raise ParameterError("connections", f"part {instance} ({part.name}) has no pin {', '.join(unknown)}; "
+                                                f"its pins are {' '.join(part.ports)}")
+        missing = [port for port in part.ports if port not in connections]
+        if missing:
+            raise ParameterError("connections", f"part {instance} ({part.name}) leaves {', '.join(missing)} "
+                                                "unconnected")
+        for port, net in connections.items():
+            if not isinstance(net, str) or not NAME.fullmatch(net):
+                raise ParameterError("connections", f"net {net!r} on {instance}.{port} must be letters, digits "
+                                                    "and underscores")
+
+
+def check_nets(parts, ports):
+    """Nets in track order, ports first."""
+    if not isinstance(ports, (list, tuple)) or not ports:
+        raise ParameterError("ports", f"{ports!r} must list at least one port")
+    repeated = [port for port, count in Counter(ports).items() if count > 1]
+    if repeated:
+        raise ParameterError("ports", f"{', '.join(map(str, repeated))} stands more than once")
+    touches = Counter(net for _, _, connections in parts for net in connections.values())
+    unconnected = [port for port in ports if port not in touches]
+    if unconnected:
+        raise ParameterError("ports", f"no part connects {', '.join(map(str, unconnected))}")
+    floating = [net for net, count in touches.items() if count == 1 and net not in ports]
+    if floating:
+        raise ParameterError("connections", f"a net that touches a single pin and is no port would float: "
+                                            f"{', '.join(floating)}")
+    return list(ports) + [net for net in touches if net not in ports]
+
+
+def blocked(part, pin, left, right):
+    """Shapes of another net on the pin's layer that a riser from the pin to the part's bottom edge would
+    overlap or come closer to than the layer's spacing, in the part's own frame."""
+    layout, cell = part.drawing.layout, part.drawing.cell
+    index = layout.find_layer(*tech.METALS[pin.metal])
+    metal = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
+    metal.merge()
+
+    # Shapes touching the pin carry its net, even when the pin's net leaves them on another layer.
+    foreign = metal.not_interacting(kdb.Region(kdb.Box(*pin.box)))
+    _, space, wide_space, wide = RULES[pin.metal]
+    bottom, top = cell.bbox().bottom, pin.box[3]
+    reach = wide_space if right - left > wide else space
+    hits = foreign.overlapping(kdb.Region(kdb.Box(left - reach, bottom, right + reach, top)))
+    broad = foreign.interacting(foreign.sized(-(wide // 2)))
+    hits += broad.overlapping(kdb.Region(kdb.Box(left - wide_space, bottom, right + wide_space, top)))
+    return hits.merged()
+
+
+def check_crossings(risers):
+    """Risers and landing pads of different nets on one layer must keep the layer's spacing."""
+    spans = []
+    for riser in risers:
+        spans.append((riser.metal, riser.left, riser.right, riser))
+        metal = riser.metal
+        while STEPS[metal][1] != "Metal4":
+            metal = STEPS[metal][1]
+            half = pad_width(metal) // 2
+            spans.append((metal, riser.centre - half, riser.centre + half, riser))
+    for index, (metal, left, right, riser) in enumerate(spans):
+        for other_metal, other_left, other_right, other in spans[index + 1:]:
+            if other_metal != metal or other.net == riser.net:
+                continue
+            _, space, wide_space, wide = RULES[metal]
+            reach = wide_space if max(right - left, other_right - other_left) > wide else space
+            gap = max(other_left - right, left - other_right)
+            if gap < reach:
+                raise ParameterError("parts", f"the risers of {riser.instance}.{riser.port} and "
+                                              f"{other.instance}.{other.port} come {gap} nm apart on {metal}, "
+                                              f"under the {reach} nm it needs")
+
+
+# FLOORPLAN
+def copy_cell(layout, source):
+    """The cell of the source's name in layout, copied with its subcells unless it is there already."""
+    existing = layout.cell(source.name)
+    if existing is not None:
+        return existing
+    target = layout.create_cell(source.name)
+    target.copy_shapes(source)
+    for instance in source.each_inst():
+        child = copy_cell(layout, instance.cell)
+        array = instance.cell_inst.dup()
+        array.cell_index = child.cell_index()
+        target.insert(array)
+    return target
+
+
+def place(drawing, parts):
+    """Places the parts left to right with their bottoms at y = 0, and returns a riser for every port."""
+    risers = []
+    x = 0
+    for instance, part, connections in parts:
+        source = part.drawing.cell
+        box = source.bbox()
+        if box.empty():
+            raise ParameterError("parts", f"part {instance} ({part.name}) has no shapes")
+        shift = kdb.Vector(x - box.left, -box.bottom)
+        cell = copy_cell(drawing.layout, source)
+        drawing.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(shift)))
+        for port in part.ports:
+            metal, left, right, top = access(instance, part, port)
+            risers.append(Riser(instance, port, connections[port], metal, left + shift.x, right + shift.x,
+                                top + shift.y))
+        x += box.width() + PART_GAP
+    return risers
+
+
+def access(instance, part, port):
+    """Layer, left, right and top of the riser from the lowest pin of the port that can drop straight down."""
+    pins = sorted((pin for pin in part.drawing.pins if pin.net == port), key=lambda pin: pin.box[1])
+    if not pins:
+        raise ParameterError("parts", f"part {instance} ({part.name}) draws no pin for its port {port}")
+    reasons = []
+    for pin in pins:
+        if pin.metal not in RULES:
+            reasons.append(f"its pin is on {pin.metal}, which would cross the channel's tracks")
+            continue
+        left, right = pin.box[0], pin.box[2]
+        least = RULES[pin.metal][0]
+        if right - left < least:
+            left = tech.snap((left + right - least) / 2)
+            right = left + least
+        hits = blocked(part, pin, left, right)
+        if hits.is_empty():
+            return pin.metal, left, right, pin.box[3]
+        where = hits.bbox()
+        reasons.append(f"{pin.metal} of another net at ({where.left / 1000:g}, {where.bottom / 1000:g}; "
+                       f"{where.right / 1000:g}, {where.top / 1000:g}) um lies below its pin or too close to the "
+                       "way down")
+    raise ParameterError("parts", f"pin {port} of part {instance} ({part.name}) cannot be reached straight down: "
+                                  + "; ".join(reasons))
+
+
+# CHANNEL
+def pad_width(metal):
+    return tech.VIA_SIZE + 2 * tech.MN_OVER_VIA if metal != "Metal5" else tech.TOPVIA_SIZE + 2 * tech.M5_OVER_TOPVIA
+
+
+def via_end(via):
+    if via == tech.TOPVIA1:
+        return tech.TOPVIA_SIZE // 2 + tech.TM1_OVER_TOPVIA
+    return tech.VIA_SIZE // 2 + tech.MN_OVER_VIA_END
+
+
+def draw_via(drawing, via, x, y):
+    if via == tech.TOPVIA1:
+        half = tech.TOPVIA_SIZE // 2
+        drawing.box(via, x - half, y - half, x + half, y + half)
+    else:
+        drawing.via(via, x, y)
+
+
+def route(drawing, risers, ports, nets):
+    half = tech.MN_WIDTH // 2
+    track_y = {net: -CHANNEL_GAP - half - index * TRACK_PITCH for index, net in enumerate(nets)}
+
+    # RISERS
+    # Each riser drops on its pin's own layer to its net's track and steps onto Metal4 there.
+    for riser in risers:
+        y = track_y[riser.net]
+        via, upper = STEPS[riser.metal]
+        drawing.box(tech.METALS[riser.metal], riser.left, y - via_end(via), riser.right, riser.top)
+        while True:
+            draw_via(drawing, via, riser.centre, y)
+            if upper == "Metal4":
+                break
+            width = pad_width(upper)
+            length = width if upper == "Metal5" else PAD_LENGTH
+            drawing.box(tech.METALS[upper], riser.centre - width // 2, y - length // 2, riser.centre + width // 2,
+                        y + length // 2)
+            via, upper = STEPS[upper]
+
+    # TRACKS
+    end = tech.VIA_SIZE // 2 + tech.MN_OVER_VIA_END
+    for net, y in track_y.items():
+        xs = [riser.centre for riser in risers if riser.net == net]
+        left, right = min(xs) - end, max(xs) + end
+        if right - left < TRACK_LEAST:
+            left = tech.snap((left + right - TRACK_LEAST) / 2)
+            right = left + TRACK_LEAST
+        drawing.box(tech.METAL4, left, y - half, right, y + half)
+        if net in ports:
+            drawing.pin("Metal4", net, left, y - half, right, y + half)
+
+
+# NETLIST
+def subcircuits(instance, part):
+    """The part's netlist as (name, text) blocks, one a subcircuit."""
+    blocks, current = [], None
+    for line in part.netlist.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if current is None:
+            if keyword != ".subckt" or len(fields) < 2:
+                raise ParameterError("parts", f"the netlist of part {instance} holds {line!r} outside a subcircuit")
+            current = (fields[1], [line])
+            continue
+        current[1].append(line)
+        if keyword == ".ends":
+            blocks.append((current[0], "\n".join(current[1]) + "\n"))
+            current = None
+    if current is not None:
+        raise ParameterError("parts", f"the netlist of part {instance} ends inside subcircuit {current[0]}")
+    header = next((text.split("\n")[0].split() for name, text in blocks if name == part.name), None)
+    if header is None or header[2:] != list(part.ports):
+        raise ParameterError("parts", f"the netlist of part {instance} has no subcircuit {part.name} with the "
+                                      f"ports {' '.join(part.ports)}")
+    return blocks
+
+
+def netlist(name, parts, ports):
+    written = {}
+    for instance, part, _ in parts:
+        for block_name, text in subcircuits(instance, part):
+            if block_name == name:
+                raise ParameterError("parts", f"part {instance} defines a subcircuit of the composed cell's name {name}")
+            if written.setdefault(block_name, text) != text:
+                raise ParameterError("parts", f"two parts define different subcircuits named {block_name}")
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for instance, part, connections in parts:
+        lines.append(f"X{instance} {' '.join(connections[port] for port in part.ports)} {part.name}")
+    lines.append(f".ends {name}")
+    return "".join(written.values()) + "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 # loupgen
 
-loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies) and writes each cell's netlist from the same parameters. Every primitive has a reference cell that is signed off on its own in DRC, LVS and simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, which is not built yet.
+loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies) and writes each cell's netlist from the same parameters. Several primitives can be composed into one cell, placed in a row and wired on a Metal4 channel below them. Every primitive has a reference cell that is signed off on its own in DRC, LVS and simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, which is not built yet.
 
 ## Commands
 
@@ -19,7 +19,7 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 
 | Folder | Contents |
 |---|---|
-| loupgen/ | the library: rules, MOS rows, guard ring, capacitor array, primitives, netlists, the matching check, command line, benches of the reference cells |
+| loupgen/ | the library: rules, MOS rows, guard ring, capacitor array, primitives, composition, netlists, the matching check, command line, benches of the reference cells |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases/ for our own test inputs |
 | doc/ | the library datasheet, the op amp note, the stage sizing (generated), the comparator design study and the table of design review findings |

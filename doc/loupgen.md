@@ -28,8 +28,22 @@ A caparray places cap_cmim units on a square grid. Each top plate net takes two 
 - Bottom plates: one Metal4 line a group under each column, dropping a Via4 in the Metal5 band below each of its units, 0.85 um from the MIM (Via4 may not come within 0.81 um of a MIM). Every line has the same length and runs under its own column's strap, and the lines meet Metal3 buses below the array.
 - Dummies: the dummies at the ends of an active column are shorted to that column's top plate, with TopVia1 from the strap onto their outer Metal5 band. The dummy columns and corners are shorted to VSS. A shorted dummy is dropped by LVS.
 - Spacing: 3 um between MIMs, which leaves 0.6 um between Metal5 plates (wide-metal spacing) and more than 1.64 um between straps.
+- Pins: every port ends in a pin at the array's bottom edge (see Pin access below).
 
 The groups are named with their unit counts, each group gets its top plate net, and a group's bottom plate port is its name in capitals. The unit side can be one value or one a group, so a single group can be enlarged as a planted fault would. Counts must be even, and the top plates must have equal unit counts, so that the mirrored columns have equal height. The array refuses, naming the parameter, an empty group list or a group with no units, an odd count, unequal top plates, more than two top plate nets, a unit under the kit's minimum MIM (1.14 um, 1.3 um2) or over its largest (5625 um2), a unit under the 1.62 um that one Vmim with its enclosure needs, and a side off the grid.
+
+### Pin access
+
+Every port of the array can be reached by a wire dropped straight down from its pin, so the array can stand in a composed cell (see Composition). All pins lie on the bottom edge, 1 um long.
+
+| Port | Layer | Route to the bottom edge |
+|---|---|---|
+| bottom plates | Metal3, 0.5 um | each plate bus runs on to the left, a higher bus 1 um further than the one below it, and drops a riser from its end past the left ends of the lower buses |
+| lower top plate (inner columns) | Metal5, 0.3 um | TopVia1 in the middle of its bus, on the array's axis, then a strip under the dummy bus and across the plate buses |
+| upper top plate (outer columns) | Metal5, 0.3 um | its bus runs on past the right dummy column to a 2 um TopMetal1 riser 1.64 um clear of the dummy strap, which steps down to a strip like the lower one's at the same height |
+| VSS | TopMetal1, 2 um | a riser from the dummy bus under the left dummy column |
+
+Both top plate strips are equal and cross every plate bus once, so each group gains one crossing with its own top plate. The plate buses reach 2 um beyond the right strip. In the extraction of lg_caps the crossings add 0.031 to 0.053 fF to a group. The highest and the lowest bus gain the most (0.053 fF for cs_p and 0.045 fF for cf_n, against 0.033 fF and 0.039 fF for the middle buses), which widens the spread between the groups a little (see Results).
 
 ## Primitives
 
@@ -39,6 +53,7 @@ The groups are named with their unit counts, each group gets its top plate net, 
 | mirror | kind, w, l, fingers of the input, ratios (1:k for each output), cascode | IN, OUT (OUT1, OUT2, ... for several outputs), VB with a cascode, the rail |
 | diffpair | kind, w, l, fingers of each half, pattern (abba, cross), body (rail or S) | G1, G2, D1, D2, S, and the rail when it is the body |
 | caparray | groups with unit counts, unit side (or one a group), top plate net of each group | top plate nets, one bottom plate port a group, VSS |
+| compose | parts, each an instance name, a primitive and its connections; the cell's ports | as given |
 
 The rail is VSS for NMOS and VDD for PMOS. Sizes are given in nanometres. A cascoded mirror puts its cascode devices in a second row, one diffusion island a unit, because neighbouring cascode units carry different nets at both ends. The cross pattern places the pair as A B over B A, so the halves share a centroid in both directions.
 
@@ -52,6 +67,42 @@ The library refuses, with an error that names the parameter, and draws nothing f
 
 A build writes the GDS and the netlist to temporary names and renames both only when both are complete, so a failed build leaves no partial file.
 
+## Composition
+
+`compose(name, parts, ports)` places several primitives in one cell and wires them. Each part is an instance name, a primitive and a map from each of its ports to a net of the new cell.
+
+- Each part is copied into the layout as its own cell and placed as an instance, so the matching check still finds the mirrors, pairs and arrays inside by their markers.
+- The parts stand in one row, left to right in the given order, with their bottom edges aligned and 3 um between their bounding boxes. This clears NWell of another net (1.8 um, NW.b1) and TopMetal1 (1.64 um).
+- A routing channel lies 2 um below the row, with one horizontal Metal4 track a net (0.2 um wide at a 0.41 um pitch). Ports come first in their given order, then the inner nets. A track runs from its leftmost to its rightmost riser and is at least 1 um long.
+- Every part pin is reached by a riser straight down on the pin's own layer to its net's track, with the via stack needed there.
+- Each port of the cell gets a pin over its whole track (Metal4 pin datatype and a text).
+
+| Pin layer | Least riser width | Step onto the track |
+|---|---|---|
+| Metal1 | 0.21 um | Via1, Metal2 pad, Via2, Metal3 pad, Via3 |
+| Metal2 | 0.2 um | Via2, Metal3 pad, Via3 |
+| Metal3 | 0.2 um | Via3 |
+| Metal5 | 0.2 um | Via4 |
+| TopMetal1 | 1.64 um | TopVia1, 0.62 um Metal5 pad, Via4 |
+
+A riser is as wide as its pin, or as wide as the table asks when the pin is narrower. Metal2 and Metal3 pads are 0.2 um by 0.8 um, which meets Mn.d.
+
+Every primitive must keep one rule, which compose checks rather than trusts. The area straight below a pin, down to the part's bottom edge, holds no shape of another net on the pin's layer, and none within the layer's spacing of the way down. Shapes that touch the pin count as its net. The spacing is 0.21 um (Metal2, Metal3 and Metal5), 0.18 um (Metal1) or 1.64 um (TopMetal1), and the wide-line spacing (0.24 um, 0.22 um on Metal1) where the riser or the other shape is wider than 0.39 um (0.3 um on Metal1). The parallel run length of the wide-line rules is not considered, so the check is stricter than the kit there. When a port has several pins, the lowest one that passes is used. MOS blocks keep the rule because their port straps are the leftmost Metal3 lines, and caparray keeps it with its pins at the bottom edge. Below the parts, risers and landing pads of different nets on one layer must also keep the layer's spacing, since each part only answers for its own pin layer.
+
+The netlist holds the parts' subcircuits, each name once, followed by the cell's subcircuit with one line a part (the instance name prefixed X, the nets in the part's port order and the part's name).
+
+compose refuses, naming the parameter:
+
+- a kit other than sg13g2 (kit) or a name that is not letters, digits and underscores (name);
+- an empty part list, an instance name used twice, a part that is not a primitive, a part with the cell's own name, a part with no shapes or with no pin for one of its ports, or two parts that define different subcircuits under one name (parts);
+- connections that name a pin the part does not have, leave one of its ports unconnected, or use a net that is not letters, digits and underscores (connections);
+- a net that only one pin touches and that is no port, because its wire would float (connections);
+- an empty port list, a port given twice, or a port that no part connects (ports);
+- a part pin that cannot be reached straight down, a pin on Metal4 (its riser would cross the other tracks), and risers or pads of different nets that come too close below the parts (parts);
+- a part netlist with a line outside a subcircuit, an unclosed subcircuit, or no subcircuit of the part's name and ports (parts).
+
+Because a composed cell has its pins on Metal4, it cannot itself be a part of another composition.
+
 ## Reference cells
 
 `loupgen build` writes build/gds/NAME.gds and build/spice/NAME.spice for each reference cell.
@@ -62,9 +113,12 @@ A build writes the GDS and the netlist to temporary names and renames both only 
 | lg_mirror_p | PMOS 1:1 cascoded, 2 um / 1 um fingers, 4 input and 4 output fingers in each row | IN OUT OUT IN | IN OUT VB VDD | 242.9 um2 |
 | lg_pair_n | NMOS pair, 2 um / 1 um fingers, 8 a half | ABAB BABA | G1 G2 D1 D2 S VSS | 194.5 um2 |
 | lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 166.2 um2 |
-| lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6188 um2 |
+| lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6831 um2 |
+| lg_compose | an NMOS 1:1 mirror (2 um / 1 um, 4 fingers each) feeding the common source of an NMOS pair (2 um / 1 um, 4 a half), and an array of two groups of two 5 um units whose top plates are the pair's gates | mirror, pair, array in one row | IN1 IN2 OUT1 OUT2 BIAS B1 B2 VSS | 3996 um2 |
 
-They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all five cells. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
+In lg_compose the mirror's input is BIAS and its output is the pair's common source (TAIL, an inner net). The array's top plates TOP1 and TOP2 are IN1 and IN2, its bottom plates are B1 and B2, and the pair's drains are OUT1 and OUT2. No bench measures lg_compose, which is signed off on DRC, LVS and extraction.
+
+They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all six cells. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
 
 ## Benches
 
@@ -89,15 +143,18 @@ From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1
 
 DRC and LVS pass on all five cells.
 
-The capacitor group error comes from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c) in the CI script on a clean clone of commit ba7d035 (both variants give the same figures), extracted with parasitics = "rc". DRC and LVS pass on lg_caps.
+The capacitor group error with the pin access comes from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c, variant loupgen-n only), extracted with parasitics = "rc", on the working tree that adds the pin access, compose and lg_compose to commit c016fb9. The run signed off (SIGNOFF PASS), with DRC, LVS and extraction passing on all six cells. The figures before the pin access come from the same command in the CI script on a clean clone of commit ba7d035 (both variants gave the same figures), and a run at commit c016fb9 gave them again.
 
 | Figure | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
-| cap_group_error (%) | 0.031 | 0.028 | 0.034 | at most 0.1 |
-| group capacitance at tt (fF) | 509.64 to 509.80 | | | |
-| unit with its wiring at tt (fF) | 127.43 | | | |
+| cap_group_error (%) | 0.033 | 0.030 | 0.037 | at most 0.1 |
+| cap_group_error before the pin access (%) | 0.031 | 0.028 | 0.034 | |
+| group capacitance at tt (fF) | 509.67 to 509.84 | | | |
+| unit with its wiring at tt (fF) | 127.44 | | | |
 
-By hand, a 9.08 um unit is 1.5 fF/um2 x 82.45 um2 + 0.04 fF/um x 36.32 um = 125.12 fF. The caps bench on the drawn netlist gives exactly that (caps bench tests), and the extracted unit is 2.3 fF (1.8%) larger because of the Metal5 bands and Metal4 lines under the TopMetal1 straps. The groups differ mostly between the two top plates (the P groups read 0.14 fF a group less), because the outer P columns have the VSS dummy column beside them and the inner N columns have each other.
+By hand, a 9.08 um unit is 1.5 fF/um2 x 82.45 um2 + 0.04 fF/um x 36.32 um = 125.12 fF. The caps bench on the drawn netlist gives exactly that (caps bench tests), and the extracted unit is 2.3 fF (1.8%) larger because of the Metal5 bands and Metal4 lines under the TopMetal1 straps. The groups differ mostly between the two top plates (the P groups read 0.12 fF a group less), because the outer P columns have the VSS dummy column beside them and the inner N columns have each other. The crossings of the pin access add 0.002 to 0.003 percentage points to the error, because the lowest group (cf_p) sits on a middle bus and the highest (cf_n) on the lowest bus.
+
+In the same run lg_compose passed DRC, LVS (24 devices and 8 ports match) and extraction (122.2 fF of wiring). `loupgen check build/gds/lg_compose.gds` judged its mirror, pair and array with no violation, with 0.00% worst centroid error in the pair and in the array.
 
 The remaining mirror error and the lg_pair_n offset come from wire resistance, since both fall to a few ppm with capacitance-only extraction. The common-source track of a one-row pair is fed from the strap on the left, so the A and B units see slightly different source resistance. The cross pattern of lg_pair_p balances this in both directions.
 
