@@ -15,6 +15,7 @@ $(PYTHON): pyproject.toml
 
 views: $(PYTHON) netlists
 	$(PYTHON) -m loupgen.cli build --out build
+	$(PYTHON) -m loupgen.cli build --from mdac.layout --out build/layout
 
 # Schematic netlists of the stage's cells, written by xschem with the kit's symbols.
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -29,7 +30,7 @@ netlists:
 
 # The check fails a file with no matched group, so it is given only the cells that carry a marker (the block
 # and switch cells carry none).
-MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps
+MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_compose
 check: views
 	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds)
 

@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
@@ -8,14 +9,21 @@ from .errors import ParameterError
 
 
 def build(args):
-    names = args.cells or list(REFERENCE)
-    unknown = [n for n in names if n not in REFERENCE]
+    cells = REFERENCE
+    if args.source:
+        try:
+            cells = importlib.import_module(args.source).CELLS
+        except (ImportError, AttributeError) as error:
+            print(f"loupgen: no cells in {args.source}: {error}", file=sys.stderr)
+            return 2
+    names = args.cells or list(cells)
+    unknown = [n for n in names if n not in cells]
     if unknown:
-        print(f"loupgen: unknown cell {', '.join(unknown)}; known: {', '.join(REFERENCE)}", file=sys.stderr)
+        print(f"loupgen: unknown cell {', '.join(unknown)}; known: {', '.join(cells)}", file=sys.stderr)
         return 2
     out = Path(args.out)
     for name in names:
-        primitive = REFERENCE[name]()
+        primitive = cells[name]()
         primitive.write(out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice")
         print(f"built {name}")
     return 0
@@ -27,6 +35,8 @@ def main(argv=None):
     builder = commands.add_parser("build", help="draw the reference cells and write their GDS and netlists")
     builder.add_argument("cells", nargs="*")
     builder.add_argument("--out", default="build")
+    builder.add_argument("--from", dest="source", metavar="MODULE",
+                         help="build the cells of a design module (its CELLS) instead of the reference cells")
     builder.set_defaults(handler=build)
     checker = commands.add_parser("check", help="check guard rings, dummies and centroids of the matched groups in GDS files")
     checker.add_argument("files", nargs="+")

@@ -14,6 +14,8 @@ CHANNEL_GAP = 2000  # bottom edge of the parts to the first track
 TRACK_PITCH = tech.MN_WIDTH + tech.MN_SPACE
 TRACK_LEAST = 1000  # a track that only one riser reaches still meets Mn.d
 PAD_LENGTH = 800  # Metal2 and Metal3 landing pads, Mn.d
+SHIELD_OFFSET = 1000  # first shield strap, left of the first part
+SHIELD_PITCH = 2 * TRACK_PITCH
 NAME = re.compile(r"[A-Za-z0-9_]+")
 
 # RISER RULES
@@ -49,20 +51,22 @@ class Riser:
         return tech.snap((self.left + self.right) / 2)
 
 
-def compose(name, parts, ports, kit=tech.KIT):
+def compose(name, parts, ports, kit=tech.KIT, tracks=None):
     """Parts side by side above a Metal4 channel with one track a net; parts lists (instance, primitive,
-    connections), and connections maps every port of the primitive to a net of the composed cell."""
+    connections), and connections maps every port of the primitive to a net of the composed cell. tracks
+    orders the channel from the parts down; a net named more than once there gets shield tracks."""
     check_kit(kit)
     if not isinstance(name, str) or not NAME.fullmatch(name):
         raise ParameterError("name", f"{name!r} must be letters, digits and underscores")
     check_parts(name, parts)
     nets = check_nets(parts, ports)
+    order = check_tracks(tracks, nets)
     text = netlist(name, parts, ports)
 
     drawing = Drawing(name)
     risers = place(drawing, parts)
     check_crossings(risers)
-    route(drawing, risers, ports, nets)
+    route(drawing, risers, ports, order)
     return primitives.Primitive(name, list(ports), drawing, text)
 
 
@@ -117,6 +121,21 @@ def check_nets(parts, ports):
         raise ParameterError("connections", f"a net that touches a single pin and is no port would float: "
                                             f"{', '.join(floating)}")
     return list(ports) + [net for net in touches if net not in ports]
+
+
+def check_tracks(tracks, nets):
+    """The channel's tracks from the parts down, every net at least once."""
+    if tracks is None:
+        return list(nets)
+    if not isinstance(tracks, (list, tuple)) or not all(isinstance(net, str) for net in tracks):
+        raise ParameterError("tracks", f"{tracks!r} must be a list of nets")
+    unknown = sorted(set(tracks) - set(nets))
+    if unknown:
+        raise ParameterError("tracks", f"{', '.join(unknown)} is no net of the composed cell")
+    missing = [net for net in nets if net not in tracks]
+    if missing:
+        raise ParameterError("tracks", f"{', '.join(missing)} has no track")
+    return list(tracks)
 
 
 def blocked(part, pin, left, right):
@@ -242,14 +261,17 @@ def draw_via(drawing, via, x, y):
         drawing.via(via, x, y)
 
 
-def route(drawing, risers, ports, nets):
+def route(drawing, risers, ports, order):
     half = tech.MN_WIDTH // 2
-    track_y = {net: -CHANNEL_GAP - half - index * TRACK_PITCH for index, net in enumerate(nets)}
+    track_y = [(net, -CHANNEL_GAP - half - index * TRACK_PITCH) for index, net in enumerate(order)]
+    first_y = {}
+    for net, y in track_y:
+        first_y.setdefault(net, y)
 
     # RISERS
-    # Each riser drops on its pin's own layer to its net's track and steps onto Metal4 there.
+    # Each riser drops on its pin's own layer to its net's first track and steps onto Metal4 there.
     for riser in risers:
-        y = track_y[riser.net]
+        y = first_y[riser.net]
         via, upper = STEPS[riser.metal]
         drawing.box(tech.METALS[riser.metal], riser.left, y - via_end(via), riser.right, riser.top)
         while True:
@@ -262,16 +284,33 @@ def route(drawing, risers, ports, nets):
                         y + length // 2)
             via, upper = STEPS[upper]
 
-    # TRACKS
+    # SHIELDS
+    # A net with several tracks runs each of them the whole width of the channel, and a Metal3 strap left
+    # of the parts joins them, so that the nets between two shields see the same neighbours along their length.
     end = tech.VIA_SIZE // 2 + tech.MN_OVER_VIA_END
-    for net, y in track_y.items():
-        xs = [riser.centre for riser in risers if riser.net == net]
-        left, right = min(xs) - end, max(xs) + end
+    repeated = [net for net in dict.fromkeys(order) if order.count(net) > 1]
+    widest = max(riser.centre for riser in risers) + end
+    spans = {}
+    for index, net in enumerate(repeated):
+        x = -SHIELD_OFFSET - index * SHIELD_PITCH
+        ys = [y for name, y in track_y if name == net]
+        drawing.box(tech.METAL3, x - half, min(ys) - end, x + half, max(ys) + end)
+        for y in ys:
+            drawing.via(tech.VIA3, x, y)
+        spans[net] = (x - end, widest)
+
+    # TRACKS
+    for net, y in track_y:
+        if net in spans:
+            left, right = spans[net]
+        else:
+            xs = [riser.centre for riser in risers if riser.net == net]
+            left, right = min(xs) - end, max(xs) + end
         if right - left < TRACK_LEAST:
             left = tech.snap((left + right - TRACK_LEAST) / 2)
             right = left + TRACK_LEAST
         drawing.box(tech.METAL4, left, y - half, right, y + half)
-        if net in ports:
+        if net in ports and y == first_y[net]:
             drawing.pin("Metal4", net, left, y - half, right, y + half)
 
 

@@ -170,7 +170,8 @@ def caparray(name, groups, unit, tops, kit=tech.KIT):
     return Primitive(name, ports, drawing, array.netlist(name, ports, groups, tops, units))
 
 
-def compose(name, parts, ports, kit=tech.KIT):
+def compose(name, parts, ports, kit=tech.KIT, tracks=None):
     """Primitives side by side in one cell, wired below them on a Metal4 channel; parts lists (instance name,
-    primitive, connections from its ports to nets of the cell)."""
-    return composition.compose(name, parts, ports, kit)
+    primitive, connections from its ports to nets of the cell), tracks may order the channel and repeat a
+    net as a shield."""
+    return composition.compose(name, parts, ports, kit, tracks)

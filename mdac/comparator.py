@@ -31,34 +31,38 @@ class Block:
 # MOS DEVICES
 BLOCKS = [
     # StrongARM latch
-    Block("pair", "nmos", 1000, 200, [("M1", "XP", "TP", "TAIL", 8), ("M2", "XN", "TN", "TAIL", 8)], "diffpair"),
-    Block("nlatch", "nmos", 1000, 200, [("M3", "LP", "LN", "XP", 2), ("M4", "LN", "LP", "XN", 2)]),
+    Block("pair", "nmos", 1000, 200, [("M1", "XP", "TP", "TAIL", 16), ("M2", "XN", "TN", "TAIL", 16)], "diffpair"),
+    Block("nlatch", "nmos", 1000, 200, [("M3", "LP", "LN", "XP", 8), ("M4", "LN", "LP", "XN", 8)]),
     Block("platch", "pmos", 1000, 200, [
-        ("M5", "LP", "LN", "VDD", 2), ("M6", "LN", "LP", "VDD", 2),
-        ("MR1", "LP", "CLKL", "VDD", 1), ("MR2", "LN", "CLKL", "VDD", 1),
-        ("MR3", "XP", "CLKL", "VDD", 1), ("MR4", "XN", "CLKL", "VDD", 1),
+        ("M5", "LP", "LN", "VDD", 8), ("M6", "LN", "LP", "VDD", 8),
+        ("MR1", "LP", "CLKL", "VDD", 4), ("MR2", "LN", "CLKL", "VDD", 4),
+        ("MR3", "XP", "CLKL", "VDD", 4), ("MR4", "XN", "CLKL", "VDD", 4),
     ]),
 
-    # clock chain, top-plate reset, CREF to VCM, latch tail and output inverters
+    # clock chain, sized for the wiring of the composed layout
+    Block("nchain", "nmos", 1000, 130, [
+        ("MK1N", "CLKSB", "CLK", "VSS", 4), ("MK2N", "CLKS", "CLKSB", "VSS", 4),
+        ("MK3N", "CK3", "CLKS", "VSS", 8), ("MK4N", "CLKB", "CK3", "VSS", 16),
+        ("MK5N", "CLKBB", "CLKB", "VSS", 8),
+        ("MD1N", "D1", "CLKB", "VSS", 3), ("MD2N", "D2", "D1", "VSS", 3), ("MD3N", "CLKL", "D2", "VSS", 12),
+    ]),
+    Block("pchain", "pmos", 2000, 130, [
+        ("MK1P", "CLKSB", "CLK", "VDD", 4), ("MK2P", "CLKS", "CLKSB", "VDD", 4),
+        ("MK3P", "CK3", "CLKS", "VDD", 8), ("MK4P", "CLKB", "CK3", "VDD", 16),
+        ("MK5P", "CLKBB", "CLKB", "VDD", 8),
+        ("MD1P", "D1", "CLKB", "VDD", 3), ("MD2P", "D2", "D1", "VDD", 3), ("MD3P", "CLKL", "D2", "VDD", 12),
+    ]),
+
+    # top-plate reset, CREF to VCM, latch tail and output inverters
     Block("nlogic", "nmos", 1000, 130, [
-        ("MK1N", "CLKSB", "CLK", "VSS", 2), ("MK2N", "CLKS", "CLKSB", "VSS", 2),
-        ("MK3N", "CK3", "CLKS", "VSS", 4), ("MK4N", "CLKB", "CK3", "VSS", 8),
-        ("MK5N", "CLKBB", "CLKB", "VSS", 4),
-        ("MD1N", "D1", "CLKB", "VSS", 1), ("MD2N", "D2", "D1", "VSS", 1), ("MD3N", "D3", "D2", "VSS", 1),
-        ("MD4N", "D4", "D3", "VSS", 1), ("MD5N", "CLKL", "D4", "VSS", 2),
         ("MTPN", "TP", "CLKS", "VCML", 2), ("MTNN", "TN", "CLKS", "VCML", 2),
         ("MCPN", "BRP", "CLKB", "VCM", 2), ("MCNN", "BRN", "CLKB", "VCM", 2),
-        ("MTAIL", "TAIL", "CLKL", "VSS", 8),
-        ("MOPN", "OUTP", "LN", "VSS", 1), ("MONN", "OUTN", "LP", "VSS", 1),
+        ("MTAIL", "TAIL", "CLKL", "VSS", 24),
+        ("MOPN", "OUTP", "LN", "VSS", 3), ("MONN", "OUTN", "LP", "VSS", 3),
     ]),
     Block("plogic", "pmos", 2000, 130, [
-        ("MK1P", "CLKSB", "CLK", "VDD", 2), ("MK2P", "CLKS", "CLKSB", "VDD", 2),
-        ("MK3P", "CK3", "CLKS", "VDD", 4), ("MK4P", "CLKB", "CK3", "VDD", 8),
-        ("MK5P", "CLKBB", "CLKB", "VDD", 4),
-        ("MD1P", "D1", "CLKB", "VDD", 1), ("MD2P", "D2", "D1", "VDD", 1), ("MD3P", "D3", "D2", "VDD", 1),
-        ("MD4P", "D4", "D3", "VDD", 1), ("MD5P", "CLKL", "D4", "VDD", 2),
         ("MCPP", "BRP", "CK3", "VCM", 2), ("MCNP", "BRN", "CK3", "VCM", 2),
-        ("MOPP", "OUTP", "LN", "VDD", 1), ("MONP", "OUTN", "LP", "VDD", 1),
+        ("MOPP", "OUTP", "LN", "VDD", 3), ("MONP", "OUTN", "LP", "VDD", 3),
     ]),
 
     # bottom plates: input tracking and CREF to the references
@@ -81,8 +85,24 @@ def um(value_nm):
     return f"{value_nm / 1000:g}u"
 
 
+def dummies(block):
+    """The tied-off end fingers that loupgen draws for a block, as (name, drain, gate, source) with the rail as gate.
+
+    A block or switch device has one at each end of its own diffusion, on its end columns (the source, and the
+    source or drain after the last finger); a pair row has one at each end, on the common source."""
+    rail = "VSS" if block.kind == "nmos" else "VDD"
+    if block.primitive == "diffpair":
+        source = block.devices[0][3]
+        return [(f"{block.devices[0][0]}D{index}", source, rail, source) for index in (1, 2)]
+    ends = []
+    for name, drain, _, source, fingers in block.devices:
+        last = drain if fingers % 2 else source
+        ends += [(f"{name}D1", source, rail, source), (f"{name}D2", last, rail, last)]
+    return ends
+
+
 def devices():
-    """Every device as (name, model, pins, size), MOS pins in D G S B order."""
+    """Every device as (name, model, pins, size), MOS pins in D G S B order, the layout's dummies included."""
     table = []
     for group, (top, bottom, units) in CAPACITORS.items():
         table.append((f"C{group.upper()}", "cap_cmim", [top, bottom], f"w={um(UNIT)} l={um(UNIT)} m={units}"))
@@ -91,6 +111,9 @@ def devices():
         for name, drain, gate, source, fingers in block.devices:
             table.append((name, MODELS[block.kind], [drain, gate, source, body],
                           f"w={um(block.w)} l={um(block.l)} ng=1 m={fingers}"))
+        for name, drain, gate, source in dummies(block):
+            table.append((name, MODELS[block.kind], [drain, gate, source, body],
+                          f"w={um(block.w)} l={um(block.l)} ng=1 m=1"))
     return table
 
 

@@ -42,10 +42,10 @@ let nominal = 0.125
 let span = 0.1
 let steps = 12
 let deadline = 1.725n
-let tend = 2.7n
+let tend = 3.7n
 let worst_error = 0
 let worst_decision = 0
-let least_slack = 1
+let least_slack = 100
 let worst_settle = 0
 
 let index = 0
@@ -53,9 +53,9 @@ foreach c $cms
   alter vic dc = $c
 
 * BISECTION
-* A step is decided by the sign of the outputs at the end of the run, about 1 ns after PH2 rise, so that
-* the tiny overdrives of the last steps are resolved; outputs still apart by less than VDD/2 there
-* leave the step undecided, and the run prints no trip point.
+* A step is decided by the sign of the outputs at the end of the run, about 2 ns after PH2 rise, so that
+* the tiny overdrives of the last steps have time to resolve. Outputs still within VDD/10 of each other
+* there leave the step undecided, and the run then prints no trip point.
   let lou = nominal - span
   let hiu = nominal + span
   let lol = -nominal - span
@@ -67,16 +67,16 @@ foreach c $cms
     let midl = (lol + hil) / 2
     alter vdu dc = $&midu
     alter vdl dc = $&midl
-    tran 10p 2.7n
-    meas tran supply find v(vdd) at=2.7n
-    meas tran pu find v(outpu) at=2.7n
-    meas tran nu find v(outnu) at=2.7n
-    meas tran pl find v(outpl) at=2.7n
-    meas tran nl find v(outnl) at=2.7n
-    if abs(pu - nu) < supply / 2
+    tran 10p 3.7n
+    meas tran supply find v(vdd) at=3.69n
+    meas tran pu find v(outpu) at=3.69n
+    meas tran nu find v(outnu) at=3.69n
+    meas tran pl find v(outpl) at=3.69n
+    meas tran nl find v(outnl) at=3.69n
+    if abs(pu - nu) < supply / 10
       let undecided = undecided + 1
     end
-    if abs(pl - nl) < supply / 2
+    if abs(pl - nl) < supply / 10
       let undecided = undecided + 1
     end
     if pu > nu
@@ -123,8 +123,8 @@ foreach c $cms
     let dl = tripl + side * 1m
     alter vdu dc = $&du
     alter vdl dc = $&dl
-    tran 10p 2.7n
-    meas tran supply find v(vdd) at=2.7n
+    tran 10p 3.7n
+    meas tran supply find v(vdd) at=3.69n
     let half = supply / 2
     meas tran latchu when v(xu.clkl)=$&half rise=1
     meas tran latchl when v(xl.clkl)=$&half rise=1
@@ -156,15 +156,23 @@ foreach c $cms
     end
 
 * SETTLING AT THE LATCH EDGE
-* The bottom-plate residues at the latch edge, referred to the input: the CIN short's and a quarter
-* of the CREF steps'.
+* The bottom-plate residues at the latch edge, referred to the input: the CIN plates' difference and a
+* quarter of the CREF plates' error against VREFA - VREFB (+0.5 V upper, -0.5 V lower).
     meas tran bipu find v(xu.bip) at=$&latchu
     meas tran binu find v(xu.bin) at=$&latchu
     meas tran brpu find v(xu.brp) at=$&latchu
     meas tran brnu find v(xu.brn) at=$&latchu
-    let settle = 1000 * abs((bipu - binu) + (brpu - brnu - 0.5) / 4)
-    if settle > worst_settle
-      let worst_settle = settle
+    meas tran bipl find v(xl.bip) at=$&latchl
+    meas tran binl find v(xl.bin) at=$&latchl
+    meas tran brpl find v(xl.brp) at=$&latchl
+    meas tran brnl find v(xl.brn) at=$&latchl
+    let settleu = 1000 * abs((bipu - binu) + (brpu - brnu - 0.5) / 4)
+    let settlel = 1000 * abs((bipl - binl) + (brpl - brnl + 0.5) / 4)
+    if settleu > worst_settle
+      let worst_settle = settleu
+    end
+    if settlel > worst_settle
+      let worst_settle = settlel
     end
     destroy $curplot
     let side = side + 2

@@ -14,7 +14,7 @@ DIRECTIONS = {"VINP": "ipin", "VINN": "ipin", "VCM": "ipin", "VREFA": "ipin", "V
 # A block of comparator.BLOCKS that is in none of these stops the generator, so that no device is left off.
 GROUPS = {
     "LATCH": ["pair", "nlatch", "platch"],
-    "CLOCK CHAIN AND LOGIC": ["nlogic", "plogic"],
+    "CLOCK CHAIN AND LOGIC": ["nchain", "pchain", "nlogic", "plogic"],
     "BOTTOM-PLATE SWITCHES": ["ntrack", "ptrack", "pullp", "pulln"],
     "CAPACITORS": list(comparator.CAPACITORS),
 }
@@ -36,7 +36,7 @@ def ports():
 def grouped_devices():
     group_of = {}
     for block in comparator.BLOCKS:
-        for name, *_ in block.devices:
+        for name, *_ in block.devices + comparator.dummies(block):
             group_of[name] = block.name
     for group in comparator.CAPACITORS:
         group_of[f"C{group.upper()}"] = group

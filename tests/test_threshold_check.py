@@ -1,0 +1,102 @@
+from pathlib import Path
+
+import pytest
+
+from mdac import threshold_check
+
+CASES = Path(__file__).parent / "cases" / "threshold"
+UNIT = 1.5e-3 * 6.4e-6 ** 2 + 4e-11 * 4 * 6.4e-6
+HAND_MV = 1000 * 0.25 * 2 * (2 * UNIT) / (8 * UNIT + 1.2e-15)  # the case netlist's CREF and CIN with its wiring
+
+
+def write_log(folder, trip_mv):
+    path = folder / "run.log"
+    text = (CASES / "tt_run.log").read_text().replace("trip_upper_mv = 127.3", f"trip_upper_mv = {trip_mv}")
+    path.write_text(text)
+    return path
+
+
+def run(folder, trip_mv=None, netlist=None):
+    log = write_log(folder, trip_mv) if trip_mv is not None else CASES / "tt_run.log"
+    return threshold_check.main(["--netlist", str(netlist or CASES / "extracted.spice"), "--run-log", str(log)])
+
+
+def edited_netlist(folder, old, new):
+    text = (CASES / "extracted.spice").read_text()
+    assert old in text
+    path = folder / "extracted.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# HAND CALCULATION
+def test_hand_threshold_of_the_case():
+    between = threshold_check.capacitances(CASES / "extracted.spice")
+    assert threshold_check.hand_threshold(between) == pytest.approx(HAND_MV, abs=1e-6)
+    assert HAND_MV == pytest.approx(124.70, abs=0.01)
+
+
+def test_unequal_inputs_move_the_threshold(tmp_path):
+    # One more CIN unit on the positive side: the first-order sum in hand_threshold must see it.
+    path = edited_netlist(tmp_path, "cap_cmim l=6.4u w=6.4u m=7", "cap_cmim l=6.4u w=6.4u m=8")
+    cin_p, cin_n = 9 * UNIT + 1.2e-15, 8 * UNIT + 1.2e-15
+    expected = 1000 * ((cin_p - cin_n) * 0.6 + 4 * UNIT * 0.25) / ((cin_p + cin_n) / 2)
+    assert threshold_check.hand_threshold(threshold_check.capacitances(path)) == pytest.approx(expected, abs=1e-6)
+
+
+# AGREEMENT
+def test_simulated_threshold_agrees(tmp_path, capsys):
+    assert run(tmp_path) == 0
+    assert "agrees" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("offset, verdict", [(14.5, 0), (15.5, 1), (-14.5, 0), (-15.5, 1)])
+def test_tolerance_edges(tmp_path, offset, verdict):
+    assert run(tmp_path, trip_mv=round(HAND_MV + offset, 3)) == verdict
+
+
+def test_swapped_reference_disagrees(tmp_path):
+    assert run(tmp_path, trip_mv=-125.0) == 1
+
+
+def test_ratio_of_two_disagrees(tmp_path):
+    netlist = edited_netlist(tmp_path, "BRP__label4xt0 cap_cmim l=6.4u w=6.4u m=2", "BRP__label4xt0 cap_cmim l=6.4u w=6.4u m=4")
+    netlist_text = netlist.read_text().replace("BRN__label6xt1 cap_cmim l=6.4u w=6.4u",
+                                               "BRN__label6xt1 cap_cmim l=6.4u w=6.4u m=3")
+    netlist.write_text(netlist_text)
+    assert threshold_check.hand_threshold(threshold_check.capacitances(netlist)) == pytest.approx(2 * HAND_MV, rel=1e-9)
+    assert run(tmp_path, netlist=netlist) == 1
+
+
+# INPUTS THAT CANNOT BE JUDGED
+def test_missing_netlist(tmp_path):
+    assert run(tmp_path, netlist=tmp_path / "absent.spice") == 2
+
+
+def test_missing_run_log(tmp_path):
+    assert threshold_check.main(["--netlist", str(CASES / "extracted.spice"), "--run-log", str(tmp_path / "run.log")]) == 2
+
+
+def test_garbled_capacitor_value(tmp_path):
+    netlist = edited_netlist(tmp_path, "Cw0 TP__label0xt1 BIP__label3xt0 1.2f", "Cw0 TP__label0xt1 BIP__label3xt0 1.2ff")
+    assert run(tmp_path, netlist=netlist) == 2
+
+
+def test_capacitor_without_value(tmp_path):
+    netlist = edited_netlist(tmp_path, "Cw1 TN__label1xt1 BIN__label5xt0 1.2f", "Cw1 TN__label1xt1 BIN__label5xt0")
+    assert run(tmp_path, netlist=netlist) == 2
+
+
+def test_missing_reference_group(tmp_path):
+    netlist = edited_netlist(tmp_path, "X2 TP__label0xt3 BRP__label4xt0 cap_cmim l=6.4u w=6.4u m=2\n", "")
+    assert run(tmp_path, netlist=netlist) == 2
+
+
+def test_log_without_the_common_mode(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "tt_run.log").read_text().replace("cm 0.6 ", "cm 0.61 "))
+    assert threshold_check.main(["--netlist", str(CASES / "extracted.spice"), "--run-log", str(log)]) == 2
+
+
+def test_garbled_trip_value(tmp_path):
+    assert run(tmp_path, trip_mv="12x") == 2
