@@ -32,17 +32,19 @@ netlists:
 # and switch cells carry none).
 MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_compose
 check: views
-	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds)
+	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds) build/layout/gds/mdac_comp.gds
 
 test: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q
 
 # Each reference pair is its own variant, because a sigma row takes one offset a sample.
+# The comparator threshold is compared with a hand calculation from the extracted capacitances of that run.
 signoff: views
 	@status=0; for pair in $(PAIRS); do \
 		signoff run signoff/loupgen.toml -D pair=$$pair || status=1; \
 	done; \
 	signoff run signoff/mdac.toml || status=1; \
+	$(PYTHON) -m mdac.threshold_check || status=1; \
 	exit $$status
 
 benchmark: $(PYTHON)

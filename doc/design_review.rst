@@ -8,16 +8,18 @@ library of matched layout primitives. The findings below come from the review
 of its plan (Design review of the MDAC plan, sections Serious and Minor), made
 before any design work. They were not re-simulated for this table.
 
-The library now contains the guard ring, mirror, differential pair and
-capacitor array primitives with their reference cells (lg_mirror_n,
-lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps), signed off with DRC, LVS and
-benches for mirror ratio error, pair offset and capacitor group error, and the
-matching check (loupgen check) with its two planted faults. Of the stage, the
-sizing code and the op amp schematic (mdac_ota) exist, with the opamp bench
-run on the schematic at the corners and at three crossings. The comparator,
-switches, capacitor network, layouts of the stage and the stage benches do
-not exist yet. Rows whose fix lives in the library name the test or run
-that covers it, and the others name the test or run that is planned.
+The library now contains the guard ring, mirror, differential pair, capacitor
+array, block, switch and composition primitives with their reference cells
+(lg_mirror_n, lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps, lg_switch, lg_block,
+lg_compose), signed off with DRC, LVS and benches for mirror ratio error, pair
+offset and capacitor group error, and the matching check (loupgen check) with
+its two planted faults. Of the stage, the sizing code, the op amp schematic
+(mdac_ota) and the comparator (mdac_comp, schematic and layout) exist. The
+opamp bench runs on the schematic at the corners and at three crossings, and
+the comparator bench on the extracted layout at the corners, with 40
+mismatch samples at tt, and at two crossings. The switches, capacitor network,
+the op amp layout, the stage layout and the stage benches do not exist yet.
+Rows name the test or run that covers them, or the one that is planned.
 
 Findings of the plan review
 ===========================
@@ -98,8 +100,11 @@ No requirement was eased by a fix.
      - The comparator and stage benches run at 0.55, 0.60 and 0.65 V and
        each result is judged. The device length is chosen from that sweep,
        and the shortest bench of every block is run at every crossing.
-     - not built yet: comparator_threshold row at three common modes,
-       crossing study
+     - comparator_threshold row at 0.55, 0.60 and 0.65 V on the extracted
+       mdac_comp at tt, slow_hot and fast_cold (signoff run
+       signoff/mdac.toml), and the comparator bench at slow_cold and
+       fast_hot_low (signoff sim signoff/mdac-crossings.toml), recorded in
+       the comparator note. Not built yet: stage bench at three common modes
    * - DR-7
      - The residue budget closed at 976 of 977 uV with no margin. It took
        the gain at the operating point, although at slow_hot the second
@@ -220,7 +225,11 @@ No requirement was eased by a fix.
        measures that a bisection can miss are listed under may_fail. Case 7.1
        below limits the magnitude rule to figures judged directly against a
        lone maximum.
-     - not built yet: comparator bench
+     - comparator bench: threshold_error_mv is a magnitude, the offsets are
+       signed for their sigma rows, validu and validl are listed under
+       may_fail and a missed one takes the end of the run, and undecided
+       bisection steps stop the run (test_comparator_bench.py:
+       test_wrong_decision_fails, test_undecided_comparator_stops_the_bench)
    * - DR-18
      - The first CI budget came to about 51 CPU minutes of benches before
        extraction, or 45 to 55 minutes of wall time on 2 cores, against a
@@ -264,8 +273,9 @@ part must follow when it is built.
        figures judged directly against a lone maximum are printed as
        magnitudes. Note that this applies to the library's pair offset as
        well.
-     - comparator bench not built yet; the library's pair bench prints the
-       signed offset of every run
+     - the comparator bench prints offset_upper_mv and offset_lower_mv
+       with their sign (test_fixed_threshold_error checks both signs), and
+       the library's pair bench prints the signed offset of every run
    * - 7.2
      - No bench checks that a comparator has decided before PH2 rises. A
        comparator that needs 4 ns at 0.5 mV overdrive passes every row, but
@@ -276,9 +286,11 @@ part must follow when it is built.
        overdrive on both sides of the trip point, at every corner and at
        slow_cold. It fails when the outputs are not valid logic levels by
        the rise of PH2.
-     - not built yet. The case holds: a first triode-input latch sized for
-       offset had not decided 3 ns after its clock edge at tt with 1 mV of
-       overdrive (comparator design study)
+     - comparator_decision row of signoff/mdac.toml (decision_slack_ns at
+       least 0), measured on the extracted mdac_comp at tt, slow_hot and
+       fast_cold, and at slow_cold in the crossings run; the bench's timing
+       is tested by test_decision_near_ph2. The row is missed on the
+       extracted layout and stays pending (see the comparator note)
    * - 7.3
      - Full-scale residue is never run with the input common mode shifted,
        because only the four levels nearest the thresholds run at 0.55 and
@@ -289,3 +301,51 @@ part must follow when it is built.
        0.55 V and 0.65 V common mode. They are judged by the same residue,
        code and stress rows.
      - not built yet
+
+Review of the capacitor-ratio comparator
+========================================
+
+These findings were made on the plan of the capacitor-ratio comparator,
+before the cell existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - DR-20
+     - A mid-rail switch of 4 um / 8 um is 19 to 24 kohm at ss, -40 C,
+       1.08 V. CIN has then made only 53 to 63% of its step when the latch
+       fires 0.3 ns later, and the trip point lands near 170 to 200 mV.
+     - serious
+     - The CIN bottom plates are pulled to VDD through PMOS switches with
+       their full gate drive instead of being shorted to each other, so no
+       mid-rail or bootstrapped switch is needed. The latch fires three
+       inverters after the bottom-plate edge, and the bench prints the
+       bottom-plate residue at the latch edge (settle_error_mv).
+     - comparator bench at slow_cold (signoff sim
+       signoff/mdac-crossings.toml): threshold error and residue recorded in
+       the comparator note; decision-time row missed
+   * - DR-21
+     - The decision window shrinks to about 0.9 ns because top-plate
+       opening, bottom-plate switching and latch are three buffered edges,
+       and 1 mV of overdrive reaches the latch as about 0.6 mV.
+     - minor
+     - The cell makes its three edges from CLK (PH1E) with its own inverter
+       chain, and the bench drives CLK and judges the outputs against PH2
+       rise, 1.5 ns after the CLK fall.
+     - comparator_decision row, missed on the extracted layout. Not built
+       yet: the clocks bench pair "bottom plates moved before latch"
+   * - DR-22
+     - A one-unit CREF on each side cannot sit on the centroid of a shared
+       array.
+     - minor
+     - CIN is eight and CREF two units of 62.5 fF on each side, so every
+       group has an even count and shares the array's centroid.
+     - loupgen check on build/layout/gds/mdac_comp.gds in make check (array
+       and pair centroids 0.00% of the pitch)
+

@@ -159,7 +159,7 @@ def test_ports_have_pins(primitive, ports):
     primitive = primitive()
     assert primitive.ports == ports
     assert primitive.netlist.splitlines()[0].split()[2:] == ports
-    assert sorted(primitive.drawing.pins) == sorted((net, "Metal3") for net in ports)
+    assert sorted((pin.net, pin.metal) for pin in primitive.drawing.pins) == sorted((net, "Metal3") for net in ports)
 
 
 @pytest.mark.parametrize("dummies", [True, False])

@@ -153,8 +153,8 @@ def test_nets_and_names_are_case_insensitive(netlist, tmp_path):
 
 
 @pytest.mark.parametrize("pattern, replacement, device", [
-    (r"^(XM1 .* m=)8$", r"\g<1>9", "XM1"),  # one finger more
-    (r"^(XMTAIL .* m=)8$", r"\g<1>7", "XMTAIL"),  # one finger fewer
+    (r"^(XM1 .* m=)16$", r"\g<1>17", "XM1"),  # one finger more
+    (r"^(XMTAIL .* m=)24$", r"\g<1>23", "XMTAIL"),  # one finger fewer
     (r"^(XMK4P .* w=)2u", r"\g<1>2.000001u", "XMK4P"),  # just above
     (r"^(XMK4N .* w=)1u", r"\g<1>0.999999u", "XMK4N"),  # just below
     (r"^(XM3 .* l=)0.2u", r"\g<1>0.13u", "XM3"),

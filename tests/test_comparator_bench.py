@@ -12,7 +12,7 @@ FIGURES = ["threshold_error_mv", "offset_upper_mv", "offset_lower_mv", "decision
 COMMON_MODES = [0.55, 0.6, 0.65]
 NOMINAL_MV = 125
 RESOLUTION_MV = 0.025  # half of the final bracket, 200 mV / 2**13
-TIMING_NS = 0.002
+TIMING_NS = 0.01  # the bench steps 20 ps at most, and a stand-in edge is read to within half of that
 TRIP = re.compile(r"^cm (\S+) trip_upper_mv = (\S+) trip_lower_mv = (\S+)$", re.MULTILINE)
 FAILED_VALID = re.compile(r"^Error: measure\s+valid[ul]\s+when\(WHEN\) : out of interval$")
 
@@ -109,6 +109,20 @@ def test_undecided_comparator_stops_the_bench(case, tmp_path):
     assert not re.search(r"^(threshold_error_mv|decision_ns|decision_slack_ns)\s*=", log, re.MULTILINE)
 
 
+# UNDECIDED LIMIT
+# A step counts as decided once the outputs are more than VDD/1000 (1.2 mV) apart at the end of the run.
+def test_outputs_just_inside_the_limit_are_undecided(tmp_path):
+    with pytest.raises(BenchError, match="ngspice exited with 1"):
+        run_case("comp_split_1p1mv", tmp_path)
+    assert re.search(r"^cm 0\.55: 24 bisection steps left undecided$", log_of(tmp_path), re.MULTILINE)
+
+
+def test_outputs_just_past_the_limit_are_decided(tmp_path):
+    with pytest.raises(BenchError):
+        run_case("comp_split_1p3mv", tmp_path)
+    assert trips(tmp_path) == expected_trips([0] * 3, [0] * 3)
+
+
 # DECISION AGAINST PH2
 # Valid levels 1.03 ns and 0.97 ns after clkl fall 30 ps either side of PH2 rise at 1.725 ns.
 @pytest.mark.parametrize("case, decision, slack", [
@@ -123,8 +137,6 @@ def test_decision_near_ph2(case, decision, slack, tmp_path):
     assert figures["threshold_error_mv"] == pytest.approx(3, abs=RESOLUTION_MV)
 
 
-@pytest.mark.xfail(strict=True,
-                   reason="the bench starts least_slack at 1 ns, so decision_slack_ns never exceeds 1 ns")
 def test_early_decision_slack(tmp_path):
     figures = run_case("comp_valid_1p2ns_before_ph2", tmp_path)
     assert figures["decision_ns"] == pytest.approx(0.2, abs=TIMING_NS)
@@ -133,7 +145,7 @@ def test_early_decision_slack(tmp_path):
 
 # WRONG THRESHOLD SIGN AND WRONG POLARITY
 # Both bisections run to the end of their range, 25 mV from zero. At 1 mV from there one side decides the
-# wrong way, so its validu or validl measure fails and the bench takes the end of the run (2.7 ns) as its time.
+# wrong way, so its validu or validl measure fails and the bench takes the end of the run (3.7 ns) as its time.
 # The comparator bench lists those two measures in may_fail, but benchdeck fails on any error line, so the
 # figures are read from the log after the BenchError.
 @pytest.mark.parametrize("case", ["comp_swapped_refs", "comp_swapped_outputs"])
@@ -144,7 +156,7 @@ def test_wrong_decision_fails(case, tmp_path):
     assert errors and all(FAILED_VALID.match(line) for line in errors)
     assert trips(tmp_path) == expected_trips([-100] * 3, [100] * 3)
     assert logged(tmp_path, "threshold_error_mv") == [pytest.approx(100, abs=RESOLUTION_MV)]
-    assert logged(tmp_path, "decision_slack_ns") == [pytest.approx(1.725 - 2.7, abs=TIMING_NS)]
+    assert logged(tmp_path, "decision_slack_ns") == [pytest.approx(1.725 - 3.7, abs=TIMING_NS)]
 
 
 # BOTTOM-PLATE RESIDUE
@@ -154,8 +166,6 @@ def test_settle_error_upper(tmp_path):
     assert figures["settle_error_mv"] == pytest.approx(1.0, abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True,
-                   reason="the bench reads the bottom plates of XU alone, so a residue of XL is never measured")
 def test_settle_error_lower(tmp_path):
     figures = run_case("comp_lower_residue", tmp_path)
     assert figures["settle_error_mv"] == pytest.approx(3.0, abs=1e-3)

@@ -313,3 +313,38 @@ def test_reference_passes_the_matching_check(tmp_path):
     primitive.drawing.layout.write(str(path))
     judged, findings, _ = matching.check_file(path)
     assert judged == 3 and findings == []
+
+
+# TRACK ORDER AND SHIELDS
+@pytest.mark.parametrize("tracks", ["VSS", ["IN1", "NOWHERE"] + PORTS + ["TAIL"], PORTS, [1] + PORTS + ["TAIL"]])
+def test_bad_track_order_is_refused(tracks):
+    with pytest.raises(ParameterError) as error:
+        compose("t", parts(), PORTS, tracks=tracks)
+    assert error.value.parameter == "tracks"
+
+
+def test_tracks_follow_the_given_order():
+    order = ["TAIL", "VSS", "IN1", "VSS", "IN2", "VSS"] + [port for port in PORTS if port not in ("IN1", "IN2", "VSS")]
+    primitive = compose("t", parts(), PORTS, tracks=order)
+    tracks = sorted(own_shapes(primitive, tech.METAL4), key=lambda box: -box.center().y)
+    assert len(tracks) == len(order)
+    for pin in primitive.drawing.pins:
+        first = order.index(pin.net)
+        assert (pin.box[1] + pin.box[3]) // 2 == tracks[first].center().y, pin.net
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_shields_join_their_net(reverse):
+    entries = parts()[::-1] if reverse else parts()
+    order = ["VSS", "IN1", "VSS", "IN2", "VSS"] + [net for net in PORTS + ["TAIL"] if net not in ("IN1", "IN2", "VSS")]
+    primitive = compose("t", entries, PORTS, tracks=order)
+    layout, top = primitive.drawing.layout, primitive.drawing.cell
+    l2n, regions = matching.extract(layout, top)
+    tracks = sorted(own_shapes(primitive, tech.METAL4), key=lambda box: -box.center().y)
+    shields = [tracks[index] for index, net in enumerate(order) if net == "VSS"]
+    clusters = {l2n.probe_net(regions["metal4"], box.center()).cluster_id for box in shields}
+    assert len(clusters) == 1
+    others = {l2n.probe_net(regions["metal4"], tracks[order.index(net)].center()).cluster_id for net in ("IN1", "IN2")}
+    assert clusters.isdisjoint(others) and len(others) == 2
+    assert len({(box.left, box.right) for box in shields}) == 1
+    assert shields[0].left < 0 and shields[0].right >= max(box.right for box in tracks) - composition.TRACK_LEAST

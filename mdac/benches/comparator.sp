@@ -53,9 +53,10 @@ foreach c $cms
   alter vic dc = $c
 
 * BISECTION
-* A step is decided by the sign of the outputs at the end of the run, about 2 ns after PH2 rise, so that
-* the tiny overdrives of the last steps have time to resolve. Outputs still within VDD/10 of each other
-* there leave the step undecided, and the run then prints no trip point.
+* Vectors made with let belong to the plot of the last run, so each new run measures the supply again.
+* A step is decided by the sign of the outputs 0.57 ns after PH2 rise. Where they are still within VDD/1000
+* of each other, the step is run again to 2 ns after PH2 rise, so that the tiny overdrives of the last steps
+* have time to resolve; still closer than VDD/1000 there, the step is undecided and no trip point is printed.
   let lou = nominal - span
   let hiu = nominal + span
   let lol = -nominal - span
@@ -67,16 +68,26 @@ foreach c $cms
     let midl = (lol + hil) / 2
     alter vdu dc = $&midu
     alter vdl dc = $&midl
-    tran 10p 3.7n
-    meas tran supply find v(vdd) at=3.69n
-    meas tran pu find v(outpu) at=3.69n
-    meas tran nu find v(outnu) at=3.69n
-    meas tran pl find v(outpl) at=3.69n
-    meas tran nl find v(outnl) at=3.69n
-    if abs(pu - nu) < supply / 10
+    tran 20p 2.3n
+    meas tran supply find v(vdd) at=2.29n
+    meas tran pu find v(outpu) at=2.29n
+    meas tran nu find v(outnu) at=2.29n
+    meas tran pl find v(outpl) at=2.29n
+    meas tran nl find v(outnl) at=2.29n
+    let late = (abs(pu - nu) lt supply / 1000) + (abs(pl - nl) lt supply / 1000)
+    if late > 0
+      destroy $curplot
+      tran 20p 3.7n
+      meas tran supply find v(vdd) at=3.69n
+      meas tran pu find v(outpu) at=3.69n
+      meas tran nu find v(outnu) at=3.69n
+      meas tran pl find v(outpl) at=3.69n
+      meas tran nl find v(outnl) at=3.69n
+    end
+    if abs(pu - nu) < supply / 1000
       let undecided = undecided + 1
     end
-    if abs(pl - nl) < supply / 10
+    if abs(pl - nl) < supply / 1000
       let undecided = undecided + 1
     end
     if pu > nu
@@ -115,21 +126,19 @@ foreach c $cms
   end
 
 * DECISION AT 1 MV OVERDRIVE
-* Below the trip point OUTN must become valid, above it OUTP. A run whose outputs never reach valid
-* levels keeps the end of the run as its time, which is later than PH2 rise.
+* Below the trip point OUTN must become valid, above it OUTP. A run not valid 0.57 ns after PH2 rise is
+* run again to 3.7 ns, and one whose outputs never reach valid levels keeps 3.7 ns as its time.
   let side = -1
   while side < 2
     let du = tripu + side * 1m
     let dl = tripl + side * 1m
     alter vdu dc = $&du
     alter vdl dc = $&dl
-    tran 10p 3.7n
-    meas tran supply find v(vdd) at=3.69n
+    tran 20p 2.3n
+    meas tran supply find v(vdd) at=2.29n
     let half = supply / 2
-    meas tran latchu when v(xu.clkl)=$&half rise=1
-    meas tran latchl when v(xl.clkl)=$&half rise=1
-    let validu = tend
-    let validl = tend
+    let validu = 2.3n
+    let validl = 2.3n
     if side > 0
       meas tran validu when v(hu)=0 rise=1
       meas tran validl when v(hl)=0 rise=1
@@ -137,6 +146,24 @@ foreach c $cms
       meas tran validu when v(lu)=0 rise=1
       meas tran validl when v(ll)=0 rise=1
     end
+    let late = (validu gt 2.29n) + (validl gt 2.29n)
+    if late > 0
+      destroy $curplot
+      tran 20p 3.7n
+      meas tran supply find v(vdd) at=3.69n
+      let half = supply / 2
+      let validu = tend
+      let validl = tend
+      if side > 0
+        meas tran validu when v(hu)=0 rise=1
+        meas tran validl when v(hl)=0 rise=1
+      else
+        meas tran validu when v(lu)=0 rise=1
+        meas tran validl when v(ll)=0 rise=1
+      end
+    end
+    meas tran latchu when v(xu.clkl)=$&half rise=1
+    meas tran latchl when v(xl.clkl)=$&half rise=1
     let decideu = 1e9 * (validu - latchu)
     let decidel = 1e9 * (validl - latchl)
     let slacku = 1e9 * (deadline - validu)

@@ -100,13 +100,14 @@ A switch refuses a finger count that is not a whole number of at least 1 (naming
 The matching check does not judge blocks and switches. It fails a file in which no cell carries a marker ("no matched group"), so `make check` is given only the GDS files of the matched reference cells, listed as MATCHED in the Makefile, and a test keeps that list equal to the reference cells that carry a marker.
 ## Composition
 
-`compose(name, parts, ports)` places several primitives in one cell and wires them. Each part is an instance name, a primitive and a map from each of its ports to a net of the new cell.
+`compose(name, parts, ports, tracks=None)` places several primitives in one cell and wires them. Each part is an instance name, a primitive and a map from each of its ports to a net of the new cell.
 
 - Each part is copied into the layout as its own cell and placed as an instance, so the matching check still finds the mirrors, pairs and arrays inside by their markers.
 - The parts stand in one row, left to right in the given order, with their bottom edges aligned and 3 um between their bounding boxes. This clears NWell of another net (1.8 um, NW.b1) and TopMetal1 (1.64 um).
 - A routing channel lies 2 um below the row, with one horizontal Metal4 track a net (0.2 um wide at a 0.41 um pitch). Ports come first in their given order, then the inner nets. A track runs from its leftmost to its rightmost riser and is at least 1 um long.
 - Every part pin is reached by a riser straight down on the pin's own layer to its net's track, with the via stack needed there.
 - Each port of the cell gets a pin over its whole track (Metal4 pin datatype and a text).
+- `tracks` may give the channel's order from the row down. A net named there more than once gets shield tracks: all its tracks run from a Metal3 strap 1 um left of the first part (which joins them with Via3) to the rightmost riser, and its risers land on its first track. mdac_comp uses this to give both halves of each differential net the same neighbours.
 
 | Pin layer | Least riser width | Step onto the track |
 |---|---|---|
@@ -129,6 +130,7 @@ compose refuses, naming the parameter:
 - connections that name a pin the part does not have, leave one of its ports unconnected, or use a net that is not letters, digits and underscores (connections);
 - a net that only one pin touches and that is no port, because its wire would float (connections);
 - an empty port list, a port given twice, or a port that no part connects (ports);
+- a track order that is not a list of nets, names a net the cell does not have, or leaves a net without a track (tracks);
 - a part pin that cannot be reached straight down, a pin on Metal4 (its riser would cross the other tracks), and risers or pads of different nets that come too close below the parts (parts);
 - a part netlist with a line outside a subcircuit, an unclosed subcircuit, or no subcircuit of the part's name and ports (parts).
 
