@@ -1,15 +1,13 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
+
+from xschem_netlist import netlist_with_xschem
 
 from mdac import comparator, sizing
 from mdac.xschem import draw_comp
 
 SCHEMATIC = sizing.ROOT / "mdac" / "xschem" / "mdac_comp.sch"
-XSCHEMRC = sizing.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -95,27 +93,9 @@ def differences(drawn):
 
 
 # NETLIST FROM XSCHEM
-# The netlist is written the way `make netlists` writes it, into a folder of its own, with a HOME of
-# its own because xschem keeps its recent files there.
-
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        pytest.fail("xschem is not on the PATH, so the comparator netlist cannot be checked")
-    if not XSCHEMRC.is_file():
-        pytest.fail(f"the kit's xschemrc {XSCHEMRC} is missing")
-    folder = tmp_path_factory.mktemp("netlist")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    run = subprocess.run(
-        [xschem, "-q", "-x", "-n", "-s", "--rcfile", str(XSCHEMRC),
-         "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder), SCHEMATIC.name],
-        cwd=SCHEMATIC.parent, env=dict(os.environ, HOME=str(home)), capture_output=True, text=True)
-    path = folder / "mdac_comp.spice"
-    if run.returncode != 0 or not path.is_file() or path.stat().st_size == 0:
-        pytest.fail(f"xschem wrote no netlist (exit {run.returncode}):\n{run.stdout}{run.stderr}")
-    return path
+    return netlist_with_xschem(SCHEMATIC, tmp_path_factory.mktemp("netlist"))
 
 
 def test_port_order_is_the_interface(netlist):

@@ -1,14 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
+
+from xschem_netlist import netlist_with_xschem
 
 from mdac import sizing
 
 SCHEMATIC = sizing.ROOT / "mdac" / "xschem" / "mdac_ota.sch"
-XSCHEMRC = sizing.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
 PORTS = ["VINP", "VINN", "VOUTP", "VOUTN", "SENSEP", "SENSEN", "VCM", "VCMI", "IBIAS", "PH1", "VDD", "VSS"]
 SWITCHES = [f"S{number}{side}{kind}" for number in range(1, 5) for side in "PN" for kind in "NP"]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -30,27 +28,9 @@ def expected_devices():
 
 
 # NETLIST FROM XSCHEM
-# The netlist is written the way `make netlists` writes it, into a folder of its own, with a HOME of
-# its own because xschem keeps its recent files there.
-
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        pytest.fail("xschem is not on the PATH, so the op amp netlist cannot be checked")
-    if not XSCHEMRC.is_file():
-        pytest.fail(f"the kit's xschemrc {XSCHEMRC} is missing")
-    folder = tmp_path_factory.mktemp("netlist")
-    home = folder / "home"
-    (home / ".xschem").mkdir(parents=True)
-    run = subprocess.run(
-        [xschem, "-q", "-x", "-n", "-s", "--rcfile", str(XSCHEMRC),
-         "--tcl", "set top_is_subckt 1; set undo_type memory", "-o", str(folder), SCHEMATIC.name],
-        cwd=SCHEMATIC.parent, env=dict(os.environ, HOME=str(home)), capture_output=True, text=True)
-    path = folder / "mdac_ota.spice"
-    if run.returncode != 0 or not path.is_file() or path.stat().st_size == 0:
-        pytest.fail(f"xschem wrote no netlist (exit {run.returncode}):\n{run.stdout}{run.stderr}")
-    return path
+    return netlist_with_xschem(SCHEMATIC, tmp_path_factory.mktemp("netlist"))
 
 
 def instances(path):
