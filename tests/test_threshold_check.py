@@ -11,13 +11,13 @@ HAND_MV = 1000 * 0.25 * 2 * (2 * UNIT) / (8 * UNIT + 1.2e-15)  # the case netlis
 
 def write_log(folder, trip_mv):
     path = folder / "run.log"
-    text = (CASES / "tt_run.log").read_text().replace("trip_upper_mv = 127.3", f"trip_upper_mv = {trip_mv}")
+    text = (CASES / "tt_run_log.txt").read_text().replace("trip_upper_mv = 127.3", f"trip_upper_mv = {trip_mv}")
     path.write_text(text)
     return path
 
 
 def run(folder, trip_mv=None, netlist=None):
-    log = write_log(folder, trip_mv) if trip_mv is not None else CASES / "tt_run.log"
+    log = write_log(folder, trip_mv) if trip_mv is not None else CASES / "tt_run_log.txt"
     return threshold_check.main(["--netlist", str(netlist or CASES / "extracted.spice"), "--run-log", str(log)])
 
 
@@ -94,7 +94,7 @@ def test_missing_reference_group(tmp_path):
 
 def test_log_without_the_common_mode(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text((CASES / "tt_run.log").read_text().replace("cm 0.6 ", "cm 0.61 "))
+    log.write_text((CASES / "tt_run_log.txt").read_text().replace("cm 0.6 ", "cm 0.61 "))
     assert threshold_check.main(["--netlist", str(CASES / "extracted.spice"), "--run-log", str(log)]) == 2
 
 
