@@ -165,7 +165,7 @@ The measurements in these decks have their own tests (tests/test_benches.py), wh
 
 ## Results
 
-From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1.6c, runs loupgen-n and loupgen-p), extracted layouts, repeated unchanged at commit ba7d035.
+From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1.6c, runs loupgen-n and loupgen-p), extracted layouts, repeated unchanged at commits ba7d035 and b3d384a.
 
 | Figure | Cell | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -176,9 +176,9 @@ From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1
 | offset sigma, 40 samples (mV) | lg_pair_n | 1.26 | | | at most 2 (stretch) |
 | offset sigma, 40 samples (mV) | lg_pair_p | 1.08 | | | at most 2 (stretch) |
 
-DRC and LVS pass on all five cells.
+DRC and LVS pass on all eight cells in the run at b3d384a.
 
-The capacitor group error with the pin access comes from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c, variant loupgen-n only), extracted with parasitics = "rc", on the working tree that adds the pin access, compose and lg_compose to commit c016fb9. The run signed off (SIGNOFF PASS), with DRC, LVS and extraction passing on all six cells. The figures before the pin access come from the same command in the CI script on a clean clone of commit ba7d035 (both variants gave the same figures), and a run at commit c016fb9 gave them again.
+The capacitor group error with the pin access comes from the CI script on a clean clone of commit b3d384a (`bash .ci/run`, signoff 1.6c, both variants gave the same figures), which signed off both variants (SIGNOFF PASS) with DRC, LVS and extraction passing on all eight cells. The figures before the pin access come from the same script on a clean clone of commit ba7d035, and a run at commit c016fb9 gave them again.
 
 | Figure | tt | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|
@@ -195,7 +195,7 @@ The remaining mirror error and the lg_pair_n offset come from wire resistance, s
 
 ### Block and switch
 
-The switch and block cells come from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c), run in a working tree based on commit c016fb9, which ended in SIGNOFF PASS. They have no bench, so only the drawn checks judge them.
+The switch and block cells come from `signoff run signoff/loupgen.toml -D pair=n` (signoff 1.6c), run in a working tree based on commit c016fb9, which ended in SIGNOFF PASS. The CI script on a clean clone of commit b3d384a passed them again in both variants, with the same device and port counts. They have no bench, so only the drawn checks judge them.
 
 | Cell | DRC | LVS | Extraction |
 |---|---|---|---|

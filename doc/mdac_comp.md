@@ -87,7 +87,7 @@ The trip point at tt and 0.60 V is also compared with a hand calculation from th
 
 ## Results
 
-All figures below are for the design and testbench of commit d8aeef2.
+All figures below are for the design and testbench of commit d8aeef2, which commit b3d384a keeps unchanged. The CI script on a clean clone of b3d384a gave the same sign-off rows and the same hand check.
 
 ### Extracted layout
 
