@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 PORTS = ["VINP", "VINN", "VCM", "VREFA", "VREFB", "VCML", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
 # CAPACITORS
 # CIN is eight and CREF two units a side, so that every group has an even count and shares the array's
@@ -90,7 +91,7 @@ def dummies(block):
 
     A block or switch device has one at each end of its own diffusion, on its end columns (the source, and the
     source or drain after the last finger); a pair row has one at each end, on the common source."""
-    rail = "VSS" if block.kind == "nmos" else "VDD"
+    rail = RAILS[block.kind]
     if block.primitive == "diffpair":
         source = block.devices[0][3]
         return [(f"{block.devices[0][0]}D{index}", source, rail, source) for index in (1, 2)]
@@ -107,7 +108,7 @@ def devices():
     for group, (top, bottom, units) in CAPACITORS.items():
         table.append((f"C{group.upper()}", "cap_cmim", [top, bottom], f"w={um(UNIT)} l={um(UNIT)} m={units}"))
     for block in BLOCKS:
-        body = "VSS" if block.kind == "nmos" else "VDD"
+        body = RAILS[block.kind]
         for name, drain, gate, source, fingers in block.devices:
             table.append((name, MODELS[block.kind], [drain, gate, source, body],
                           f"w={um(block.w)} l={um(block.l)} ng=1 m={fingers}"))

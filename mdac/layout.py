@@ -1,8 +1,6 @@
 from loupgen.primitives import block, caparray, compose, diffpair, switch
 
-from mdac.comparator import BLOCKS, CAPACITORS, PORTS, UNIT
-
-RAILS = {"nmos": "VSS", "pmos": "VDD"}
+from mdac.comparator import BLOCKS, CAPACITORS, PORTS, RAILS, UNIT
 
 # CHANNEL
 # Each half of a differential net has VSS on one side and its partner or VSS on the other, so that both
