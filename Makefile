@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 PAIRS := n p
 
-.PHONY: all views netlists check test signoff benchmark clean
+.PHONY: all views netlists check test signoff signoff-library signoff-stage benchmark clean
 
 all: views
 
@@ -30,7 +30,7 @@ netlists:
 
 # The check fails a file with no matched group, so it is given only the cells that carry a marker (the block
 # and switch cells carry none).
-MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_compose
+MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_compose lg_stack
 check: views
 	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds) build/layout/gds/mdac_comp.gds
 
@@ -40,10 +40,18 @@ test: $(PYTHON) netlists
 # Each reference pair is its own variant, because a sigma row takes one offset a sample.
 # The comparator threshold is compared with a hand calculation from the extracted capacitances of that run.
 signoff: views
+	@status=0; $(MAKE) --no-print-directory signoff-library || status=1; \
+	$(MAKE) --no-print-directory signoff-stage || status=1; \
+	exit $$status
+
+signoff-library: views
 	@status=0; for pair in $(PAIRS); do \
 		signoff run signoff/loupgen.toml -D pair=$$pair || status=1; \
 	done; \
-	signoff run signoff/mdac.toml || status=1; \
+	exit $$status
+
+signoff-stage: views
+	@status=0; signoff run signoff/mdac.toml || status=1; \
 	$(PYTHON) -m mdac.threshold_check || status=1; \
 	exit $$status
 

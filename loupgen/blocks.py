@@ -50,8 +50,8 @@ def segment(device, rail, dummies):
     return rows.Segment(columns, [gate] * fingers, [name] * fingers)
 
 
-def layout(name, kind, w, l, devices, rail, ports, dummies=True):
+def layout(name, kind, w, l, devices, rail, ports, dummies=True, order=None):
     """One row with a diffusion segment a device; the block carries no matching marker."""
     segments = [segment(device, rail, dummies) for device in devices]
     listed = [rows.Device(device[0], *device[1:4]) for device in devices]
-    return rows.Block(name, kind, w, l, [rows.Row(segments)], listed, rail, ports, None)
+    return rows.Block(name, kind, w, l, [rows.Row(segments)], listed, rail, ports, None, order)

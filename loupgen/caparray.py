@@ -142,15 +142,21 @@ def draw_unit(drawing, x, y, side):
                         x + dx + VMIM_SIZE // 2, y + dy + VMIM_SIZE // 2)
 
 
-def draw_topvias(drawing, x, y):
-    """TopVia1 from a strap onto the Metal5 band at height y, which shorts a dummy's plates."""
+def draw_topvias(drawing, x, y, strap_half):
+    """TopVia1 from a strap onto the Metal5 band at height y, which shorts a dummy's plates; as many of three
+    as the strap encloses."""
     half = TOPVIA_SIZE // 2
     for dx in (-VMIM_PITCH, 0, VMIM_PITCH):
-        drawing.box(tech.TOPVIA1, x + dx - half, y - half, x + dx + half, y + half)
+        if abs(dx) + half + TM1_OVER_VIA <= strap_half:
+            drawing.box(tech.TOPVIA1, x + dx - half, y - half, x + dx + half, y + half)
 
 
-def build(name, groups, unit, tops):
-    """Draws the array; a group's bottom plate net is its name in capitals."""
+def build(name, groups, unit, tops, lines="equal"):
+    """Draws the array; a group's bottom plate net is its name in capitals. lines is "equal" for bottom-plate
+    lines of one length in every column, or "short" for lines that end at their group's last unit, which
+    keeps them from under the other groups' plates."""
+    if lines not in ("equal", "short"):
+        raise ParameterError("lines", f"unknown line style {lines!r}, expected equal or short")
     nets = check_groups(groups, tops)
     sides = check_sides(groups, unit)
     order, height, units = placement(groups, tops, nets, sides)
@@ -170,7 +176,7 @@ def build(name, groups, unit, tops):
     # Every column has one TopMetal1 strap over its units; the dummies at its ends join the strap's net
     # through TopVia1 on their outer Metal5 band, so each dummy is shorted.
     _, span = vmim_positions(largest)
-    strap_half = span // 2 + TM1_OVER_VIA
+    strap_half = max(span // 2 + TM1_OVER_VIA, tech.TM1_WIDTH // 2)
     bottom_edge = -largest // 2 - TOPVIA_FROM_MIM - TOPVIA_SIZE - TM1_OVER_VIA
     top_edge = (height + 1) * pitch + largest // 2 + TOPVIA_FROM_MIM + TOPVIA_SIZE + TM1_OVER_VIA
     up_bus = top_edge + TM1_SPACE
@@ -193,7 +199,7 @@ def build(name, groups, unit, tops):
             _, y = centre(u.row, u.column)
             offset = u.side // 2 + TOPVIA_FROM_MIM + TOPVIA_SIZE // 2
             drawing_y = y + offset if u.row == height + 1 and net != DUMMY_NET else y - offset
-            draw_topvias(drawing, x, drawing_y)
+            draw_topvias(drawing, x, drawing_y, strap_half)
 
     # TOP PLATE BUSES
     # The upper bus runs on past the right dummy column to a TopMetal1 riser clear of that column's strap.
@@ -229,11 +235,12 @@ def build(name, groups, unit, tops):
         seen.add(net)
         for slot, group in enumerate(members):
             x = column * pitch + tech.snap((slot - (len(members) - 1) / 2) * LINE_PITCH)
-            drawing.box(tech.METAL4, x - LINE_WIDTH // 2, line_bottom, x + LINE_WIDTH // 2, line_top)
-            for u in units:
-                if u.column == column and u.group == group:
-                    _, y = centre(u.row, u.column)
-                    drawing.via(tech.VIA4, x, y - u.side // 2 - VIA4_FROM_MIM - tech.VIA_SIZE // 2)
+            vias = [centre(u.row, u.column)[1] - u.side // 2 - VIA4_FROM_MIM - tech.VIA_SIZE // 2
+                    for u in units if u.column == column and u.group == group]
+            end = line_top if lines == "equal" else max(vias) + tech.VIA_SIZE // 2 + tech.MN_OVER_VIA_END
+            drawing.box(tech.METAL4, x - LINE_WIDTH // 2, line_bottom, x + LINE_WIDTH // 2, end)
+            for y in vias:
+                drawing.via(tech.VIA4, x, y)
             drawing.via(tech.VIA3, x, bus_y[group])
 
     # PIN ACCESS

@@ -1,4 +1,4 @@
-from .primitives import block, caparray, compose, diffpair, mirror, switch
+from .primitives import block, caparray, compose, diffpair, mirror, stack, switch
 
 UNIT_125F = 9080  # side of a 125.1 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um, on Magic's 10 nm grid
 
@@ -16,6 +16,19 @@ def compose_reference():
     return compose("lg_compose", parts, ["IN1", "IN2", "OUT1", "OUT2", "BIAS", "B1", "B2", "VSS"])
 
 
+def stack_reference():
+    """A five-transistor amplifier: tail mirror, pair and PMOS load stacked, with the load's nets kept inside."""
+    tail = mirror("lg_stack_tail", "nmos", w=2000, l=1000, fingers=4, ratios=(1,))
+    pair = diffpair("lg_stack_pair", "nmos", w=2000, l=500, fingers=4, pattern="abba")
+    load = mirror("lg_stack_load", "pmos", w=2000, l=1000, fingers=4, ratios=(1,))
+    parts = [
+        ("TAIL", tail, {"IN": "BIAS", "OUT": "TAIL", "VSS": "VSS"}),
+        ("PAIR", pair, {"G1": "INP", "G2": "INN", "D1": "MIRROR", "D2": "OUT", "S": "TAIL", "VSS": "VSS"}),
+        ("LOAD", load, {"IN": "MIRROR", "OUT": "OUT", "VDD": "VDD"}),
+    ]
+    return stack("lg_stack", parts, ["INP", "INN", "OUT", "BIAS", "VDD", "VSS"])
+
+
 REFERENCE = {
     "lg_mirror_n": lambda: mirror("lg_mirror_n", "nmos", w=2000, l=1000, fingers=2, ratios=(2,)),
     "lg_mirror_p": lambda: mirror("lg_mirror_p", "pmos", w=2000, l=1000, fingers=4, ratios=(1,), cascode=True),
@@ -27,4 +40,5 @@ REFERENCE = {
     "lg_block": lambda: block("lg_block", "pmos", w=2000, l=130, devices=[
         ("MA", "OUTA", "IN", "VDD", 2), ("MB", "OUTB", "OUTA", "VDD", 3), ("MC", "VDD", "IN", "OUTB", 1)]),
     "lg_compose": compose_reference,
+    "lg_stack": stack_reference,
 }

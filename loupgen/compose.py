@@ -4,10 +4,11 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import primitives, tech
+from . import tech
 from .draw import Drawing
 from .errors import ParameterError
 from .mos import check_kit
+from .primitive import Primitive
 
 PART_GAP = 3000  # bounding box to bounding box; clears NWell of another net (NW.b1) and TopMetal1 (TM1.b)
 CHANNEL_GAP = 2000  # bottom edge of the parts to the first track
@@ -51,23 +52,26 @@ class Riser:
         return tech.snap((self.left + self.right) / 2)
 
 
-def compose(name, parts, ports, kit=tech.KIT, tracks=None):
+def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=()):
     """Parts side by side above a Metal4 channel with one track a net; parts lists (instance, primitive,
     connections), and connections maps every port of the primitive to a net of the composed cell. tracks
-    orders the channel from the parts down; a net named more than once there gets shield tracks."""
+    orders the channel from the parts down; a net named more than once there gets shield tracks. matched
+    lists groups of nets whose tracks are drawn over the same span, such as the two halves of a
+    differential net."""
     check_kit(kit)
     if not isinstance(name, str) or not NAME.fullmatch(name):
         raise ParameterError("name", f"{name!r} must be letters, digits and underscores")
     check_parts(name, parts)
     nets = check_nets(parts, ports)
     order = check_tracks(tracks, nets)
+    groups = check_matched(matched, nets, order)
     text = netlist(name, parts, ports)
 
     drawing = Drawing(name)
     risers = place(drawing, parts)
     check_crossings(risers)
-    route(drawing, risers, ports, order)
-    return primitives.Primitive(name, list(ports), drawing, text)
+    route(drawing, risers, ports, order, groups)
+    return Primitive(name, list(ports), drawing, text)
 
 
 # CHECKS
@@ -84,7 +88,7 @@ def check_parts(name, parts):
         if instance in seen:
             raise ParameterError("parts", f"instance name {instance} is used twice")
         seen.add(instance)
-        if not isinstance(part, primitives.Primitive):
+        if not isinstance(part, Primitive):
             raise ParameterError("parts", f"part {instance} is a {type(part).__name__}, not a loupgen Primitive")
         if part.name == name:
             raise ParameterError("parts", f"part {instance} has the composed cell's own name {name}")
@@ -136,6 +140,25 @@ def check_tracks(tracks, nets):
     if missing:
         raise ParameterError("tracks", f"{', '.join(missing)} has no track")
     return list(tracks)
+
+
+def check_matched(matched, nets, order):
+    """Each net's group of matched nets, itself included."""
+    if not isinstance(matched, (list, tuple)):
+        raise ParameterError("matched", f"{matched!r} must be a list of groups of nets")
+    groups = {}
+    for group in matched:
+        if not isinstance(group, (list, tuple)) or len(group) < 2 or not all(isinstance(net, str) for net in group):
+            raise ParameterError("matched", f"{group!r} must name two or more nets")
+        for net in group:
+            if net not in nets:
+                raise ParameterError("matched", f"{net} is no net of the composed cell")
+            if net in groups:
+                raise ParameterError("matched", f"{net} stands in more than one matched group")
+            if order.count(net) > 1:
+                raise ParameterError("matched", f"{net} has shield tracks, which run the whole channel already")
+            groups[net] = tuple(group)
+    return groups
 
 
 def blocked(part, pin, left, right):
@@ -261,7 +284,7 @@ def draw_via(drawing, via, x, y):
         drawing.via(via, x, y)
 
 
-def route(drawing, risers, ports, order):
+def route(drawing, risers, ports, order, groups=None):
     half = tech.MN_WIDTH // 2
     track_y = [(net, -CHANNEL_GAP - half - index * TRACK_PITCH) for index, net in enumerate(order)]
     first_y = {}
@@ -304,7 +327,8 @@ def route(drawing, risers, ports, order):
         if net in spans:
             left, right = spans[net]
         else:
-            xs = [riser.centre for riser in risers if riser.net == net]
+            members = (groups or {}).get(net, (net,))
+            xs = [riser.centre for riser in risers if riser.net in members]
             left, right = min(xs) - end, max(xs) + end
         if right - left < TRACK_LEAST:
             left = tech.snap((left + right - TRACK_LEAST) / 2)

@@ -1,44 +1,12 @@
-from . import blocks, caparray as array, compose as composition, rows, spice, tech
+from . import blocks, caparray as array, compose as composition, rows, spice, stack as stacking, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
 from .mos import check_device, check_kit, symmetric, unit_columns, with_dummies
+from .primitive import Primitive
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 PAIR_PATTERNS = ("abba", "cross")
-
-
-class Primitive:
-    """A drawn cell with its own netlist, written from the same parameters."""
-
-    def __init__(self, name, ports, drawing, netlist):
-        self.name = name
-        self.ports = ports
-        self.drawing = drawing
-        self.netlist = netlist
-
-    @classmethod
-    def from_block(cls, block):
-        return cls(block.name, block.ports, rows.build(block), spice.subcircuit(block))
-
-    def write(self, gds_path, spice_path):
-        """Writes both views, or neither: a failed write leaves no partial file."""
-        gds_path.parent.mkdir(parents=True, exist_ok=True)
-        spice_path.parent.mkdir(parents=True, exist_ok=True)
-        staged = []
-        try:
-            gds_temporary = gds_path.with_name(gds_path.stem + ".partial.gds")
-            self.drawing.layout.write(str(gds_temporary))
-            staged.append((gds_temporary, gds_path))
-            spice_temporary = spice_path.with_name(spice_path.stem + ".partial.spice")
-            spice_temporary.write_text(self.netlist)
-            staged.append((spice_temporary, spice_path))
-        except BaseException:
-            for temporary, _ in staged:
-                temporary.unlink(missing_ok=True)
-            raise
-        for temporary, final in staged:
-            temporary.replace(final)
 
 
 def check_count(parameter, value, least=2, step=2):
@@ -119,18 +87,29 @@ def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT)
         block_rows.append(rows.Row([with_dummies(columns, gates, devices, body)], flipped=index == 1))
     device_list = [rows.Device("A", "D1", "G1", "S"), rows.Device("B", "D2", "G2", "S")]
     ports = ["G1", "G2", "D1", "D2", "S"] + ([body] if body != "S" else [])
-    return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, body, ports, "diffpair"))
+
+    # Each half's drain and gate tracks and straps stand between two shields, so both halves carry the same
+    # wiring capacitance; a dynamic latch turns a few femtofarads of difference into millivolts of offset.
+    drains = ["S", "D1", "S", "D2", "S"]
+    gates = [body, "G1", body, "G2", body]
+    order = {"columns": drains, "gates": gates, "straps": drains + (gates if body != "S" else gates[1:])}
+    return Primitive.from_block(rows.Block(name, kind, w, l, block_rows, device_list, body, ports, "diffpair",
+                                           order))
 
 
-def block(name, kind, w, l, devices, kit=tech.KIT):
+def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True):
     """Unmatched devices of one kind and size; devices holds (name, drain, gate, source, fingers) tuples, and
-    each device stands on its own diffusion between two tied-off dummies."""
+    each device stands on its own diffusion, between two tied-off dummies unless dummies is False. order may
+    give the column tracks, the gate tracks and the straps, each a list of nets nearest the diffusion or the
+    ring first, in which a repeated net is a shield; every track then runs the whole row."""
     check_kit(kit)
     check_device(kind, w, l)
     blocks.check_devices(devices)
+    if not isinstance(dummies, bool):
+        raise ParameterError("dummies", f"{dummies!r} must be True or False")
     rail = RAILS[kind]
     ports = blocks.port_order(devices, rail)
-    return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ports))
+    return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ports, dummies, order))
 
 
 def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
@@ -162,16 +141,25 @@ def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):
     return Primitive(name, [net], drawing, netlist)
 
 
-def caparray(name, groups, unit, tops, kit=tech.KIT):
+def caparray(name, groups, unit, tops, kit=tech.KIT, lines="equal"):
     """Common-centroid cap_cmim array in a full ring of dummies; groups maps a group to its unit count, unit is
-    the MIM side in nm (or a dict of one a group), tops maps a group to its top plate net."""
+    the MIM side in nm (or a dict of one a group), tops maps a group to its top plate net, and lines "short"
+    ends each bottom-plate line at its group's last unit instead of giving every line the column's length."""
     check_kit(kit)
-    drawing, ports, units = array.build(name, groups, unit, tops)
+    drawing, ports, units = array.build(name, groups, unit, tops, lines)
     return Primitive(name, ports, drawing, array.netlist(name, ports, groups, tops, units))
 
 
-def compose(name, parts, ports, kit=tech.KIT, tracks=None):
+def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=()):
     """Primitives side by side in one cell, wired below them on a Metal4 channel; parts lists (instance name,
     primitive, connections from its ports to nets of the cell), tracks may order the channel and repeat a
-    net as a shield."""
-    return composition.compose(name, parts, ports, kit, tracks)
+    net as a shield, and matched lists groups of nets whose tracks span the same length."""
+    return composition.compose(name, parts, ports, kit, tracks, matched)
+
+
+def stack(name, parts, ports, kit=tech.KIT, spines=None, gap=stacking.PART_GAP):
+    """MOS primitives one above another, the first at the bottom, with their nets joined on Metal3 spines left of
+    them; parts lists (instance, primitive, connections) as for compose, only the ports get pins, and spines may
+    order the spines from the parts outwards and repeat a net as a shield, and gap, under 2 um only where every
+    well is on one net, parts the parts."""
+    return stacking.stack(name, parts, ports, kit, spines, gap)

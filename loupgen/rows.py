@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 from . import tech
 from .draw import Drawing
+from .errors import ParameterError
 from .guardring import draw_ring
 
 END_COLUMN = 300  # Activ from a row end to its first gate minus the contact clearance
@@ -64,6 +65,7 @@ class Block:
     body: str
     ports: list
     family: str | None  # mirror or diffpair; None for an unmatched block, which gets no marker
+    order: dict | None = None  # columns, gates and straps, each nearest first; a repeated net is a shield
 
     def segment_width(self, segment):
         return END_COLUMN + segment.fingers * (self.l + COLUMN_PITCH)
@@ -139,46 +141,95 @@ def contact_rows(w):
     return [tech.snap(first + i * pitch) for i in range(count)]
 
 
+def side(row, field, order):
+    """The tracks of one side of a row as (net, shield), nearest the diffusion first. Without an order every
+    net has one track, in order of first use, farthest first on the column side as the library always drew it."""
+    used = row_nets(row, field)
+    if order is None:
+        return [(net, False) for net in (reversed(used) if field == "columns" else used)]
+    seen = set()
+    sequence = []
+    for net in order:
+        sequence.append((net, net in seen))
+        seen.add(net)
+    return sequence
+
+
+def check_order(block):
+    """An order must name every net of its side, and only nets of the block."""
+    if block.order is None:
+        return
+    if not isinstance(block.order, dict) or not {"columns", "gates", "straps"} <= set(block.order) <= {
+            "columns", "gates", "straps", "full"}:
+        raise ParameterError("order", f"{block.order!r} must give the lists columns, gates and straps, and may "
+                                      "give full")
+    if not isinstance(block.order.get("full", True), bool):
+        raise ParameterError("order", f"full {block.order['full']!r} must be True or False")
+    nets = set(block.ports) | {net for row in block.rows for field in ("columns", "gates") for net in row_nets(row, field)}
+    for key in ("columns", "gates", "straps"):
+        listed = block.order[key]
+        if not isinstance(listed, (list, tuple)) or not all(isinstance(net, str) for net in listed):
+            raise ParameterError("order", f"{key} {listed!r} must be a list of nets")
+        unknown = sorted(set(listed) - nets)
+        if unknown:
+            raise ParameterError("order", f"{key} names {', '.join(unknown)}, which is no net of {block.name}")
+        wanted = nets if key == "straps" else {n for row in block.rows for n in row_nets(row, key)}
+        missing = sorted(wanted - set(listed))
+        if missing:
+            raise ParameterError("order", f"{key} leaves out {', '.join(missing)}")
+
+
+def place_side(sequence, first_y, step):
+    """Tracks from first_y in steps, the connected track of each net by name and the shields apart."""
+    connected, shields = {}, []
+    for index, (net, shield) in enumerate(sequence):
+        track = Track(net, first_y + index * step)
+        if shield:
+            shields.append(track)
+        else:
+            connected[net] = track
+    return connected, shields
+
+
 def build(block):
+    check_order(block)
     drawing = Drawing(block.name)
-    tracks = []
-    y = 0
+    order = block.order or {}
+    shields = []
 
     # ROW PLACEMENT
     # Row 0 turns its gates up and row 1 turns them down, so both gate bands meet between the rows.
     rows = block.rows
     placements = []
     first = rows[0]
-    column_tracks_0 = {}
-    for index, net in enumerate(row_nets(first, "columns")):
-        column_tracks_0[net] = Track(net, y + index * TRACK_PITCH)
-    tracks += column_tracks_0.values()
-    channel_top = y + (len(column_tracks_0) - 1) * TRACK_PITCH
+    columns_0 = side(first, "columns", order.get("columns"))
+    channel_top = (len(columns_0) - 1) * TRACK_PITCH
+    column_tracks_0, column_shields_0 = place_side(columns_0, channel_top, -TRACK_PITCH)
     y_activ = channel_top + CHANNEL_OFFSET
-    gate_tracks_0 = {}
-    for index, net in enumerate(row_nets(first, "gates")):
-        gate_tracks_0[net] = Track(net, y_activ + block.w + HEAD_OFFSET + index * TRACK_PITCH)
-    tracks += gate_tracks_0.values()
+    gates_0 = side(first, "gates", order.get("gates"))
+    gate_tracks_0, gate_shields_0 = place_side(gates_0, y_activ + block.w + HEAD_OFFSET, TRACK_PITCH)
+    shields += column_shields_0 + gate_shields_0
     placements.append((first, y_activ, gate_tracks_0, column_tracks_0))
-    last_head = y_activ + block.w + HEAD_OFFSET + (len(gate_tracks_0) - 1) * TRACK_PITCH
+    last_head = y_activ + block.w + HEAD_OFFSET + (len(gates_0) - 1) * TRACK_PITCH
 
     if len(rows) == 2:
         second = rows[1]
-        gate_tracks_1 = {}
-        nets = row_nets(second, "gates")
-        for index, net in enumerate(reversed(nets)):
-            gate_tracks_1[net] = Track(net, last_head + FACING_HEADS + index * TRACK_PITCH)
-        tracks += gate_tracks_1.values()
-        top_head = last_head + FACING_HEADS + (len(nets) - 1) * TRACK_PITCH
+        gates_1 = side(second, "gates", order.get("gates"))
+        top_head = last_head + FACING_HEADS + (len(gates_1) - 1) * TRACK_PITCH
+        gate_tracks_1, gate_shields_1 = place_side(gates_1, top_head, -TRACK_PITCH)
         y_activ_1 = top_head + HEAD_OFFSET
-        column_tracks_1 = {}
-        for index, net in enumerate(row_nets(second, "columns")):
-            column_tracks_1[net] = Track(net, y_activ_1 + block.w + CHANNEL_OFFSET + index * TRACK_PITCH)
-        tracks += column_tracks_1.values()
+        columns_1 = side(second, "columns", order.get("columns"))
+        if block.order is None:
+            columns_1 = list(reversed(columns_1))
+        column_tracks_1, column_shields_1 = place_side(columns_1, y_activ_1 + block.w + CHANNEL_OFFSET,
+                                                       TRACK_PITCH)
+        shields += gate_shields_1 + column_shields_1
         placements.append((second, y_activ_1, gate_tracks_1, column_tracks_1))
 
     for row, y_row, gate_tracks, column_tracks in placements:
         draw_row(drawing, block, row, y_row, gate_tracks, column_tracks)
+    groups = [placements[0][3], placements[0][2]] + ([placements[1][2], placements[1][3]] if len(placements) == 2 else [])
+    tracks = [track for group in groups for track in sorted(group.values(), key=lambda track: track.y)]
 
     # IMPLANT AND WELL
     inner = drawing.bbox()
@@ -197,36 +248,43 @@ def build(block):
 
     # NET STRAPS
     # Every net gets a Metal3 strap left of the ring, and its tracks run on Metal2 from the strap to their last via.
-    # A block without dummies may leave the body on no gate or column, so the body then gets a track of its own
-    # on the ring's bottom side, clear of the tracks inside the ring.
+    # With an order, every track and shield runs the whole row instead (unless full is False, when only the
+    # shields do), so that the nets of a matched pair carry equal wiring, and a net may have shield straps too. A block without dummies may leave the body on no gate
+    # or column, so the body then gets a track of its own on the ring's bottom side, clear of the tracks inside
+    # the ring.
     x_ring = ring_left + ring_width // 2
     if not any(t.net == block.body for t in tracks):
         tracks.append(Track(block.body, ring.bottom + ring_width // 2, [x_ring]))
-    nets = list(block.ports) + [t.net for t in tracks if t.net not in block.ports]
-    order = list(dict.fromkeys(nets))
+    if block.order:
+        straps = list(block.order["straps"])
+    else:
+        straps = list(dict.fromkeys(list(block.ports) + [t.net for t in tracks if t.net not in block.ports]))
     strap_x = {}
-    for index, net in enumerate(order):
-        strap_x[net] = ring.outer_left - VERTICAL_MARGIN - index * TRACK_PITCH
+    for index, net in enumerate(straps):
+        strap_x.setdefault(net, []).append(ring.outer_left - VERTICAL_MARGIN - index * TRACK_PITCH)
     half = tech.MN_WIDTH // 2
-    for track in tracks:
-        x_strap = strap_x[track.net]
-        right = max(track.vias) + VIA_END
-        drawing.box(tech.METAL2, x_strap - VIA_END, track.y - half, right, track.y + half)
-        drawing.via(tech.VIA2, x_strap, track.y)
+    row_end = max(x for track in tracks for x in track.vias) + VIA_END
+    full = bool(block.order) and block.order.get("full", True)
+    for track in tracks + shields:
+        xs = strap_x[track.net]
+        right = row_end if full or not track.vias else max(track.vias) + VIA_END
+        drawing.box(tech.METAL2, min(xs) - VIA_END, track.y - half, right, track.y + half)
+        for x_strap in xs:
+            drawing.via(tech.VIA2, x_strap, track.y)
         if track.net == block.body:
             drawing.via(tech.VIA1, x_ring, track.y)
-    for net in order:
-        ys = [t.y for t in tracks if t.net == net]
+    for net, xs in strap_x.items():
+        ys = [t.y for t in tracks + shields if t.net == net]
         if not ys:
             raise AssertionError(f"net {net} has no track")
         bottom, top = min(ys) - VIA_END, max(ys) + VIA_END
         if top - bottom < VERTICAL_MIN:
             middle = (top + bottom) // 2
             bottom, top = middle - VERTICAL_MIN // 2, middle + VERTICAL_MIN // 2
-        x = strap_x[net]
-        drawing.box(tech.METAL3, x - half, bottom, x + half, top)
-        if net in block.ports:
-            drawing.pin("Metal3", net, x - half, bottom, x + half, top)
+        for index, x in enumerate(xs):
+            drawing.box(tech.METAL3, x - half, bottom, x + half, top)
+            if net in block.ports and index == 0:
+                drawing.pin("Metal3", net, x - half, bottom, x + half, top)
     return drawing
 
 

@@ -15,6 +15,16 @@ A primitive is built from rows of fingers of one kind and size.
 - A closed, contacted tap ring surrounds the rows (ptap for NMOS, ntap in NWell for PMOS), with a Metal1 strap over its whole length. The body net's tracks drop a Via1 on the ring.
 - Every net gets a vertical Metal3 strap left of the ring, and its tracks run on Metal2 from that strap. Ports are pins on their straps (Metal3 pin datatype with a text on datatype 25).
 
+### Track order
+
+By default the tracks of a row stand in the order the nets are first used, and each runs from its strap to its last via. That leaves the two halves of a matched pair with different neighbours and different track lengths, which a DC bench does not see but a dynamic latch turns into offset (a few femtofarads of difference moved the comparator's trip point by tens of millivolts). A block can therefore be given an order, a dict of three lists:
+
+- columns: the column-side tracks, nearest the diffusion first;
+- gates: the gate-side tracks, nearest the diffusion first;
+- straps: the Metal3 straps, nearest the ring first.
+
+A net named more than once gets shield tracks or shield straps, which join at the net's straps and run the whole row. With an order every track runs the whole row, so both halves of a pair carry the same length; `full: False` in the order keeps the shields whole but ends the other tracks at their last via, for rows (such as a clock chain) where length costs speed and nothing is matched. Each list must name every net of its side (straps every net of the block) and no other net. A diffpair always draws with the order columns S D1 S D2 S, gates B G1 B G2 B (B the body, or S) and straps of both, so each half stands between two shields.
+
 A PMOS block is covered by one pSD box over all its fingers and gate heads, and its NWell is the ring's well.
 
 Every row's Activ of a mirror or pair carries a GDS property (attribute 1, "loupgen mirror" or "loupgen diffpair"), and every MIM of an array carries "loupgen caparray". The matching check uses it to find the matched groups, and nothing else. Blocks and switches are not matched groups, so their rows carry no property.
@@ -25,7 +35,7 @@ A caparray places cap_cmim units on a square grid. Each top plate net takes two 
 
 - Unit: MIM square, Metal5 bottom plate 0.6 um beyond it at the sides and 1.2 um above and below, and Vmim squares 0.6 um inside the MIM edge (1.26 um pitch).
 - Top plates: one TopMetal1 strap over each column, joined by a bus above the array (outer columns) or below it (inner columns). TopMetal1 never crosses a MIM of another net (the kit's 0.6 um rule for unrelated TopMetal1).
-- Bottom plates: one Metal4 line a group under each column, dropping a Via4 in the Metal5 band below each of its units, 0.85 um from the MIM (Via4 may not come within 0.81 um of a MIM). Every line has the same length and runs under its own column's strap, and the lines meet Metal3 buses below the array.
+- Bottom plates: one Metal4 line a group under each column, dropping a Via4 in the Metal5 band below each of its units, 0.85 um from the MIM (Via4 may not come within 0.81 um of a MIM). Every line has the same length and runs under its own column's strap, and the lines meet Metal3 buses below the array. With lines="short" each line ends at its group's last unit instead, which keeps a small group's line from under the other group's plates. mdac_comp uses it, because there the coupling between CIN and CREF lines loads the stage input.
 - Dummies: the dummies at the ends of an active column are shorted to that column's top plate, with TopVia1 from the strap onto their outer Metal5 band. The dummy columns and corners are shorted to VSS. A shorted dummy is dropped by LVS.
 - Spacing: 3 um between MIMs, which leaves 0.6 um between Metal5 plates (wide-metal spacing) and more than 1.64 um between straps.
 - Pins: every port ends in a pin at the array's bottom edge (see Pin access below).
@@ -52,8 +62,9 @@ Both top plate strips are equal and cross every plate bus once, so each group ga
 | guardring | kind (ptap, ntap), box, ring width (0.4 um), net | the ring net (VSS or VDD) |
 | mirror | kind, w, l, fingers of the input, ratios (1:k for each output), cascode | IN, OUT (OUT1, OUT2, ... for several outputs), VB with a cascode, the rail |
 | diffpair | kind, w, l, fingers of each half, pattern (abba, cross), body (rail or S) | G1, G2, D1, D2, S, and the rail when it is the body |
-| caparray | groups with unit counts, unit side (or one a group), top plate net of each group | top plate nets, one bottom plate port a group, VSS |
-| compose | parts, each an instance name, a primitive and its connections; the cell's ports | as given |
+| caparray | groups with unit counts, unit side (or one a group), top plate net of each group, lines (equal or short) | top plate nets, one bottom plate port a group, VSS |
+| compose | parts, each an instance name, a primitive and its connections; the cell's ports; tracks; matched | as given |
+| stack | parts as for compose, bottom to top; the cell's ports; spines; gap | as given |
 
 The rail is VSS for NMOS and VDD for PMOS. Sizes are given in nanometres. A cascoded mirror puts its cascode devices in a second row, one diffusion island a unit, because neighbouring cascode units carry different nets at both ends. The cross pattern places the pair as A B over B A, so the halves share a centroid in both directions.
 
@@ -82,10 +93,10 @@ A switch is a block of one device (M) with its source on A, its drain on B and i
 
 | Primitive | Parameters | Ports |
 |---|---|---|
-| block | kind (nmos, pmos), w, l, devices as (name, drain, gate, source, fingers) | the device nets, then the rail |
+| block | kind (nmos, pmos), w, l, devices as (name, drain, gate, source, fingers), order (see Track order), dummies (default True) | the device nets, then the rail |
 | switch | kind (nmos, pmos), w, l, fingers, dummies (default True) | A, B, G, the rail |
 
-A block with many devices is one long row, because rows are not folded yet. The transmission gate is not drawn as a primitive. It will be composed from an NMOS and a PMOS switch.
+A block may drop its dummies too (dummies=False), which the comparator's latch rows do to keep their nodes short. A block with many devices is one long row, because rows are not folded yet. The transmission gate is not drawn as a primitive. It will be composed from an NMOS and a PMOS switch.
 
 Besides the refusals that every MOS primitive shares (listed under Primitives), a block refuses, naming the parameter devices:
 
@@ -107,6 +118,7 @@ The matching check does not judge blocks and switches. It fails a file in which 
 - A routing channel lies 2 um below the row, with one horizontal Metal4 track a net (0.2 um wide at a 0.41 um pitch). Ports come first in their given order, then the inner nets. A track runs from its leftmost to its rightmost riser and is at least 1 um long.
 - Every part pin is reached by a riser straight down on the pin's own layer to its net's track, with the via stack needed there.
 - Each port of the cell gets a pin over its whole track (Metal4 pin datatype and a text).
+- `matched` may list groups of nets whose tracks are drawn over one span, the union of their own, so that the two halves of a differential net carry tracks of one length even where their risers stand at different places. A net with shield tracks cannot be matched (its tracks run the whole channel already).
 - `tracks` may give the channel's order from the row down. A net named there more than once gets shield tracks: all its tracks run from a Metal3 strap 1 um left of the first part (which joins them with Via3) to the rightmost riser, and its risers land on its first track. mdac_comp uses this to give both halves of each differential net the same neighbours.
 
 | Pin layer | Least riser width | Step onto the track |
@@ -131,10 +143,27 @@ compose refuses, naming the parameter:
 - a net that only one pin touches and that is no port, because its wire would float (connections);
 - an empty port list, a port given twice, or a port that no part connects (ports);
 - a track order that is not a list of nets, names a net the cell does not have, or leaves a net without a track (tracks);
+- a matched group of fewer than two nets, a net of no part, a net in two groups or a net with shield tracks (matched);
 - a part pin that cannot be reached straight down, a pin on Metal4 (its riser would cross the other tracks), and risers or pads of different nets that come too close below the parts (parts);
 - a part netlist with a line outside a subcircuit, an unclosed subcircuit, or no subcircuit of the part's name and ports (parts).
 
 Because a composed cell has its pins on Metal4, it cannot itself be a part of another composition.
+
+## Stack
+
+`stack(name, parts, ports, spines=None, gap=2000)` places MOS primitives (mirrors, pairs, blocks, switches) one above another and wires them beside themselves, so that nets between the parts never reach a composition's channel. It takes parts and connections as compose does.
+
+- The parts stand bottom to top in the given order with their left edges aligned and gap (2 um by default, which clears NWell of another net) between their bounding boxes. A gap down to 1 um is allowed where every well of the stack is on one net.
+- Every net gets a vertical Metal3 spine left of the parts, 0.6 um from the leftmost part and at a 0.41 um pitch outwards. Each port strap of each part grows along its own line to a height of its own, at least a pitch from the part's other jogs, and a Metal4 jog runs from there to the net's spine.
+- spines may give the order from the parts outwards. A net named more than once gets shield spines, which run the height of the stack and join below the lowest part on a Metal4 bar of their own. mdac_comp uses it to stand each half of its latch nodes and top plates between VSS shields.
+- Only the ports get pins, on their spines, so a stack can stand in a composition. Nets that only its parts share stay inside.
+
+stack refuses, naming the parameter, what compose refuses about names, parts, connections and ports, and besides:
+
+- a part that draws on Metal4, Metal5 or TopMetal1 (a capacitor array or a composition), or has a port with no Metal3 pin (parts);
+- a part too short for the jogs of all its ports, or a strap that cannot grow to its jog without coming within 0.21 um of Metal3 of another net (parts);
+- a spine order that is not a list of nets, names a net the cell does not have or leaves one out (spines);
+- a gap under 1 um or off the grid (gap).
 
 ## Reference cells
 
@@ -149,11 +178,12 @@ Because a composed cell has its pins on Metal4, it cannot itself be a part of an
 | lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6831 um2 |
 | lg_switch | NMOS switch, 2 um / 0.13 um fingers, 4 fingers | dummy, 4 fingers, dummy | A B G VSS | 40.7 um2 |
 | lg_block | PMOS block, 2 um / 0.13 um fingers, MA (OUTA IN VDD) 2 fingers, MB (OUTB OUTA VDD) 3, MC (VDD IN OUTB) 1 | one segment a device, a dummy at both ends of each | OUTA IN OUTB VDD | 86.7 um2 |
+| lg_stack | a five-transistor amplifier: an NMOS 1:1 tail mirror (2 um / 1 um, 4 fingers each), an NMOS pair (2 um / 0.5 um, 4 a half) and a PMOS 1:1 load mirror (2 um / 1 um, 4 fingers each) | tail, pair, load from the bottom up | INP INN OUT BIAS VDD VSS | see Results |
 | lg_compose | an NMOS 1:1 mirror (2 um / 1 um, 4 fingers each) feeding the common source of an NMOS pair (2 um / 1 um, 4 a half), and an array of two groups of two 5 um units whose top plates are the pair's gates | mirror, pair, array in one row | IN1 IN2 OUT1 OUT2 BIAS B1 B2 VSS | 3996 um2 |
 
 In lg_compose the mirror's input is BIAS and its output is the pair's common source (TAIL, an inner net). The array's top plates TOP1 and TOP2 are IN1 and IN2, its bottom plates are B1 and B2, and the pair's drains are OUT1 and OUT2.
 
-They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all eight cells. The switch, block and composition cells have no bench and are signed off on DRC, LVS and extraction. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
+They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all nine cells. The switch, block, composition and stack cells have no bench and are signed off on DRC, LVS and extraction. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
 
 ## Benches
 
