@@ -5,16 +5,24 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 
 # CAPACITORS
-# CIN is eight and CREF two units a side, so that every group has an even count and shares the array's
-# centroid. The ratio CREF/CIN = 1/4 puts the threshold at (VREFA - VREFB) / 4.
-UNIT = 6400  # nm, a 62.5 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um
-CAPACITORS = {
-    # group: (top plate, bottom plate, units)
-    "cinp": ("TP", "BIP", 8),
-    "crefp": ("TP", "BRP", 2),
-    "cinn": ("TN", "BIN", 8),
-    "crefn": ("TN", "BRN", 2),
+# CIN is eight and CREF two units a side, so that every group has an even count and shares the centroid of
+# its side's array. The ratio CREF/CIN = 1/4 puts the threshold at (VREFA - VREFB) / 4. Each side has an array
+# of its own, drawn from one cell, so that both top plates carry the same wiring.
+UNIT = 2530  # nm, a 10.0 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um, on Magic's 10 nm grid
+UNITS = {"cin": 8, "cref": 2}  # a side
+SIDES = {  # top plate: bottom plate of each group
+    "TP": {"cin": "BIP", "cref": "BRP"},
+    "TN": {"cin": "BIN", "cref": "BRN"},
 }
+CAPACITORS = {  # group: (top plate, bottom plate, units)
+    f"{group}{top[-1].lower()}": (top, bottom, UNITS[group])
+    for top, bottoms in SIDES.items() for group, bottom in bottoms.items()
+}
+
+# The input capacitance a comparator may put on each side of the stage input while it tracks, switches
+# included. The sizing counts this figure for every comparator of the next stage, and the comparator
+# bench holds the extracted cell to it.
+INPUT_CAP = 0.12e-12  # F
 
 
 @dataclass
@@ -27,59 +35,97 @@ class Block:
     l: int  # nm
     devices: list = field(default_factory=list)  # (name, drain, gate, source, fingers)
     primitive: str = "block"  # block, switch or diffpair
+    order: dict | None = None  # tracks and straps of a block, see loupgen's block
+    sides: dict | None = None  # drawn once a side from one cell: side letter to the nets of that side
+    dummies: bool = True  # tied-off end fingers on each device's diffusion
+
+
+# The bottom-plate switches of each side are one cell placed twice, so both sides carry the same wiring.
+SWITCH_SIDES = {
+    "P": {"BI": "BIP", "BR": "BRP", "VIN": "VINP", "VREF": "VREFA"},
+    "N": {"BI": "BIN", "BR": "BRN", "VIN": "VINN", "VREF": "VREFB"},
+}
 
 
 # MOS DEVICES
+# The latch, its reset, the clock chain and the output inverters form the core, which is drawn as one stack
+# so that its inner nets are wired locally. The bottom-plate switches stand beside the capacitor array.
 BLOCKS = [
-    # StrongARM latch
-    Block("pair", "nmos", 1000, 200, [("M1", "XP", "TP", "TAIL", 16), ("M2", "XN", "TN", "TAIL", 16)], "diffpair"),
-    Block("nlatch", "nmos", 1000, 200, [("M3", "LP", "LN", "XP", 8), ("M4", "LN", "LP", "XN", 8)]),
-    Block("platch", "pmos", 1000, 200, [
-        ("M5", "LP", "LN", "VDD", 8), ("M6", "LN", "LP", "VDD", 8),
-        ("MR1", "LP", "CLKL", "VDD", 4), ("MR2", "LN", "CLKL", "VDD", 4),
-        ("MR3", "XP", "CLKL", "VDD", 4), ("MR4", "XN", "CLKL", "VDD", 4),
-    ]),
+    # core, bottom to top
+    Block("ntail", "nmos", 2000, 130, [
+        ("MTPN", "TP", "CLKS", "VCML", 1), ("MTAIL", "TAIL", "CLKL", "VSS", 12), ("MTNN", "TN", "CLKS", "VCML", 1),
+    ], order={
+        "columns": ["VSS", "TP", "VSS", "TN", "VSS", "VCML", "TAIL"],
+        "gates": ["VSS", "CLKS", "CLKL"],
+        "straps": ["VSS", "TP", "VSS", "TN", "VSS", "VCML", "TAIL", "CLKS", "CLKL"],
+    }),
+    Block("preset", "pmos", 2000, 130, [("MTPP", "TP", "CLKSB", "VCML", 1), ("MTNP", "TN", "CLKSB", "VCML", 1)],
+          order={
+        "columns": ["VDD", "TP", "VDD", "TN", "VDD", "VCML"],
+        "gates": ["VDD", "CLKSB"],
+        "straps": ["VDD", "TP", "VDD", "TN", "VDD", "VCML", "CLKSB"],
+    }),
+    Block("pair", "nmos", 4000, 200, [("M1", "XP", "TP", "TAIL", 4), ("M2", "XN", "TN", "TAIL", 4)], "diffpair"),
+    Block("nlatch", "nmos", 4000, 200, [("M3", "LP", "LN", "XP", 2), ("M4", "LN", "LP", "XN", 2)], order={
+        "columns": ["VSS", "XP", "LP", "VSS", "LN", "XN", "VSS"],
+        "gates": ["VSS", "LN", "VSS", "LP", "VSS"],
+        "straps": ["VSS", "XP", "LP", "VSS", "LN", "XN", "VSS"],
+    }, dummies=False),
+    Block("platch", "pmos", 2000, 200, [
+        ("MR3", "XP", "CLKL", "VDD", 1), ("MR1", "LP", "CLKL", "VDD", 1),
+        ("M5", "LP", "LN", "VDD", 4), ("M6", "LN", "LP", "VDD", 4),
+        ("MR2", "LN", "CLKL", "VDD", 1), ("MR4", "XN", "CLKL", "VDD", 1),
+    ], order={
+        "columns": ["VDD", "XP", "LP", "VDD", "LN", "XN", "VDD"],
+        "gates": ["VDD", "LN", "VDD", "LP", "VDD", "CLKL"],
+        "straps": ["VDD", "XP", "LP", "VDD", "LN", "XN", "VDD", "CLKL"],
+    }, dummies=False),
+    Block("pout", "pmos", 4000, 130, [("MOPP", "OUTP", "LN", "VDD", 1), ("MONP", "OUTN", "LP", "VDD", 1)], order={
+        "columns": ["VDD", "OUTP", "VDD", "OUTN", "VDD"],
+        "gates": ["VDD", "LN", "VDD", "LP", "VDD"],
+        "straps": ["VDD", "LN", "VDD", "LP", "VDD", "OUTP", "VDD", "OUTN", "VDD"],
+    }, dummies=False),
+    Block("nout", "nmos", 2000, 130, [("MOPN", "OUTP", "LN", "VSS", 1), ("MONN", "OUTN", "LP", "VSS", 1)], order={
+        "columns": ["VSS", "OUTP", "VSS", "OUTN", "VSS"],
+        "gates": ["VSS", "LN", "VSS", "LP", "VSS"],
+        "straps": ["VSS", "LN", "VSS", "LP", "VSS", "OUTP", "VSS", "OUTN", "VSS"],
+    }, dummies=False),
 
-    # clock chain, sized for the wiring of the composed layout
-    Block("nchain", "nmos", 1000, 130, [
-        ("MK1N", "CLKSB", "CLK", "VSS", 4), ("MK2N", "CLKS", "CLKSB", "VSS", 4),
-        ("MK3N", "CK3", "CLKS", "VSS", 8), ("MK4N", "CLKB", "CK3", "VSS", 16),
-        ("MK5N", "CLKBB", "CLKB", "VSS", 8),
-        ("MD1N", "D1", "CLKB", "VSS", 3), ("MD2N", "D2", "D1", "VSS", 3), ("MD3N", "CLKL", "D2", "VSS", 12),
-    ]),
-    Block("pchain", "pmos", 2000, 130, [
-        ("MK1P", "CLKSB", "CLK", "VDD", 4), ("MK2P", "CLKS", "CLKSB", "VDD", 4),
-        ("MK3P", "CK3", "CLKS", "VDD", 8), ("MK4P", "CLKB", "CK3", "VDD", 16),
-        ("MK5P", "CLKBB", "CLKB", "VDD", 8),
-        ("MD1P", "D1", "CLKB", "VDD", 3), ("MD2P", "D2", "D1", "VDD", 3), ("MD3P", "CLKL", "D2", "VDD", 12),
-    ]),
+    # clock chain, its latch branch nearest the straps
+    # Tracks of nets that switch the same way stand together, and a rail parts the two groups, so that no
+    # inverter's input track runs beside its own output.
+    Block("pchain", "pmos", 4000, 130, [
+        ("MD3P", "CLKL", "D2", "VDD", 6), ("MD2P", "D2", "D1", "VDD", 4), ("MD1P", "D1", "CLKB", "VDD", 3),
+        ("MK5P", "CLKBB", "CLKB", "VDD", 8), ("MK4P", "CLKB", "CK3", "VDD", 14),
+        ("MK3P", "CK3", "CLKS", "VDD", 10), ("MK2P", "CLKS", "CLKSB", "VDD", 5), ("MK1P", "CLKSB", "CLK", "VDD", 3),
+    ], order={
+        "columns": ["VDD", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VDD", "D2", "CLKB", "CLKS", "VDD"],
+        "gates": ["VDD", "D1", "CK3", "CLKSB", "VDD", "D2", "CLKB", "CLKS", "CLK", "VDD"],
+        "straps": ["VDD", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VDD", "D2", "CLKB", "CLKS", "CLK"],
+        "full": False,
+    }),
+    Block("nchain", "nmos", 2000, 130, [
+        ("MD3N", "CLKL", "D2", "VSS", 6), ("MD2N", "D2", "D1", "VSS", 4), ("MD1N", "D1", "CLKB", "VSS", 3),
+        ("MK5N", "CLKBB", "CLKB", "VSS", 8), ("MK4N", "CLKB", "CK3", "VSS", 14),
+        ("MK3N", "CK3", "CLKS", "VSS", 10), ("MK2N", "CLKS", "CLKSB", "VSS", 5), ("MK1N", "CLKSB", "CLK", "VSS", 3),
+    ], order={
+        "columns": ["VSS", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VSS", "D2", "CLKB", "CLKS", "VSS"],
+        "gates": ["VSS", "D1", "CK3", "CLKSB", "VSS", "D2", "CLKB", "CLKS", "CLK", "VSS"],
+        "straps": ["VSS", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VSS", "D2", "CLKB", "CLKS", "CLK"],
+        "full": False,
+    }),
 
-    # top-plate reset, CREF to VCM, latch tail and output inverters
-    Block("nlogic", "nmos", 1000, 130, [
-        ("MTPN", "TP", "CLKS", "VCML", 2), ("MTNN", "TN", "CLKS", "VCML", 2),
-        ("MCPN", "BRP", "CLKB", "VCM", 2), ("MCNN", "BRN", "CLKB", "VCM", 2),
-        ("MTAIL", "TAIL", "CLKL", "VSS", 24),
-        ("MOPN", "OUTP", "LN", "VSS", 3), ("MONN", "OUTN", "LP", "VSS", 3),
-    ]),
-    Block("plogic", "pmos", 2000, 130, [
-        ("MCPP", "BRP", "CK3", "VCM", 2), ("MCNP", "BRN", "CK3", "VCM", 2),
-        ("MOPP", "OUTP", "LN", "VDD", 3), ("MONP", "OUTN", "LP", "VDD", 3),
-    ]),
-
-    # bottom plates: input tracking and CREF to the references
-    Block("ntrack", "nmos", 2000, 130, [
-        ("MIPN", "BIP", "CLKB", "VINP", 4), ("MINN", "BIN", "CLKB", "VINN", 4),
-        ("MRPN", "BRP", "CLKBB", "VREFA", 8), ("MRNN", "BRN", "CLKBB", "VREFB", 8),
-    ]),
-    Block("ptrack", "pmos", 4000, 130, [
-        ("MIPP", "BIP", "CK3", "VINP", 4), ("MINP", "BIN", "CK3", "VINN", 4),
-        ("MRPP", "BRP", "CLKB", "VREFA", 8), ("MRNP", "BRN", "CLKB", "VREFB", 8),
-    ]),
-
-    # CIN bottom plates to VDD after sampling
-    Block("pullp", "pmos", 4000, 130, [("MUP", "BIP", "CLKB", "VDD", 4)], "switch"),
-    Block("pulln", "pmos", 4000, 130, [("MUN", "BIN", "CLKB", "VDD", 4)], "switch"),
+    # bottom plates: input tracking, CREF to VCM and to the references, CIN to VDD after sampling
+    Block("ptrack", "pmos", 2000, 130, [
+        ("MPI", "BI", "CK3", "VIN", 4), ("MPC", "BR", "CK3", "VCM", 1), ("MPR", "BR", "CLKB", "VREF", 4),
+    ], sides=SWITCH_SIDES),
+    Block("ntrack", "nmos", 1000, 130, [
+        ("MNI", "BI", "CLKB", "VIN", 4), ("MNC", "BR", "CLKB", "VCM", 1), ("MNR", "BR", "CLKBB", "VREF", 12),
+    ], sides=SWITCH_SIDES),
+    Block("pull", "pmos", 2000, 130, [("MU", "BI", "CLKB", "VDD", 6)], "switch", sides=SWITCH_SIDES),
 ]
+CORE = ["ntail", "preset", "pair", "nlatch", "platch", "pout", "nout"]  # the latch stack, bottom to top
+CHAIN = ["pchain", "nchain"]  # the clock chain stack, bottom to top
 
 
 def um(value_nm):
@@ -92,6 +138,8 @@ def dummies(block):
     A block or switch device has one at each end of its own diffusion, on its end columns (the source, and the
     source or drain after the last finger); a pair row has one at each end, on the common source."""
     rail = RAILS[block.kind]
+    if not block.dummies:
+        return []
     if block.primitive == "diffpair":
         source = block.devices[0][3]
         return [(f"{block.devices[0][0]}D{index}", source, rail, source) for index in (1, 2)]
@@ -102,6 +150,23 @@ def dummies(block):
     return ends
 
 
+def placements(block):
+    """(side letter, nets of that side) for every place the block is drawn; one place without sides."""
+    return list(block.sides.items()) if block.sides else [("", {})]
+
+
+def expanded(block):
+    """The block's devices and dummies as (name, drain, gate, source, fingers) with the comparator's nets, one
+    copy a side, each device named with its side letter."""
+    listed = block.devices + [(*dummy, 1) for dummy in dummies(block)]
+    result = []
+    for letter, nets in placements(block):
+        for name, drain, gate, source, fingers in listed:
+            result.append((name + letter, nets.get(drain, drain), nets.get(gate, gate), nets.get(source, source),
+                           fingers))
+    return result
+
+
 def devices():
     """Every device as (name, model, pins, size), MOS pins in D G S B order, the layout's dummies included."""
     table = []
@@ -109,12 +174,9 @@ def devices():
         table.append((f"C{group.upper()}", "cap_cmim", [top, bottom], f"w={um(UNIT)} l={um(UNIT)} m={units}"))
     for block in BLOCKS:
         body = RAILS[block.kind]
-        for name, drain, gate, source, fingers in block.devices:
+        for name, drain, gate, source, fingers in expanded(block):
             table.append((name, MODELS[block.kind], [drain, gate, source, body],
                           f"w={um(block.w)} l={um(block.l)} ng=1 m={fingers}"))
-        for name, drain, gate, source in dummies(block):
-            table.append((name, MODELS[block.kind], [drain, gate, source, body],
-                          f"w={um(block.w)} l={um(block.l)} ng=1 m=1"))
     return table
 
 

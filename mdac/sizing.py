@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import mdac.comparator
+
 # OP AMP DEVICES
 # Finger width, length and finger count of every device of mdac_ota, which mdac/xschem/draw_ota.py
 # draws and a test holds the netlist to. Capacitors and resistors give width and length only.
@@ -65,7 +67,6 @@ STAGE = {
     "cap_spread": 0.10,
     "cc": 0.7e-12,
     "next_stage_unit": 0.5e-12,
-    "comparator": 0.015e-12,
     "wiring": 0.13e-12,
     "noise_temperature": 125.0,
     "amplify": 23.5e-9,
@@ -163,6 +164,9 @@ def require_keys(table, keys, what):
 
 def check_stage(stage):
     require_keys(stage, STAGE, "the stage inputs")
+    if "comparator" in stage:
+        raise SizingError("the stage inputs set a comparator capacitance, but the sizing takes it from "
+                          "INPUT_CAP in mdac/comparator.py")
     for name, value in stage.items():
         for item in value if isinstance(value, tuple) else (value,):
             positive(name, item)
@@ -171,6 +175,13 @@ def check_stage(stage):
             raise SizingError(f"{name} must be a whole number, got {stage[name]!r}")
     if stage["cap_spread"] >= 1:
         raise SizingError(f"cap_spread is a fraction, got {stage['cap_spread']!r}")
+
+
+def comparator_input_cap():
+    """The most a comparator may put on each side of the stage input, from the comparator's own table."""
+    if not hasattr(mdac.comparator, "INPUT_CAP"):
+        raise SizingError("mdac/comparator.py sets no INPUT_CAP")
+    return positive("INPUT_CAP of mdac/comparator.py", mdac.comparator.INPUT_CAP)
 
 
 def check_devices(devices):
@@ -657,7 +668,8 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
     value["c"] = c = value["unit"] * stage["units"]
     value["cp"] = cp = stage["parasitic_ratio"] * 2 * c
     value["f"] = f = feedback_factor(c, cp, stage_bits)
-    value["load_terms"] = load_terms(c, cp, stage["next_stage_unit"], stage["comparator"], stage["wiring"],
+    value["comparator"] = comparator_input_cap()
+    value["load_terms"] = load_terms(c, cp, stage["next_stage_unit"], value["comparator"], stage["wiring"],
                                      stage_bits)
     value["load"] = load = sum(value["load_terms"].values())
     lsb = stage["full_scale"] / 2 ** bits
@@ -837,8 +849,8 @@ def render(result, version, commit):
         ("Summing-node parasitic Cp", f"{stage['parasitic_ratio']:g} (Cs + Cf)"),
         ("Cc", f"{stage['cc'] * 1e12:g} pF a side"),
         ("Next stage, comparator input, wiring",
-         f"{2 * stage['next_stage_unit'] * 1e12:g} pF, {stage['comparator'] * 1e15:g} fF each, "
-         f"{stage['wiring'] * 1e12:g} pF"),
+         f"{2 * stage['next_stage_unit'] * 1e12:g} pF, {value['comparator'] * 1e12:g} pF a side each "
+         f"(from mdac/comparator.py), {stage['wiring'] * 1e12:g} pF"),
         ("Capacitor spread", f"+-{100 * spread:g}% on every capacitor"),
         ("Amplify window, slew and DAC allowance",
          f"{stage['amplify'] * 1e9:g} ns, {stage['slew_allowance'] * 1e9:g} ns"),
@@ -860,6 +872,11 @@ def render(result, version, commit):
         "out. We use the series term of EQ 31, Cf in series with Cs + Cp. Note that Table 4 of the same section "
         "writes that term with 2^B Ci in the numerator, which would make it Ci for B = 1.",
         "",
+        f"The next stage's two comparators are counted at {value['comparator'] * 1e12:g} pF a side each. This is "
+        "INPUT_CAP in mdac/comparator.py, the most a comparator may put on each side of the stage input while it "
+        "tracks, switches included, and the sign-off row comparator_input_cap holds the extracted cell to it. Like "
+        "every other term it is raised by the capacitor spread in the slow_hot column.",
+        "",
     ]
     def picofarads(capacitance):
         return f"{capacitance * 1e12:.3f} pF", f"{capacitance * (1 + spread) * 1e12:.3f} pF"
@@ -868,7 +885,7 @@ def render(result, version, commit):
         ("Feedback factor f", f"{value['f']:.4f}", f"{value['f']:.4f}"),
         ("Cf in series with Cs + Cp", *picofarads(terms["series"])),
         ("Next stage (2 Ci+1)", *picofarads(terms["next_stage"])),
-        ("Two comparator inputs", *picofarads(terms["comparators"])),
+        (f"Next stage's comparators (2 x {value['comparator'] * 1e12:g} pF)", *picofarads(terms["comparators"])),
         ("Wiring", *picofarads(terms["wiring"])),
         ("**Load CLT**", *(f"**{item}**" for item in picofarads(value["load"]))),
     ])

@@ -75,6 +75,11 @@ def capacitances(path):
     return between
 
 
+def total(between, net):
+    """Every capacitance from a net to the others."""
+    return sum(capacitance for pair, capacitance in between.items() if net in pair and len(pair) == 2)
+
+
 def hand_threshold(between):
     """Differential trip point of the upper comparator in mV, from charge conservation on each top plate."""
     plates = {}
@@ -83,13 +88,19 @@ def hand_threshold(between):
         if capacitance <= 0:
             raise Unjudged(f"no capacitance between {top} and {bottom} in the extracted netlist")
         plates[group] = capacitance
-    # At the trip point both top plates have moved by the same step:
-    # (CINP (VDD - VINP) + CREFP (VREFA - VCM)) / CTP = (CINN (VDD - VINN) + CREFN (VREFB - VCM)) / CTN,
-    # with CTP taken equal to CTN, VINP = VIC + V / 2 and VINN = VIC - V / 2.
     cin_p, cin_n = plates["cinp"], plates["cinn"]
     cref_p, cref_n = plates["crefp"], plates["crefn"]
-    numerator = (cin_p - cin_n) * (SUPPLY - float(COMMON_MODE)) + (cref_p + cref_n) * VREF / 2
-    return 1000 * numerator / ((cin_p + cin_n) / 2)
+
+    # At the trip point both top plates have moved by the same step:
+    # (CINP (VDD - VINP) + CREFP (VREFA - VCM)) / CTP = (CINN (VDD - VINN) + CREFN (VREFB - VCM)) / CTN,
+    # with VINP = VIC + V / 2, VINN = VIC - V / 2 and CTP, CTN everything the extraction puts on each top plate.
+    # The common step to VDD turns a difference between CTP and CTN into a trip offset, which is why both
+    # totals are taken rather than assumed equal.
+    ctp, ctn = total(between, "TP"), total(between, "TN")
+    common = SUPPLY - float(COMMON_MODE)
+    positive = (cin_p * common + cref_p * VREF / 2) / ctp
+    negative = (cin_n * common - cref_n * VREF / 2) / ctn
+    return 1000 * (positive - negative) / (cin_p / (2 * ctp) + cin_n / (2 * ctn))
 
 
 def simulated_threshold(path):

@@ -17,25 +17,26 @@ class BenchError(RuntimeError):
     pass
 
 
-def assemble(bench, standins):
+def assemble(bench, standins, seed=None):
     body = Path(bench).read_text().split("\n", 1)[1]
     header = [
         f"* {Path(bench).stem} with stand-in cells",
-        f".lib {MODELS} mos_tt",
+        f".lib {MODELS} mos_tt" + "_mismatch" * (seed is not None),
+        *[f".option seed={seed}"] * (seed is not None),
         ".param vdd=1.2",
         ".temp 27",
     ]
     return "\n".join(header) + "\n" + standins.rstrip() + "\n" + body
 
 
-def run_bench(bench, standins, folder, figures):
+def run_bench(bench, standins, folder, figures, seed=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise BenchError("ngspice is not on PATH")
 
     # SIMULATION
     folder = Path(folder)
-    (folder / "deck.sp").write_text(assemble(bench, standins))
+    (folder / "deck.sp").write_text(assemble(bench, standins, seed))
     shutil.copy(NGSPICE_DIR / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:

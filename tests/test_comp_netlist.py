@@ -87,7 +87,7 @@ def differences(drawn):
         if pins != wanted[name][1]:
             problems.append(f"{name} is drawn on {' '.join(pins)}, the table gives {' '.join(wanted[name][1])}")
         if sorted(sizes) != sorted(wanted[name][2]) or any(
-                sizes[key] != pytest.approx(wanted[name][2][key], rel=1e-9) for key in sizes):
+                sizes[key] != pytest.approx(wanted[name][2][key], rel=1e-9, abs=0) for key in sizes):
             problems.append(f"{name} is drawn with {sizes}, the table gives {wanted[name][2]}")
     return problems
 
@@ -133,13 +133,13 @@ def test_nets_and_names_are_case_insensitive(netlist, tmp_path):
 
 
 @pytest.mark.parametrize("pattern, replacement, device", [
-    (r"^(XM1 .* m=)16$", r"\g<1>17", "XM1"),  # one finger more
-    (r"^(XMTAIL .* m=)24$", r"\g<1>23", "XMTAIL"),  # one finger fewer
-    (r"^(XMK4P .* w=)2u", r"\g<1>2.000001u", "XMK4P"),  # just above
-    (r"^(XMK4N .* w=)1u", r"\g<1>0.999999u", "XMK4N"),  # just below
+    (r"^(XM1 .* m=)4$", r"\g<1>5", "XM1"),  # one finger more
+    (r"^(XMTAIL .* m=)12$", r"\g<1>11", "XMTAIL"),  # one finger fewer
+    (r"^(XMK4P .* w=)4u", r"\g<1>4.000001u", "XMK4P"),  # just above
+    (r"^(XMK4N .* w=)2u", r"\g<1>1.999999u", "XMK4N"),  # just below
     (r"^(XM3 .* l=)0.2u", r"\g<1>0.13u", "XM3"),
     (r"^(XMUP .*) ng=1", r"\g<1> ng=2", "XMUP"),
-    (r"^(XCCREFP .* w=)6.4u", r"\g<1>6.5u", "XCCREFP"),
+    (r"^(XCCREFP .* w=)2.53u", r"\g<1>2.63u", "XCCREFP"),
     (r"^XM3 LP LN XP", "XM3 XP LN LP", "XM3"),  # drain and source swapped
     (r"^XM4 LN LP XN", "XM4 LP LN XN", "XM4"),  # drain and gate swapped
     (r"^XCCINN TN BIN", "XCCINN BIN TN", "XCCINN"),  # plates swapped
@@ -151,17 +151,17 @@ def test_a_changed_device_is_caught(netlist, tmp_path, pattern, replacement, dev
 
 
 def test_missing_and_extra_devices_are_caught(netlist, tmp_path):
-    devices = edited(netlist, tmp_path, r"^XMRNP .*\n", "XMEXTRA a b c d sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n")
-    assert differences(devices) == ["XMRNP is missing", "XMEXTRA is not in comparator.devices()"]
+    devices = edited(netlist, tmp_path, r"^XMPRN .*\n", "XMEXTRA a b c d sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n")
+    assert differences(devices) == ["XMPRN is missing", "XMEXTRA is not in comparator.devices()"]
 
 
 @pytest.mark.parametrize("garble", [
     lambda text: text[:len(text) // 2],  # cut in the middle of a line
     lambda text: text.replace(".ends", ""),
     lambda text: "",
-    lambda text: text.replace(" w=1u ", " w=1x ", 1),
+    lambda text: text.replace(" w=4u ", " w=4x ", 1),
     lambda text: text.replace(" m=8", " m=", 1),
-    lambda text: text.replace("XM1 XP TP TAIL VSS sg13_lv_nmos w=1u", "XM1 XP TP TAIL VSS w=1u sg13_lv_nmos", 1),
+    lambda text: text.replace("XM1 XP TP TAIL VSS sg13_lv_nmos w=4u", "XM1 XP TP TAIL VSS w=4u sg13_lv_nmos", 1),
     lambda text: text.replace("XM1 ", "XM1\n", 1),
     lambda text: text.replace("XM2 ", "RM2 ", 1),
     lambda text: text + text,

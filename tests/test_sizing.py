@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mdac import sizing
+from mdac import comparator, sizing
 from mdac.sizing import BudgetError, SizingError
 
 ALLOCATIONS = [("Charge injection", 80e-6), ("Op amp offset", 50e-6), ("Reference settling", 40e-6)]
@@ -53,6 +53,58 @@ def test_eq_30_and_31_for_one_bit():
     assert terms["series"] == pytest.approx(unit * (unit + opamp) / (2 * unit + opamp))
     assert terms["next_stage"] == pytest.approx(1.0e-12)
     assert terms["comparators"] == pytest.approx(0.03e-12)
+
+
+# COMPARATOR LOAD
+
+def flat_runs():
+    """First-stage runs with a flat spectrum, so that size() runs without ngspice."""
+    frequency = [1e3 * 10 ** (k / 10) for k in range(61)]
+    figures = {name: 0.1 for name in sizing.FIGURES}
+    figures.update(gm1=1e-3, id1=80e-6)
+    return {name: sizing.FirstStageRun(name, setting["corner"], setting["temperature"], setting["supply"],
+                                       dict(figures), frequency, [1e-8] * len(frequency))
+            for name, setting in sizing.RUNS.items()}
+
+
+def sized():
+    return sizing.size(runs=flat_runs(), headroom_rows=[]).values
+
+
+def test_comparator_term_is_the_comparators_own_input_cap():
+    value = sized()
+    assert value["comparator"] == comparator.INPUT_CAP
+    assert value["load_terms"]["comparators"] == pytest.approx(2 * comparator.INPUT_CAP, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [0.03e-12, -0.03e-12])
+def test_load_moves_by_twice_the_change_of_input_cap(monkeypatch, change):
+    before = sized()
+    monkeypatch.setattr(comparator, "INPUT_CAP", comparator.INPUT_CAP + change)
+    after = sized()
+    assert after["load_terms"]["comparators"] - before["load_terms"]["comparators"] == pytest.approx(2 * change)
+    assert after["load"] - before["load"] == pytest.approx(2 * change, rel=1e-9)
+    spread = 1 + sizing.STAGE["cap_spread"]
+    assert after["second_stage_needed"] - before["second_stage_needed"] == pytest.approx(
+        2 * change * spread * before["slew_rate_slow_hot"], rel=1e-9)
+
+
+@pytest.mark.parametrize("garbled", [0.0, -0.12e-12, "0.12p", None, float("nan")])
+def test_garbled_input_cap_is_refused(monkeypatch, garbled):
+    monkeypatch.setattr(comparator, "INPUT_CAP", garbled)
+    with pytest.raises(SizingError, match="INPUT_CAP"):
+        sized()
+
+
+def test_missing_input_cap_is_refused(monkeypatch):
+    monkeypatch.delattr(comparator, "INPUT_CAP")
+    with pytest.raises(SizingError, match="sets no INPUT_CAP"):
+        sized()
+
+
+def test_stage_inputs_may_not_set_their_own_comparator_cap():
+    with pytest.raises(SizingError, match="INPUT_CAP"):
+        sizing.size(stage={**sizing.STAGE, "comparator": 0.015e-12}, runs=flat_runs(), headroom_rows=[])
 
 
 # PLAN FIGURES
@@ -228,3 +280,13 @@ def test_first_stage_noise_run(tmp_path):
     factor = sizing.noise_factor(run, 0.4167, 0.7e-12)
     assert 2 < factor.white < 6
     assert factor.flicker >= 0
+
+
+def test_comparator_budget_is_the_sign_off_row():
+    import tomllib
+    from pathlib import Path
+    from mdac import comparator
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "mdac.toml").read_text())
+    (row,) = [row for row in config["spec"] if row["name"] == "comparator_input_cap"]
+    assert row["unit"] == "pF"
+    assert row["max"] * 1e-12 == pytest.approx(comparator.INPUT_CAP, rel=1e-12)

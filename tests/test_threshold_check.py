@@ -36,12 +36,37 @@ def test_hand_threshold_of_the_case():
     assert HAND_MV == pytest.approx(124.70, abs=0.01)
 
 
+def exact(cin_p, cin_n, cref, top_p, top_n):
+    """The charge balance of hand_threshold written out, with the case's 0.6 V step and 0.25 V reference steps."""
+    positive = (cin_p * 0.6 + cref * 0.25) / top_p
+    negative = (cin_n * 0.6 - cref * 0.25) / top_n
+    return 1000 * (positive - negative) / (cin_p / (2 * top_p) + cin_n / (2 * top_n))
+
+
 def test_unequal_inputs_move_the_threshold(tmp_path):
     # One more CIN unit on the positive side: the first-order sum in hand_threshold must see it.
     path = edited_netlist(tmp_path, "cap_cmim l=6.4u w=6.4u m=7", "cap_cmim l=6.4u w=6.4u m=8")
     cin_p, cin_n = 9 * UNIT + 1.2e-15, 8 * UNIT + 1.2e-15
-    expected = 1000 * ((cin_p - cin_n) * 0.6 + 4 * UNIT * 0.25) / ((cin_p + cin_n) / 2)
+    expected = exact(cin_p, cin_n, 2 * UNIT, cin_p + 2 * UNIT + 8.5e-15, cin_n + 2 * UNIT + 8.5e-15)
     assert threshold_check.hand_threshold(threshold_check.capacitances(path)) == pytest.approx(expected, abs=1e-6)
+    assert expected == pytest.approx(131.86, abs=0.01)
+
+
+@pytest.mark.parametrize("plate, sign", [("TP", -1), ("TN", 1)])
+def test_unequal_top_plates_move_the_threshold(tmp_path, plate, sign):
+    # 3 fF more on one top plate lets that plate rise less with the common step to VDD, which the latch reads
+    # as input that pulls the plate down: a heavier TP lowers the trip point, a heavier TN raises it.
+    text = (CASES / "extracted.spice").read_text().replace(".ends", f"Cw9 {plate}__label0xt9 VSS 3f\n.ends")
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    cin, cref = 8 * UNIT + 1.2e-15, 2 * UNIT
+    plain = cin + cref + 8.5e-15
+    heavy = plain + 3e-15
+    top_p, top_n = (heavy, plain) if plate == "TP" else (plain, heavy)
+    expected = exact(cin, cin, cref, top_p, top_n)
+    found = threshold_check.hand_threshold(threshold_check.capacitances(path))
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert sign * (found - HAND_MV) == pytest.approx(2.83, abs=0.01)
 
 
 # AGREEMENT

@@ -14,9 +14,9 @@ DIRECTIONS = {"VINP": "ipin", "VINN": "ipin", "VCM": "ipin", "VREFA": "ipin", "V
 # SHEET GROUPS
 # A block of comparator.BLOCKS that is in none of these stops the generator, so that no device is left off.
 GROUPS = {
-    "LATCH": ["pair", "nlatch", "platch"],
-    "CLOCK CHAIN AND LOGIC": ["nchain", "pchain", "nlogic", "plogic"],
-    "BOTTOM-PLATE SWITCHES": ["ntrack", "ptrack", "pullp", "pulln"],
+    "LATCH": ["ntail", "preset", "pair", "nlatch", "platch", "pout", "nout"],
+    "CLOCK CHAIN": ["pchain", "nchain"],
+    "BOTTOM-PLATE SWITCHES": ["ntrack", "ptrack", "pull"],
     "CAPACITORS": list(comparator.CAPACITORS),
 }
 
@@ -37,7 +37,7 @@ def ports():
 def grouped_devices():
     group_of = {}
     for block in comparator.BLOCKS:
-        for name, *_ in block.devices + comparator.dummies(block):
+        for name, *_ in comparator.expanded(block):
             group_of[name] = block.name
     for group in comparator.CAPACITORS:
         group_of[f"C{group.upper()}"] = group

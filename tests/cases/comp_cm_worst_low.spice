@@ -1,4 +1,4 @@
-* stand-in for mdac_comp: trip error 2 mV + 0.24 * (0.6 V - input CM) on the upper and -1 mV - 0.18 * (0.6 V - input CM) on the lower, so 14 mV on the upper at 0.55 V is the worst, clkl 0.5 ns after CLK falls, valid OUTP 0.3 ns and OUTN 0.36 ns after clkl
+* stand-in for mdac_comp: trip error 2 mV + 0.24 * (0.6 V - input CM) on the upper and -1 mV - 0.18 * (0.6 V - input CM) on the lower, so 14 mV on the upper at 0.55 V is the worst, clkl 0.5 ns after CLK falls, valid OUTP 0.3 ns and OUTN 0.36 ns after clkl, 100 fF on each input
 .subckt mdac_comp VINP VINN VCM VREFA VREFB VCML CLK OUTP OUTN VDD VSS
 * since and latched count nanoseconds as volts from the 50 % points of falling CLK and rising clkl.
 Bsince VSS since I = 1m * v(VDD, CLK) / v(VDD, VSS) - (v(CLK, VSS) > 0.99 * v(VDD, VSS) ? v(since, VSS) : 0)
@@ -14,4 +14,6 @@ Bbip bip VSS V = v(VCM, VSS)
 Bbin bin VSS V = v(VCM, VSS)
 Bbrp brp VSS V = v(VREFA, VSS)
 Bbrn brn VSS V = v(VREFB, VSS)
+Cinp VINP VSS 100f
+Cinn VINN VSS 100f
 .ends mdac_comp

@@ -1,4 +1,4 @@
-* stand-in for mdac_comp: clkl rises 0.5 ns after CLK falls, but both outputs stay at VSS
+* stand-in for mdac_comp: clkl rises 0.5 ns after CLK falls, but both outputs stay at VSS, 100 fF on each input
 .subckt mdac_comp VINP VINN VCM VREFA VREFB VCML CLK OUTP OUTN VDD VSS
 * since counts nanoseconds as volts from the 50 % point of falling CLK.
 Bsince VSS since I = 1m * v(VDD, CLK) / v(VDD, VSS) - (v(CLK, VSS) > 0.99 * v(VDD, VSS) ? v(since, VSS) : 0)
@@ -10,4 +10,6 @@ Bbip bip VSS V = v(VCM, VSS)
 Bbin bin VSS V = v(VCM, VSS)
 Bbrp brp VSS V = v(VREFA, VSS)
 Bbrn brn VSS V = v(VREFB, VSS)
+Cinp VINP VSS 100f
+Cinn VINN VSS 100f
 .ends mdac_comp

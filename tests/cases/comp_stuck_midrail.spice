@@ -1,4 +1,4 @@
-* stand-in for mdac_comp: both outputs rise to VDD/2 0.3 ns after clkl and stay there, whatever the input
+* stand-in for mdac_comp: both outputs rise to VDD/2 0.3 ns after clkl and stay there, whatever the input, 100 fF on each input
 .subckt mdac_comp VINP VINN VCM VREFA VREFB VCML CLK OUTP OUTN VDD VSS
 * since and latched count nanoseconds as volts from the 50 % points of falling CLK and rising clkl.
 Bsince VSS since I = 1m * v(VDD, CLK) / v(VDD, VSS) - (v(CLK, VSS) > 0.99 * v(VDD, VSS) ? v(since, VSS) : 0)
@@ -13,4 +13,6 @@ Bbip bip VSS V = v(VCM, VSS)
 Bbin bin VSS V = v(VCM, VSS)
 Bbrp brp VSS V = v(VREFA, VSS)
 Bbrn brn VSS V = v(VREFB, VSS)
+Cinp VINP VSS 100f
+Cinn VINN VSS 100f
 .ends mdac_comp

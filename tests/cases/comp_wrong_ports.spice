@@ -14,4 +14,6 @@ Bbip bip VSS V = v(VCM, VSS)
 Bbin bin VSS V = v(VCM, VSS)
 Bbrp brp VSS V = v(VREFA, VSS)
 Bbrn brn VSS V = v(VREFB, VSS)
+Cinp VINP VSS 100f
+Cinn VINN VSS 100f
 .ends mdac_comp

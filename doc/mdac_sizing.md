@@ -11,7 +11,7 @@ The front stage is a differential flip-around MDAC with Cs = Cf = C, sized with 
 | Unit capacitor | 9.08 um cap_cmim, 125.12 fF, 4 units a capacitor |
 | Summing-node parasitic Cp | 0.2 (Cs + Cf) |
 | Cc | 0.7 pF a side |
-| Next stage, comparator input, wiring | 1 pF, 15 fF each, 0.13 pF |
+| Next stage, comparator input, wiring | 1 pF, 0.12 pF a side each (from mdac/comparator.py), 0.13 pF |
 | Capacitor spread | +-10% on every capacitor |
 | Amplify window, slew and DAC allowance | 23.5 ns, 3.5 ns |
 | Output step at the start of amplify | 0.36 V a side |
@@ -22,14 +22,16 @@ The front stage is a differential flip-around MDAC with Cs = Cf = C, sized with 
 
 C is 0.5005 pF and Cp is 0.2002 pF. The feedback factor follows EQ 30 and the load per side follows EQ 31 (section 4.2) with B = 1, plus a wiring allowance that the thesis leaves out. We use the series term of EQ 31, Cf in series with Cs + Cp. Note that Table 4 of the same section writes that term with 2^B Ci in the numerator, which would make it Ci for B = 1.
 
+The next stage's two comparators are counted at 0.12 pF a side each. This is INPUT_CAP in mdac/comparator.py, the most a comparator may put on each side of the stage input while it tracks, switches included, and the sign-off row comparator_input_cap holds the extracted cell to it. Like every other term it is raised by the capacitor spread in the slow_hot column.
+
 | Quantity | Nominal | Capacitors 10% high (slow_hot) |
 |---|---|---|
 | Feedback factor f | 0.4167 | 0.4167 |
 | Cf in series with Cs + Cp | 0.292 pF | 0.321 pF |
 | Next stage (2 Ci+1) | 1.000 pF | 1.100 pF |
-| Two comparator inputs | 0.030 pF | 0.033 pF |
+| Next stage's comparators (2 x 0.12 pF) | 0.240 pF | 0.264 pF |
 | Wiring | 0.130 pF | 0.143 pF |
-| **Load CLT** | **1.452 pF** | **1.597 pF** |
+| **Load CLT** | **1.662 pF** | **1.828 pF** |
 
 ## Noise
 
@@ -83,9 +85,9 @@ EQ 38 gives the least op amp gain for a 10-bit first stage, and the thesis asks 
 | Slew rate and time, nominal Cc | 114 V/us, 3.15 ns |
 | Slew rate and time at slow_hot | 104 V/us, 3.46 ns (99% of the allowance, closes) |
 | Left for the DAC switches at slow_hot | 35 ps |
-| Second-stage current for that slew rate | 246 uA a side (I1 + CLT SR, slow_hot capacitors) |
+| Second-stage current for that slew rate | 270 uA a side (I1 + CLT SR, slow_hot capacitors) |
 
-While the rising side slews, its second-stage NMOS is off, and the PMOS load alone must carry the Cc current and charge CLT. With the supply table's 190 uA a side the rising output can slew at 80 V/us at slow_hot, so the second stage and not the first sets the slew time (4.49 ns). Raising the second stage to the current above would put the supply at 912 uA.
+While the rising side slews, its second-stage NMOS is off, and the PMOS load alone must carry the Cc current and charge CLT. With the supply table's 190 uA a side the rising output can slew at 73 V/us at slow_hot, so the second stage and not the first sets the slew time (4.92 ns). Raising the second stage to the current above would put the supply at 960 uA.
 
 ## Residue error budget
 
@@ -125,25 +127,25 @@ The loop crossover is f gm1 / Cc with gm1 from run tt_27. The second pole is gm2
 
 | Rz | C1 | With Cc | With Cc halved |
 |---|---|---|---|
-| 0.6 kohm | 0.1 pF | 59.5 degrees | 34.8 degrees |
-| 0.6 kohm | 0.15 pF | 56.1 degrees | 29.2 degrees |
-| 1 kohm | 0.1 pF | 68.6 degrees | 42.4 degrees |
-| 1 kohm | 0.15 pF | 64.5 degrees | 35.3 degrees |
+| 0.6 kohm | 0.1 pF | 56.2 degrees | 31.4 degrees |
+| 0.6 kohm | 0.15 pF | 52.8 degrees | 25.9 degrees |
+| 1 kohm | 0.1 pF | 65.3 degrees | 38.9 degrees |
+| 1 kohm | 0.15 pF | 61.1 degrees | 32.1 degrees |
 
 ## Checks
 
 | Check | Requirement | Value | Status |
 |---|---|---|---|
 | Crossover at slow_hot | at least 64.6 MHz | 80.6 MHz (run slow_hot) | met |
-| Second stage keeps up with the first stage's slew | at least 246 uA a side | 190 uA a side | not met |
-| Phase margin with Cc at tt | at least 60 degrees | 56.1 degrees, the least of 4 rows | not met |
-| Phase margin with Cc halved at tt | under 60 degrees, so the fault fails | 42.4 degrees, the most of 4 rows | met |
+| Second stage keeps up with the first stage's slew | at least 270 uA a side | 190 uA a side | not met |
+| Phase margin with Cc at tt | at least 60 degrees | 52.8 degrees, the least of 4 rows | not met |
+| Phase margin with Cc halved at tt | under 60 degrees, so the fault fails | 38.9 degrees, the most of 4 rows | met |
 | First stage in saturation in the noise deck | every vds - vdsat above 0 | -394 mV, PMOS cascode (run tt_125) | not met |
 | Swing gain in the headroom cases | at least 74 dB in each of the 9 cases | 76.0 dB, the least (run headroom_ff_125C_cm-42mV) | met |
 
 ## Headroom and gain
 
-The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 5a28931, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
+The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 99a79f7 with uncommitted changes, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
 
 The same nine cases were also run through the signed-off opamp bench, with its real switched-capacitor CMFB, by `signoff sim signoff/mdac-crossings.toml opamp --schematic --at cm_shift=-0.042,0,0.042` at slow_cold, slow_devices_fast_passives and fast_hot_low, and the three CI corners by `signoff sim signoff/mdac.toml opamp --schematic`. Those figures are in the op amp note. Where the conditions are the same (ss -40 C against slow_cold, ff 125 C against fast_hot_low, ss 125 C at zero shift against slow_hot) they agree with the table below within 0.8 dB. The crossing slow_devices_fast_passives takes bcs passives, which the table's ss 125 C rows do not, and reads up to 3 dB higher.
 
