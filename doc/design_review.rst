@@ -9,9 +9,9 @@ of its plan (Design review of the MDAC plan, sections Serious and Minor), made
 before any design work. They were not re-simulated for this table.
 
 The library now contains the guard ring, mirror, differential pair, capacitor
-array, block, switch and composition primitives with their reference cells
-(lg_mirror_n, lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps, lg_switch, lg_block,
-lg_compose), signed off with DRC, LVS and benches for mirror ratio error, pair
+array, block, switch, composition and stack primitives with their reference
+cells (lg_mirror_n, lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps, lg_switch,
+lg_block, lg_compose, lg_stack), signed off with DRC, LVS and benches for mirror ratio error, pair
 offset and capacitor group error, and the matching check (loupgen check) with
 its two planted faults. Of the stage, the sizing code, the op amp schematic
 (mdac_ota) and the comparator (mdac_comp, schematic and layout) exist. The
@@ -328,8 +328,9 @@ before the cell existed.
        inverters after the bottom-plate edge, and the bench prints the
        bottom-plate residue at the latch edge (settle_error_mv).
      - comparator bench at slow_cold (signoff sim
-       signoff/mdac-crossings.toml): threshold error and residue recorded in
-       the comparator note; decision-time row missed
+       signoff/mdac-crossings.toml): threshold error 22.0 mV, residue
+       43 mV from the slow BRN reference switch, recorded in the comparator
+       note
    * - DR-21
      - The decision window shrinks to about 0.9 ns because top-plate
        opening, bottom-plate switching and latch are three buffered edges,
@@ -338,14 +339,60 @@ before the cell existed.
      - The cell makes its three edges from CLK (PH1E) with its own inverter
        chain, and the bench drives CLK and judges the outputs against PH2
        rise, 1.5 ns after the CLK fall.
-     - comparator_decision row, missed on the extracted layout. Not built
-       yet: the clocks bench pair "bottom plates moved before latch"
+     - comparator_decision row, met on the extracted layout at the three
+       corners (least slack 0.019 ns at slow_hot), missed by 0.029 ns at
+       the slow_cold crossing. Not built yet: the clocks bench pair "bottom
+       plates moved before latch"
    * - DR-22
      - A one-unit CREF on each side cannot sit on the centroid of a shared
        array.
      - minor
-     - CIN is eight and CREF two units of 62.5 fF on each side, so every
-       group has an even count and shares the array's centroid.
+     - CIN is eight and CREF two units of 10 fF on each side, in an array
+       of its own a side, so every group has an even count and shares its
+       array's centroid.
      - loupgen check on build/layout/gds/mdac_comp.gds in make check (array
        and pair centroids 0.00% of the pitch)
 
+Review of the extracted comparator and the op amp schematic
+===========================================================
+
+These findings were made on the first extracted comparator and the op amp
+schematic. DR-23, DR-25, DR-26, DR-27 and DR-29 belong to the loop bench and
+the sizing, which are not taken up yet; their rows are added with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 32 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - DR-24
+     - The comparator put 500 fF of CIN a side on whatever drives it, so
+       the next stage's two comparators loaded the op amp with 1.0 pF a
+       side against the 30 fF in the sizing.
+     - serious
+     - CIN is 80 fF and CREF 20 fF a side (10 fF units). The comparator's
+       budget, INPUT_CAP = 0.12 pF a side, stands in mdac/comparator.py,
+       the sizing takes it from there, and a row of our own
+       (comparator_input_cap) holds the extracted cell to it.
+     - comparator bench, input_cap_pf: 0.186 / 0.195 / 0.178 pF at tt /
+       slow_hot / fast_cold, missed and pending (wiring and switches add
+       about 100 fF to CIN); sizing tests
+       test_comparator_term_is_the_comparators_own_input_cap and
+       test_comparator_budget_is_the_sign_off_row. Not built yet: the
+       stage bench at slow_hot with +-0.49 V
+   * - DR-28
+     - Pulling CIN to VDD kicked about 64 fC a comparator a side into the
+       driving output, and the stage had no source for VCML.
+     - minor
+     - CIN is six times smaller, and the top plates reset through
+       transmission gates to VCM, so VCML is VCM and needs no source of
+       its own. The PMOS input switches open one inverter before the
+       pull-ups turn on, and the NMOS input switches on the same edge as
+       the pull-ups; the kick that remains has not been measured.
+     - comparator bench with VCML tied to VCM at every corner and crossing.
+       Not built yet: the stage bench's output common mode at the start of
+       amplify, which measures the kick

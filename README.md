@@ -1,6 +1,6 @@
 # loupgen
 
-loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies), blocks of unmatched MOS devices and MOS switches, and writes each cell's netlist from the same parameters. Several primitives can be composed into one cell, placed in a row and wired on a Metal4 channel below them. Every primitive has a reference cell that is signed off on its own in DRC and LVS, and the matched cells also in simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, of which the op amp schematic and the comparator (schematic and layout) exist so far.
+loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies), blocks of unmatched MOS devices and MOS switches, and writes each cell's netlist from the same parameters. Several primitives can be composed into one cell, placed in a row and wired on a Metal4 channel below them, or stacked one above another and wired on Metal3 spines beside them, so that nets shared only by the stacked parts stay local. Every primitive has a reference cell that is signed off on its own in DRC and LVS, and the matched cells also in simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, of which the op amp schematic and the comparator (schematic and layout) exist so far.
 
 ## Commands
 
@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 | `make signoff` | builds every layout and netlist from source into build/, then signs off the library and the stage with `signoff run` and compares the comparator threshold with its hand calculation |
 | `make test` | runs the tests |
 
-Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic, netgen and xschem are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells (the reference cells into build/gds, the stage's cells into build/layout) and writes the schematic netlists, `make check` runs the matching check on the matched cells and on mdac_comp, and `make benchmark` times the build against the kit's own PCells.
+Both make a Python venv in build/venv first and install the package with its test dependencies (klayout and pytest from PyPI). The PDK, ngspice, KLayout, Magic, netgen and xschem are taken from the machine. So is `signoff`, the sign-off tool, which must be on the PATH because the project needs it but does not install it. `make views` only draws the cells (the reference cells into build/gds, the stage's cells into build/layout) and writes the schematic netlists, `make check` runs the matching check on the matched cells and on mdac_comp, `make signoff-library` and `make signoff-stage` run the two halves of `make signoff` (CI times them apart), and `make benchmark` times the build against the kit's own PCells.
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending and is still unmet.
 

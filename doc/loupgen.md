@@ -173,13 +173,13 @@ stack refuses, naming the parameter, what compose refuses about names, parts, co
 |---|---|---|---|---|
 | lg_mirror_n | NMOS 1:2, 2 um / 1 um fingers, 2 input and 4 output fingers | OUT IN OUT | IN OUT VSS | 90.0 um2 |
 | lg_mirror_p | PMOS 1:1 cascoded, 2 um / 1 um fingers, 4 input and 4 output fingers in each row | IN OUT OUT IN | IN OUT VB VDD | 242.9 um2 |
-| lg_pair_n | NMOS pair, 2 um / 1 um fingers, 8 a half | ABAB BABA | G1 G2 D1 D2 S VSS | 194.5 um2 |
-| lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 166.2 um2 |
+| lg_pair_n | NMOS pair, 2 um / 1 um fingers, 8 a half | ABAB BABA | G1 G2 D1 D2 S VSS | 230.9 um2 |
+| lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 224.2 um2 |
 | lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6831 um2 |
 | lg_switch | NMOS switch, 2 um / 0.13 um fingers, 4 fingers | dummy, 4 fingers, dummy | A B G VSS | 40.7 um2 |
 | lg_block | PMOS block, 2 um / 0.13 um fingers, MA (OUTA IN VDD) 2 fingers, MB (OUTB OUTA VDD) 3, MC (VDD IN OUTB) 1 | one segment a device, a dummy at both ends of each | OUTA IN OUTB VDD | 86.7 um2 |
-| lg_stack | a five-transistor amplifier: an NMOS 1:1 tail mirror (2 um / 1 um, 4 fingers each), an NMOS pair (2 um / 0.5 um, 4 a half) and a PMOS 1:1 load mirror (2 um / 1 um, 4 fingers each) | tail, pair, load from the bottom up | INP INN OUT BIAS VDD VSS | see Results |
-| lg_compose | an NMOS 1:1 mirror (2 um / 1 um, 4 fingers each) feeding the common source of an NMOS pair (2 um / 1 um, 4 a half), and an array of two groups of two 5 um units whose top plates are the pair's gates | mirror, pair, array in one row | IN1 IN2 OUT1 OUT2 BIAS B1 B2 VSS | 3996 um2 |
+| lg_stack | a five-transistor amplifier: an NMOS 1:1 tail mirror (2 um / 1 um, 4 fingers each), an NMOS pair (2 um / 0.5 um, 4 a half) and a PMOS 1:1 load mirror (2 um / 1 um, 4 fingers each) | tail, pair, load from the bottom up | INP INN OUT BIAS VDD VSS | 529.0 um2 |
+| lg_compose | an NMOS 1:1 mirror (2 um / 1 um, 4 fingers each) feeding the common source of an NMOS pair (2 um / 1 um, 4 a half), and an array of two groups of two 5 um units whose top plates are the pair's gates | mirror, pair, array in one row | IN1 IN2 OUT1 OUT2 BIAS B1 B2 VSS | 4065 um2 |
 
 In lg_compose the mirror's input is BIAS and its output is the pair's common source (TAIL, an inner net). The array's top plates TOP1 and TOP2 are IN1 and IN2, its bottom plates are B1 and B2, and the pair's drains are OUT1 and OUT2.
 
@@ -207,6 +207,8 @@ From the CI script on a clean clone of commit 28850df (`bash .ci/run`, signoff 1
 | offset sigma, 40 samples (mV) | lg_pair_p | 1.08 | | | at most 2 (stretch) |
 
 DRC and LVS pass on all eight cells in the run at b3d384a.
+
+The pairs were redrawn with the shielded track order (see Track order), which made them larger (areas above) and left their offsets as they were. The CI script on a clean clone of commit feec693 gave -0.026 / -0.027 / -0.025 mV for lg_pair_n and 0.00008 / 0.00008 / 0.00009 mV for lg_pair_p at tt / slow_hot / fast_cold, and sigmas of 40 samples of 1.34 mV and 1.04 mV. The mirror and array figures of that run are those above. In the same run lg_stack passed DRC, LVS (12 devices and 6 ports match) and extraction (77.6 fF of wiring), and `loupgen check` judged its mirrors and pair with no violation.
 
 The capacitor group error with the pin access comes from the CI script on a clean clone of commit b3d384a (`bash .ci/run`, signoff 1.6c, both variants gave the same figures), which signed off both variants (SIGNOFF PASS) with DRC, LVS and extraction passing on all eight cells. The figures before the pin access come from the same script on a clean clone of commit ba7d035, and a run at commit c016fb9 gave them again.
 

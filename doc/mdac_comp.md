@@ -1,20 +1,20 @@
 # mdac_comp
 
-Each of the stage's two comparators sets its threshold with a capacitor ratio and decides with a StrongARM latch whose inputs sit at a level of their own. The upper and lower comparator are the same cell with the two reference pins swapped. The device table is mdac/comparator.py. The xschem schematic and symbol (mdac/xschem/mdac_comp.sch, .sym) are generated from it by mdac/xschem/draw_comp.py, and the layout is composed from loupgen primitives by mdac/layout.py (`loupgen build --from mdac.layout`).
+Each of the stage's two comparators sets its threshold with a capacitor ratio and decides with a StrongARM latch whose inputs are reset to VCM. The upper and lower comparator are the same cell with the two reference pins swapped. The device table is mdac/comparator.py. The xschem schematic and symbol (mdac/xschem/mdac_comp.sch, .sym) are generated from it by mdac/xschem/draw_comp.py, and the layout is composed from loupgen primitives by mdac/layout.py (`loupgen build --from mdac.layout`).
 
 ## Operation
 
 While CLK (the stage's PH1E) is high:
 
-- the top plates TP and TN are held at VCML by NMOS switches;
+- the top plates TP and TN are held at VCML by transmission gates;
 - the bottom plates of CIN follow VINP and VINN through transmission gates;
 - the bottom plates of CREF sit on VCM;
 - the latch is in reset, with all four latch nodes at VDD and both outputs low.
 
 When CLK falls, a chain of inverters in the cell orders three edges:
 
-1. CLKS falls, and the top plates float. This is the sampling instant.
-2. CLKB falls two inverters later. The input switches open, both CIN bottom plates are pulled to VDD by PMOS switches, and the CREF bottom plates move from VCM to VREFA (positive side) and VREFB (negative side).
+1. CLKS falls (and CLKSB rises), and the top plates float. This is the sampling instant.
+2. CK3 rises and CLKB falls one and two inverters later. The input switches open, both CIN bottom plates are pulled to VDD by PMOS switches, and the CREF bottom plates move from VCM to VREFA (positive side) and VREFB (negative side).
 3. CLKL rises three inverters after CLKB, and the latch decides. OUTP goes high when VINP - VINN is above the threshold, OUTN otherwise.
 
 The outputs hold their levels until CLK rises again, which covers PH2. No path draws static current.
@@ -23,138 +23,168 @@ Charge on each floating top plate gives
 
     VTP - VTN = (CREF (VREFA - VREFB) - CIN (VINP - VINN)) / (CIN + CREF + CPAR)
 
-so the trip point is (CREF / CIN) (VREFA - VREFB) = 0.5 V / 4 = +125 mV with VREFA = VREFP, and -125 mV in the lower comparator. CPAR, the latch input and wiring capacitance of a top plate, scales the step seen by the latch but not the trip point. The step of both CIN bottom plates to VDD is common to the two sides, so it moves the latch's input common mode and leaves the difference alone.
+so the trip point is (CREF / CIN) (VREFA - VREFB) = 0.5 V / 4 = +125 mV with VREFA = VREFP, and -125 mV in the lower comparator. CPAR, the latch input and wiring capacitance of a top plate, scales the step seen by the latch but not the trip point as long as it is the same on both sides. The step of both CIN bottom plates to VDD is common to the two sides, so it moves the latch's input common mode and leaves the difference alone. A difference between the two top plates' total capacitance turns part of that common step into a difference, which is why the layout gives both top plates the same wiring (see Layout).
 
 | Port | Function |
 |---|---|
 | VINP, VINN | stage input, tracked while CLK is high |
 | VCM | CREF bottom plates while CLK is high |
 | VREFA, VREFB | CREF bottom plates after sampling (upper: VREFP, VREFN; lower: VREFN, VREFP) |
-| VCML | top-plate level while CLK is high |
+| VCML | top-plate level while CLK is high; the stage ties it to VCM |
 | CLK | PH1E; falling edge samples and starts the decision |
 | OUTP, OUTN | decision, both low while CLK is high |
 | VDD, VSS | supply |
 
 The inner nets that the testbench probes are CLKL (latch clock), BIP, BIN (CIN bottom plates) and BRP, BRN (CREF bottom plates).
 
+## Sizes
+
+The comparator loads whatever drives the stage, which in a pipeline is the previous stage's op amp while it amplifies (DR-24), so its capacitors are small. The unit is a 2.53 um square cap_cmim of 10.0 fF (1.5 fF/um2 x 6.40 um2 + 0.04 fF/um x 10.12 um). CIN is eight units (80 fF) and CREF two (20 fF) on each side, the smallest split in which every group has an even count. We took 10 fF rather than the 12.5 fF first planned because the switches and the wiring of the bottom plates turned out larger than the 20 fF the budget left beside CIN (see Input capacitance).
+
+| Device | Size | Function |
+|---|---|---|
+| CIN, CREF | 8 and 2 units of 10.0 fF a side | threshold ratio 1/4 |
+| input pair M1, M2 | NMOS 4 x 4 um / 0.2 um a side | latch input, common centroid |
+| M3, M4 | NMOS 2 x 4 um / 0.2 um | cross-coupled |
+| M5, M6 | PMOS 4 x 2 um / 0.2 um | cross-coupled |
+| MR1 to MR4 | PMOS 2 um / 0.2 um | latch and pair-drain reset |
+| MTAIL | NMOS 12 x 2 um / 0.13 um | latch tail |
+| top-plate reset | NMOS 2 um and PMOS 2 um / 0.13 um a side | transmission gate to VCML |
+| output inverters | PMOS 4 um, NMOS 2 um / 0.13 um | OUTP, OUTN |
+| input switches | NMOS 4 x 1 um, PMOS 4 x 2 um / 0.13 um a side | CIN bottom plates to the input |
+| pull-ups | PMOS 6 x 2 um / 0.13 um a side | CIN bottom plates to VDD |
+| reference switches | NMOS 12 x 1 um, PMOS 4 x 2 um a side | CREF bottom plates to VREFA or VREFB |
+
+With CIN and CREF at 100 fF a top plate carries about 100 fF of wiring and the latch pair's gate, so the divider passes about 0.43 of the input to the latch. The latch's own offset is referred to the input by the inverse of that. The common step of the CIN bottom plates to VDD lifts the latch inputs by about 0.25 V at tt. With the top plates reset to VCM (0.6 V) the latch then starts from about 0.85 V, close to the level the first design reached with VCML = 0.4 V and 500 fF. A plain NMOS reset to 0.6 V would be nearly off at slow_cold, so the reset is a transmission gate, and the cell needs no VCML source of its own (DR-28).
+
 ## Bottom plates to VDD
 
-The plan shorted the two CIN bottom plates to each other, which needs a bootstrapped switch because a mid-rail transmission gate is about 20 kohm at slow_cold. We pull both plates to VDD instead, through 16 um PMOS switches with their full gate drive at every corner, so the cell needs no bootstrap circuit. The differential result is the same. The cost is a common-mode step on the top plates of CIN / (CIN + CREF + CPAR) times VDD minus the input common mode, about 0.48 V at tt, which the choice of VCML below allows for.
+The plan shorted the two CIN bottom plates to each other, which needs a bootstrapped switch because a mid-rail transmission gate is about 20 kohm at slow_cold (DR-20). We pull both plates to VDD instead, through PMOS switches with their full gate drive at every corner. The differential result is the same, and the latch fires three inverters after the pull-ups turn on.
 
-## VCML and unit size
-
-After the decision edge the top plates sit at about VCML + 0.8 (VDD - VIC) for an input common mode VIC. With VCML = 0.4 V this is 0.88 V at tt, between 0.74 and 0.82 V at 1.08 V and between 0.94 and 1.02 V at 1.32 V, which keeps the NMOS input pair well on at slow corners and every top plate below VDD for a full-scale input. A low VCML also lets the reset be a plain NMOS switch. VCML is a pin of the cell, and the testbench drives it from an ideal 0.4 V source.
-
-The unit is a 6.4 um square cap_cmim of 62.5 fF. CIN is eight units and CREF two on each side, because the capacitor array places every group in common centroid only with an even unit count, and one CREF unit on each of two top plates cannot share the array's centroid. The totals (500 fF and 125 fF a side) are those of the first study, whose four and one units of 125 fF had the same ratio. They keep the divider's gain near 0.8 and the kT/C noise at 81 uV, and the kit's MIM mismatch of 0.16 % a unit moves the threshold by about 0.2 mV. Note that the same 500 fF a side loads whatever drives the comparator inputs. The sizing code still assumes 15 fF a comparator input for the previous stage's load, so the load of a capacitor-ratio comparator in a following stage is not yet in the op amp's budget.
+Two weaknesses remain. The input switches are plain transmission gates of 4 um and 8 um, which track with a time constant of about 2 ns at slow_cold (a 4 um / 8 um gate is about 19 kohm there, Tool notes) against well under 0.1 ns at tt, so the aperture match with the stage's bootstrapped sampling switches is not known. At slow_cold the NMOS reference switch that takes BRN to 0.35 V has little gate drive, and the plate has moved only about 0.2 of its step when the latch fires (settle_error_mv of 43 mV). The threshold still holds there (see Results), because the error is mostly common to both comparators' trip points.
 
 ## Layout
 
-The cell is composed by loupgen compose from twelve parts in one row, with a Metal4 channel below them:
+The cell is composed by loupgen compose from seven parts in one row, with a Metal4 channel below them. The floorplan is mirror-symmetric about the two arrays, so that no bottom plate crosses the cell:
 
-| Part | Primitive | Devices |
+| Part | Primitive | Contents |
 |---|---|---|
-| ptrack, ntrack | block | input transmission gates and CREF reference switches |
-| pullp, pulln | switch | CIN bottom plates to VDD |
-| caps | caparray | CIN (8 units) and CREF (2 units) a side, common centroid, full dummy ring |
-| pair | diffpair | latch input pair, 16 fingers a side, ABBA with dummies |
-| nlatch, platch | block | cross-coupled NMOS and PMOS, reset PMOS |
-| nlogic, plogic | block | top-plate reset, CREF to VCM, latch tail, output inverters |
-| nchain, pchain | block | clock chain |
+| ntrackp, ptrackp, pullp | block, block, switch | positive side: input, CREF-to-VCM and reference switches, pull-up |
+| capsp, capsn | caparray | one array a side from one cell: CIN 8 and CREF 2 units in two mirrored columns, full dummy ring, short bottom-plate lines |
+| pulln, ptrackn, ntrackn | switch, block, block | negative side, the same cells as the positive side |
+| core | stack | latch, its reset and the output inverters |
+| chain | stack | clock chain |
 
-The channel gives each half of a differential net the same neighbours (VSS on one side and its partner or VSS on the other) and runs every clock between two rails. Every block device, and the pair, has a tied-off dummy at each end of its diffusion. The schematic lists these dummies too, because signoff's LVS keeps a dummy whose source and drain share a net while its gate is on the rail.
+The latch nets (XP, XN, LP, LN, TAIL) stay inside the core and the chain's inner nets (D1, D2) inside the chain. Only the top plates, the outputs, VCML, CLKS, CLKSB and CLKL leave the core, and only the clocks leave the chain. The core stacks seven rows, from the bottom: the NMOS tail with the NMOS top-plate resets, the PMOS top-plate resets, the input pair (a diffpair in common centroid with its dummies and guard ring), the cross-coupled NMOS, the cross-coupled PMOS with the resets, and the PMOS and NMOS output inverters. The latch rows drop their dummies to keep their nodes short.
 
-Every part has its own guard ring. The cell is 393 um x 103 um (40379 um2). It is clean in the kit's DRC deck and in LVS against the xschem netlist, and `loupgen check` finds the array's and the pair's centroids within 0.00 % of their pitch.
+Both halves of every differential net carry the same wiring:
+
+- each side's arrays and switches are the same cells, placed mirrored about the arrays;
+- the latch rows place their devices mirror-symmetrically and give their tracks an order in which each half has mirrored neighbours (LP and LN with a VSS or VDD shield between them), with every track the length of the row;
+- the core's spines stand XP, LP, shield, LN, XN and the top plates each between VSS shields;
+- the two top plates' channel tracks are matched to one span and stand between VSS shield tracks;
+- the clock chain groups the nets that switch the same way, with a rail between the groups, so that no inverter's output track runs beside its input.
+
+Every part has its own guard ring. The cell is 21076 um2. It is clean in the kit's DRC deck and in LVS against the xschem netlist, and `loupgen check` finds the arrays' and the pair's centroids within 0.00 % of their pitch.
 
 ## Testbench
 
-mdac/benches/comparator.sp runs the upper and lower comparator side by side, with 50 ohm a side at the inputs and ideal VREFP (0.85 V), VREFN (0.35 V), VCM (0.6 V) and VCML (0.4 V). CLK falls at 0.2 ns, and PH2 is taken to rise 1.5 ns after its 50 % point, at 1.725 ns. At input common modes of 0.55, 0.60 and 0.65 V the bench:
+mdac/benches/comparator.sp runs the upper and lower comparator side by side, with 50 ohm a side at the inputs, ideal VREFP (0.85 V), VREFN (0.35 V) and VCM (0.6 V), and VCML tied to VCM. CLK falls at 0.2 ns, and PH2 is taken to rise 1.5 ns after its 50 % point, at 1.725 ns.
 
-- finds each trip point by a 12-step bisection over 200 mV around the nominal +-125 mV, reading the outputs' sign 0.57 ns after PH2 rise (or 2 ns after, for a step not yet apart by VDD/1000);
+At each corner the bench:
+
+- measures the input capacitance of each of the four input pins with CLK high (an AC drive of 10 MHz at the pin, C = Im(I/V) / (2 pi f) from the pin's own voltage and current) and fails when a pin reads under 1 fF or under half of the largest, which an open or non-tracking input does;
+- at input common modes of 0.55, 0.60 and 0.65 V, finds each trip point by a 9-step bisection over +-80 mV around the nominal +-125 mV (0.3125 mV final step), reading the outputs' sign 0.57 ns after PH2 rise, or 2 ns after it for a step whose outputs are still within VDD/1000, and fails when a trip point lands within a final step of the window's edge;
 - runs 1 mV either side of each trip point and times the rise of CLKL to valid levels (the expected output above 0.9 VDD, the other below 0.1 VDD);
 - reads the bottom-plate residue at the latch edge, referred to the input.
+
+In a mismatch sample only the offsets at 0.60 V are used, so the bench runs only that bisection there. It tells a sample from a corner run by four equal bench NMOS devices at one bias, whose currents are equal under the nominal models and spread by 20 % or more under the mismatch models. This brought the bench's 43 runs from about 87 to about 23 CPU-minutes.
 
 | Figure | Meaning | Row |
 |---|---|---|
 | threshold_error_mv | largest \|trip - nominal\| of the six trip points | comparator_threshold, at most 30 mV |
 | offset_upper_mv, offset_lower_mv | signed trip error at 0.60 V | comparator_offset_upper, comparator_offset_lower, sigma of 40 samples at most 20 mV |
 | decision_slack_ns | least time from valid levels to PH2 rise | comparator_decision (our own), at least 0 |
+| input_cap_pf | largest input capacitance of the four pins | comparator_input_cap (our own), at most 0.12 pF |
 | decision_ns | largest time from the CLKL edge to valid levels | printed only |
 | settle_error_mv | largest bottom-plate residue at the latch edge | printed only |
 
-A run whose outputs never reach valid levels takes the end of the run (3.7 ns) as its time, so its slack is -1.975 ns. The bench's own measurements are tested on stand-in comparators in tests/test_comparator_bench.py.
-
-The trip point at tt and 0.60 V is also compared with a hand calculation from the extracted capacitances (`python -m mdac.threshold_check`, run by `make signoff` after the sign-off run). It sums the MIM and wiring capacitance between each top plate and each bottom-plate net in the extracted netlist and solves the charge balance above. It fails beyond 15 mV, which a swapped reference (250 mV) or a ratio off by two (62 mV or more) exceeds.
+The bench's own measurements are tested on stand-in comparators in tests/test_comparator_bench.py. The trip point at tt and 0.60 V is also compared with a hand calculation from the extracted capacitances (`python -m mdac.threshold_check`, run by `make signoff`). It solves the charge balance above with the capacitance between each top plate and each bottom plate and with each top plate's whole extracted capacitance, so a difference between CTP and CTN enters as the offset it causes. It fails beyond 15 mV, which a swapped reference (250 mV) or a ratio off by two (62 mV or more) exceeds.
 
 ## Results
 
-All figures below are for the design and testbench of commit d8aeef2, which commit b3d384a keeps unchanged. The CI script on a clean clone of b3d384a gave the same sign-off rows and the same hand check.
-
 ### Extracted layout
 
-The sign-off rows were run by the CI script on a clean clone of commit d8aeef2 (`bash .ci/run`, which runs `signoff run signoff/mdac.toml`), with Magic's extracted netlist of mdac_comp (parasitics "c"). The crossings were run once, outside CI, with `signoff sim signoff/mdac-crossings.toml comparator --corner slow_cold --samples 0` and the same for fast_hot_low. Trip points in mV, decision time (worst of both comparators and both sides) and slack to PH2 rise at each common mode:
+The sign-off rows come from the CI script on a clean clone of commit feec693 (`bash .ci/run`, which runs `signoff run signoff/mdac.toml`), with Magic's extracted netlist of mdac_comp (parasitics "c"). The crossings were run once, outside CI, with `signoff sim signoff/mdac-crossings.toml comparator --corner slow_cold --samples 0` and the same for fast_hot_low, at commit feec693. Trip points in mV at 0.55 / 0.60 / 0.65 V common mode, decision time (worst of both comparators and both sides) and slack to PH2 rise:
 
-| Corner | CM | Upper trip | Lower trip | Decision time | Slack |
+| Corner | Upper trip | Lower trip | Decision | Slack | Input capacitance |
 |---|---|---|---|---|---|
-| tt | 0.55 V | 117.11 | -133.47 | 0.86 ns | -0.18 ns |
-| tt | 0.60 V | 116.87 | -133.67 | 0.86 ns | -0.19 ns |
-| tt | 0.65 V | 116.92 | -133.57 | 0.88 ns | -0.20 ns |
-| slow_hot | 0.55 V | 119.90 | -131.66 | 1.62 ns | -1.45 ns |
-| slow_hot | 0.60 V | 120.00 | -131.76 | 1.62 ns | -1.46 ns |
-| slow_hot | 0.65 V | 119.95 | -131.62 | 1.62 ns | -1.45 ns |
-| fast_cold | 0.55 V | 115.84 | -133.57 | 0.54 ns | +0.42 ns |
-| fast_cold | 0.60 V | 115.31 | -134.11 | 0.54 ns | +0.42 ns |
-| fast_cold | 0.65 V | 115.11 | -134.40 | 0.55 ns | +0.42 ns |
-| slow_cold (crossing) | 0.55 V | 115.06 | -135.52 | 1.59 ns | -1.44 ns |
-| slow_cold (crossing) | 0.60 V | 115.60 | -134.79 | 1.67 ns | -1.51 ns |
-| slow_cold (crossing) | 0.65 V | 116.28 | -134.50 | 1.91 ns | -1.76 ns |
-| fast_hot_low (crossing) | 0.55 V | 125.32 | -125.95 | 0.97 ns | -0.28 ns |
-| fast_hot_low (crossing) | 0.60 V | 124.34 | -126.83 | 0.97 ns | -0.29 ns |
-| fast_hot_low (crossing) | 0.65 V | 123.66 | -127.37 | 0.98 ns | -0.29 ns |
+| tt | 142.97 / 141.72 / 140.47 | -114.84 / -114.84 / -114.84 | 0.543 ns | +0.587 ns | 0.186 pF |
+| slow_hot | 140.16 / 139.53 / 138.59 | -116.41 / -116.72 / -117.03 | 0.895 ns | +0.019 ns | 0.195 pF |
+| fast_cold | 144.53 / 143.28 / 142.03 | -111.41 / -111.72 / -111.72 | 0.358 ns | +0.898 ns | 0.178 pF |
+| slow_cold (crossing) | 122.03 / 123.28 / 124.53 | -102.97 / -105.16 / -107.66 | 0.948 ns | -0.029 ns | 0.185 pF |
+| fast_hot_low (crossing) | see the table below | | 0.625 ns | +0.512 ns | 0.179 pF |
 
-| Corner | threshold_error_mv | decision_slack_ns | settle_error_mv |
-|---|---|---|---|
-| tt | 8.67 | -0.20 | 2.42 |
-| slow_hot | 6.76 | -1.46 | 2.23 |
-| fast_cold | 9.89 | +0.42 | 1.76 |
-| slow_cold (crossing) | 10.52 | -1.76 | 5.15 |
-| fast_hot_low (crossing) | 2.37 | -0.29 | 1.46 |
+| Corner | threshold_error_mv | offset_upper_mv | offset_lower_mv | settle_error_mv |
+|---|---|---|---|---|
+| tt | 17.97 | +16.72 | +10.16 | 15.6 |
+| slow_hot | 15.16 | +14.53 | +8.28 | 3.9 |
+| fast_cold | 19.53 | +18.28 | +13.28 | 19.5 |
+| slow_cold (crossing) | 22.03 | -1.72 | +19.84 | 43.1 |
+| fast_hot_low (crossing) | 17.66 | +16.72 | +10.16 | 8.7 |
 
-The 40-sample mismatch run at tt (seeds 1 to 40, in the same CI run) gave an offset sigma of 6.60 mV for the upper comparator and 5.77 mV for the lower, against 20 mV. The hand calculation from the extracted capacitances (`python -m mdac.threshold_check` in the same run) gave 125.44 mV for the upper comparator at 0.60 V, against 116.87 mV simulated (-8.57 mV).
+- comparator_threshold: met at every corner and crossing, worst 19.5 mV at the corners and 22.0 mV at slow_cold (limit 30 mV, design target 20 mV).
+- comparator_offset_upper and comparator_offset_lower: sigma of 40 samples at tt 12.23 and 10.86 mV (limit 20 mV, design target 12 mV).
+- comparator_decision: met at the three corners, with 0.019 ns to spare at slow_hot. It is missed by 0.029 ns at the slow_cold crossing.
+- comparator_input_cap: missed at every corner (limit 0.12 pF). It stays in signoff/pending.
+- The hand calculation of the trip point gave 130.73 mV at tt and 0.60 V against 141.72 mV simulated (+10.99 mV, tolerance 15 mV).
+
+Both comparators' trip points sit about 13 mV above where the ratio puts them, so the remaining error is an offset of the latch that the layout leaves, not a ratio error. The extraction gives TN about 1.4 fF more than TP, which accounts for about 4 mV of it through the common step (the hand calculation's share), and the rest comes from differences in the latch rows that the mirrored orders do not fully remove.
 
 ### Schematic
 
-The same bench on the xschem netlist (`signoff sim signoff/mdac.toml comparator --schematic --samples 0 --corner C`, and signoff/mdac-crossings.toml for the crossings), for comparison:
+The same bench on the xschem netlist (`signoff sim signoff/mdac.toml comparator --schematic --samples 0`, at commit feec693):
 
-| Corner | CM | Upper trip | Lower trip | Decision time | Slack |
+| Corner | Trip at 0.60 V | threshold_error_mv | Decision | Slack | Input capacitance |
 |---|---|---|---|---|---|
-| tt | 0.55 V | 133.32 | -133.32 | 0.40 ns | +0.79 ns |
-| tt | 0.60 V | 132.25 | -132.25 | 0.40 ns | +0.79 ns |
-| tt | 0.65 V | 131.37 | -131.37 | 0.40 ns | +0.79 ns |
-| slow_hot | 0.55 V | 139.38 | -139.38 | 0.66 ns | +0.37 ns |
-| slow_hot | 0.60 V | 137.52 | -137.52 | 0.66 ns | +0.37 ns |
-| slow_hot | 0.65 V | 135.72 | -135.72 | 0.67 ns | +0.36 ns |
-| fast_cold | 0.55 V | 127.71 | -127.71 | 0.26 ns | +1.04 ns |
-| fast_cold | 0.60 V | 127.22 | -127.22 | 0.26 ns | +1.04 ns |
-| fast_cold | 0.65 V | 126.98 | -126.98 | 0.25 ns | +1.04 ns |
-| slow_cold | 0.55 V | 133.67 | -133.67 | 0.67 ns | +0.36 ns |
-| slow_cold | 0.60 V | 133.37 | -133.37 | 0.67 ns | +0.36 ns |
-| slow_cold | 0.65 V | 132.69 | -132.69 | 0.69 ns | +0.34 ns |
-| fast_hot_low | 0.55 V | 132.30 | -132.30 | 0.44 ns | +0.75 ns |
-| fast_hot_low | 0.60 V | 131.42 | -131.42 | 0.44 ns | +0.75 ns |
-| fast_hot_low | 0.65 V | 130.54 | -130.54 | 0.44 ns | +0.75 ns |
+| tt | +-117.34 | 7.97 | 0.366 ns | +0.887 ns | 0.125 pF |
+| slow_hot | +-120.78 | 4.53 | 0.603 ns | +0.515 ns | 0.133 pF |
+| fast_cold | +-116.41 | 8.59 | 0.234 ns | +1.098 ns | 0.118 pF |
 
-### Reading
+The extracted decision time is 0.18 / 0.29 / 0.12 ns longer than the schematic's at tt / slow_hot / fast_cold, against 0.46 to 0.96 ns for the first layout. The extracted clock chain fires CLKL about 0.3 ns later than the schematic's at slow_hot, which takes most of the difference in slack.
 
-- The threshold row holds everywhere, on the schematic and on the extracted layout. The largest error is 10.5 mV at slow_cold on the extracted layout. Both comparators sit below their nominal trip point by about the same amount on the extracted layout, so the error is a latch offset from the layout, not a ratio error. On the schematic both trip points lie further from zero than nominal by the same amount, because the latch fires before the bottom plates have settled (settle_error_mv of 14 to 28 mV).
-- Three offset sigmas plus the worst threshold error come to about 30 mV, well inside the 125 mV correction range.
-- The schematic decides with at least 0.34 ns to spare at every corner and crossing. The extracted layout decides in time only at fast_cold. The composed layout routes every net through the Metal4 channel, and the Metal2 tracks of each block run the length of its row, so the latch nodes and the clock chain each carry 50 to 100 fF of wiring in the extraction. The clock chain is slower by the same cause, and CLKL rises about 0.8 ns after CLK at tt against 0.3 ns on the schematic. The decision-time row stays pending with these figures.
+### Input capacitance
+
+By hand, a unit is 1.5 fF/um2 x 6.40 um2 + 0.04 fF/um x 10.12 um = 10.0 fF, so CIN is 80.0 fF, and the extraction gives 85.8 fF between each top plate and its CIN plate with the wiring under the straps. The switches on the tracked node add their channels (4 um + 8 um at 0.13 um, about 19 fF at the model's 2.24 nm oxide with an inversion factor of 0.8), their junctions (about 6 fF) and the drain and overlap of the 12 um pull-up (about 8 fF), about 33 fF in all. The hand sum of 113 fF compares with 0.125 pF for the schematic at tt, 10 % apart. The extracted cell adds about 61 fF of wiring: the arrays' bottom-plate lines and buses with their coupling to CREF, the channel tracks to the switch parts, and the tracks and straps in the switch rows.
+
+We took three steps towards the 0.12 pF, which the bench could only measure once they were all in: units of 10 fF instead of 12.5 fF, one array a side with short bottom-plate lines, and no shield tracks beside the bottom plates in the channel. In extractions of the working trees between commits 99a79f7 and feec693 (not committed, `signoff extract` of the layout against its own netlist) the total capacitance on BIP fell from 155 fF to 131 fF with the first two steps and stayed there with the third, which traded VSS coupling for coupling to BRP. The bench then read 0.164 / 0.173 / 0.155 pF at tt / slow_hot / fast_cold. The input switches later had to grow from 1 um / 2 um to 4 um / 8 um, because at slow_cold the smaller gate did not track (the bench read half the capacitance on one pin), and the pull-ups from 8 um to 12 um for settling, which brought the figure to the 0.186 pF above. The row needs a smaller switch network, such as a bootstrapped input switch, and an array whose bottom-plate lines do not run under the other group's plates. Note that the sizing counts the 0.12 pF budget, not the 0.19 pF the cell has now.
+
+### Layout attempts for the decision row
+
+The first layout (commit d8aeef2) routed every net through the channel and missed the row by 0.20 / 1.46 ns at tt / slow_hot. The steps below were measured with ngspice on the extracted netlists (`signoff extract`) of working trees between commits 99a79f7 and feec693, which are not committed, with the corner headers that signoff writes. The first three steps ran the bench of commit 99a79f7 (12-step bisection over 200 mV), the others the bench of feec693. Slack is at tt / slow_hot, in ns, and the threshold error is the worst of the corners that were run.
+
+| Step | Slack | Worst threshold error |
+|---|---|---|
+| latch and clock chain in one stack, one shared array, tracks in first-use order | not measured | both trip points at the window's edge, an offset of about 100 mV |
+| mirrored track orders with shields in the latch rows and the pair, one array a side | +0.02 / -0.94 | 29.5 mV (tt and slow_hot) |
+| mirrored per-side switches, 10 fF units, short bottom-plate lines | -0.14 / -1.17 | 18.4 mV |
+| output inverters in the latch rows, no shield between LP and LN | -0.22 / -1.24 | 23.6 mV, taken back |
+| clock chain in a stack of its own | +0.06 / -0.83 | 22.0 mV |
+| chain nets grouped by switching direction, faster D1 and D2 | +0.24 / -0.51 | 24.8 mV (settling 39 mV at slow_hot) |
+| latch rows without dummies, stronger CLKBB and reference switches | +0.35 / -0.34 | 15.5 mV |
+| wider latch devices | +0.31 / -0.39 | 16.7 mV, taken back |
+| larger chain drivers | +0.40 / -0.25 | 15.5 mV |
+| rows 1 um apart, 2 um PMOS latch fingers | +0.43 / -0.20 | 16.1 mV |
+| top plates reset to VCM through transmission gates | +0.52 / -0.08 | 20.8 mV |
+| latch fired two inverters after CK3 | +0.64 / +0.11 | 76.1 mV (settling 47 mV), taken back |
+| faster D1 and D2, larger pull-ups, output inverters and input switches | +0.59 / +0.02 | 19.5 mV |
 
 ## Open
 
-- The decision-time row (comparator_decision) is missed on the extracted layout at tt and slow_hot and at both crossings, and stays in signoff/pending with the figures above. The schematic meets it everywhere, so the fix is in the layout: the latch and its clock chain need a compact drawing with local wiring (both kinds in one cell, or a compose that wires neighbouring parts without the channel), not more drive.
+- The input-capacitance row is missed (see Input capacitance) and stays in signoff/pending.
+- The decision row is missed by 0.029 ns at the slow_cold crossing, where the reference switch to VREFB is slow (settle_error_mv 43 mV), and holds by only 0.019 ns at slow_hot.
 - The input switches are plain transmission gates, not the bootstrapped switches of the stage, so the aperture match with the stage's sampling network is not known.
-- The testbench uses ideal references, VCM and VCML, and drives CLK with 50 ps edges. Kickback onto a shared reference network with both comparators and the MDAC connected has not been simulated, and the stage has no VCML source yet.
-- The 500 fF a side that the comparator puts on its input is not yet in the stage sizing (see VCML and unit size).
+- The testbench uses ideal references and VCM and drives CLK with 50 ps edges. Kickback onto a shared reference network with both comparators and the MDAC connected has not been simulated.
 - The clocks bench pair "bottom plates moved before latch" (DR-21) comes with the clocks bench.
 
 ## Earlier studies
