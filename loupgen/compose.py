@@ -127,18 +127,18 @@ def check_nets(parts, ports):
     return list(ports) + [net for net in touches if net not in ports]
 
 
-def check_tracks(tracks, nets):
-    """The channel's tracks from the parts down, every net at least once."""
+def check_tracks(tracks, nets, parameter="tracks", cell="composed", wire="track"):
+    """The channel's tracks from the parts down (or a stack's spines), every net at least once."""
     if tracks is None:
         return list(nets)
     if not isinstance(tracks, (list, tuple)) or not all(isinstance(net, str) for net in tracks):
-        raise ParameterError("tracks", f"{tracks!r} must be a list of nets")
+        raise ParameterError(parameter, f"{tracks!r} must be a list of nets")
     unknown = sorted(set(tracks) - set(nets))
     if unknown:
-        raise ParameterError("tracks", f"{', '.join(unknown)} is no net of the composed cell")
+        raise ParameterError(parameter, f"{', '.join(unknown)} is no net of the {cell} cell")
     missing = [net for net in nets if net not in tracks]
     if missing:
-        raise ParameterError("tracks", f"{', '.join(missing)} has no track")
+        raise ParameterError(parameter, f"{', '.join(missing)} has no {wire}")
     return list(tracks)
 
 

@@ -30,7 +30,7 @@ def stack(name, parts, ports, kit=tech.KIT, spines=None, gap=PART_GAP):
         raise ParameterError("name", f"{name!r} must be letters, digits and underscores")
     compose.check_parts(name, parts)
     nets = compose.check_nets(parts, ports)
-    order = check_spines(spines, nets)
+    order = compose.check_tracks(spines, nets, "spines", "stacked", "spine")
     if isinstance(gap, bool) or not isinstance(gap, int) or gap < LEAST_GAP or not tech.on_grid(gap):
         raise ParameterError("gap", f"{gap!r} must be a whole number of nanometres on the {tech.GRID} nm grid and "
                                     f"at least {LEAST_GAP}")
@@ -62,20 +62,6 @@ class Strap:
 
 
 # CHECKS
-def check_spines(spines, nets):
-    if spines is None:
-        return list(nets)
-    if not isinstance(spines, (list, tuple)) or not all(isinstance(net, str) for net in spines):
-        raise ParameterError("spines", f"{spines!r} must be a list of nets")
-    unknown = sorted(set(spines) - set(nets))
-    if unknown:
-        raise ParameterError("spines", f"{', '.join(unknown)} is no net of the stacked cell")
-    missing = [net for net in nets if net not in spines]
-    if missing:
-        raise ParameterError("spines", f"{', '.join(missing)} has no spine")
-    return list(spines)
-
-
 def check_part(instance, part):
     """A stacked part must leave Metal4 and above free for the jogs, and bring every port out on a Metal3 strap."""
     layout, cell = part.drawing.layout, part.drawing.cell

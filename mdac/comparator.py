@@ -47,6 +47,24 @@ SWITCH_SIDES = {
 }
 
 
+def chain(kind):
+    """The clock chain's devices of one kind, its latch branch nearest the straps.
+
+    Tracks of nets that switch the same way stand together, and a rail parts the two groups, so that no
+    inverter's input track runs beside its own output."""
+    rail, letter = RAILS[kind], kind[0].upper()
+    stages = [("MD3", "CLKL", "D2", 6), ("MD2", "D2", "D1", 4), ("MD1", "D1", "CLKB", 3), ("MK5", "CLKBB", "CLKB", 8),
+              ("MK4", "CLKB", "CK3", 14), ("MK3", "CK3", "CLKS", 10), ("MK2", "CLKS", "CLKSB", 5),
+              ("MK1", "CLKSB", "CLK", 3)]
+    return Block(f"{kind[0]}chain", kind, 4000 if kind == "pmos" else 2000, 130,
+                 [(name + letter, output, gate, rail, fingers) for name, output, gate, fingers in stages], order={
+        "columns": [rail, "CLKL", "D1", "CLKBB", "CK3", "CLKSB", rail, "D2", "CLKB", "CLKS", rail],
+        "gates": [rail, "D1", "CK3", "CLKSB", rail, "D2", "CLKB", "CLKS", "CLK", rail],
+        "straps": [rail, "CLKL", "D1", "CLKBB", "CK3", "CLKSB", rail, "D2", "CLKB", "CLKS", "CLK"],
+        "full": False,
+    })
+
+
 # MOS DEVICES
 # The latch, its reset, the clock chain and the output inverters form the core, which is drawn as one stack
 # so that its inner nets are wired locally. The bottom-plate switches stand beside the capacitor array.
@@ -94,26 +112,7 @@ BLOCKS = [
     # clock chain, its latch branch nearest the straps
     # Tracks of nets that switch the same way stand together, and a rail parts the two groups, so that no
     # inverter's input track runs beside its own output.
-    Block("pchain", "pmos", 4000, 130, [
-        ("MD3P", "CLKL", "D2", "VDD", 6), ("MD2P", "D2", "D1", "VDD", 4), ("MD1P", "D1", "CLKB", "VDD", 3),
-        ("MK5P", "CLKBB", "CLKB", "VDD", 8), ("MK4P", "CLKB", "CK3", "VDD", 14),
-        ("MK3P", "CK3", "CLKS", "VDD", 10), ("MK2P", "CLKS", "CLKSB", "VDD", 5), ("MK1P", "CLKSB", "CLK", "VDD", 3),
-    ], order={
-        "columns": ["VDD", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VDD", "D2", "CLKB", "CLKS", "VDD"],
-        "gates": ["VDD", "D1", "CK3", "CLKSB", "VDD", "D2", "CLKB", "CLKS", "CLK", "VDD"],
-        "straps": ["VDD", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VDD", "D2", "CLKB", "CLKS", "CLK"],
-        "full": False,
-    }),
-    Block("nchain", "nmos", 2000, 130, [
-        ("MD3N", "CLKL", "D2", "VSS", 6), ("MD2N", "D2", "D1", "VSS", 4), ("MD1N", "D1", "CLKB", "VSS", 3),
-        ("MK5N", "CLKBB", "CLKB", "VSS", 8), ("MK4N", "CLKB", "CK3", "VSS", 14),
-        ("MK3N", "CK3", "CLKS", "VSS", 10), ("MK2N", "CLKS", "CLKSB", "VSS", 5), ("MK1N", "CLKSB", "CLK", "VSS", 3),
-    ], order={
-        "columns": ["VSS", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VSS", "D2", "CLKB", "CLKS", "VSS"],
-        "gates": ["VSS", "D1", "CK3", "CLKSB", "VSS", "D2", "CLKB", "CLKS", "CLK", "VSS"],
-        "straps": ["VSS", "CLKL", "D1", "CLKBB", "CK3", "CLKSB", "VSS", "D2", "CLKB", "CLKS", "CLK"],
-        "full": False,
-    }),
+    chain("pmos"), chain("nmos"),
 
     # bottom plates: input tracking, CREF to VCM and to the references, CIN to VDD after sampling
     Block("ptrack", "pmos", 2000, 130, [

@@ -3,9 +3,9 @@ import pytest
 
 from loupgen import matching, stack as stacking, tech
 from loupgen.cells import REFERENCE
-from loupgen.draw import Drawing
 from loupgen.errors import ParameterError
-from loupgen.primitives import Primitive, block, caparray, diffpair, guardring, mirror, stack
+from loupgen.primitives import block, caparray, diffpair, guardring, mirror, stack
+from test_compose import case
 
 PORTS = ["INP", "INN", "OUT", "BIAS", "VDD", "VSS"]
 
@@ -19,17 +19,6 @@ def parts():
         ("PAIR", pair, {"G1": "INP", "G2": "INN", "D1": "MIRROR", "D2": "OUT", "S": "TAIL", "VSS": "VSS"}),
         ("LOAD", load, {"IN": "MIRROR", "OUT": "OUT", "VDD": "VDD"}),
     ]
-
-
-def case(name, pins, shapes=()):
-    """A primitive of bare metal; pins maps a port to (metal, box), shapes are (metal, box) of no port."""
-    drawing = Drawing(name)
-    for metal, box in shapes:
-        drawing.box(tech.METALS[metal], *box)
-    for port, (metal, box) in pins.items():
-        drawing.box(tech.METALS[metal], *box)
-        drawing.pin(metal, port, *box)
-    return Primitive(name, list(pins), drawing, f".subckt {name} {' '.join(pins)}\n.ends {name}\n")
 
 
 def boxes(primitive, metal, pins=False):
