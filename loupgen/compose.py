@@ -219,18 +219,25 @@ def copy_cell(layout, source):
     return target
 
 
+def insert(drawing, instance, part, corner):
+    """Places a copy of the part with its bounding box's lower left corner at corner = (x, y); returns the
+    shift from the part's own frame and its bounding box there."""
+    source = part.drawing.cell
+    box = source.bbox()
+    if box.empty():
+        raise ParameterError("parts", f"part {instance} ({part.name}) has no shapes")
+    shift = kdb.Vector(corner[0] - box.left, corner[1] - box.bottom)
+    cell = copy_cell(drawing.layout, source)
+    drawing.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(shift)))
+    return shift, box
+
+
 def place(drawing, parts):
     """Places the parts left to right with their bottoms at y = 0, and returns a riser for every port."""
     risers = []
     x = 0
     for instance, part, connections in parts:
-        source = part.drawing.cell
-        box = source.bbox()
-        if box.empty():
-            raise ParameterError("parts", f"part {instance} ({part.name}) has no shapes")
-        shift = kdb.Vector(x - box.left, -box.bottom)
-        cell = copy_cell(drawing.layout, source)
-        drawing.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(shift)))
+        shift, box = insert(drawing, instance, part, (x, 0))
         for port in part.ports:
             metal, left, right, top = access(instance, part, port)
             risers.append(Riser(instance, port, connections[port], metal, left + shift.x, right + shift.x,

@@ -82,13 +82,7 @@ def place(drawing, parts, gap):
     straps = []
     y = 0
     for instance, part, connections in parts:
-        source = part.drawing.cell
-        box = source.bbox()
-        if box.empty():
-            raise ParameterError("parts", f"part {instance} ({part.name}) has no shapes")
-        shift = kdb.Vector(-box.left, y - box.bottom)
-        cell = compose.copy_cell(drawing.layout, source)
-        drawing.cell.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(shift)))
+        shift, box = compose.insert(drawing, instance, part, (0, y))
         placed = box.moved(shift)
         for port in part.ports:
             pin = min((pin for pin in part.drawing.pins if pin.net == port and pin.metal in OWN_METALS),
