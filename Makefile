@@ -5,10 +5,12 @@ PAIRS := n p
 
 all: views
 
-# The venv holds a plain install, because an editable one warns on every install; the targets below run
-# loupgen from the checkout with python -m, so a source change needs no reinstall.
-$(PYTHON): pyproject.toml
-	python3 -m venv build/venv
+# The venv holds a plain install, because an editable one warns on every install. The targets below run
+# loupgen from the checkout with python -m; the package is installed again when its sources change, so that
+# build/venv/bin/loupgen runs the same code.
+SOURCES := $(wildcard loupgen/*.py loupgen/benches/*.sp)
+$(PYTHON): pyproject.toml $(SOURCES)
+	test -x $(PYTHON) || python3 -m venv build/venv
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet '.[test]'
 	touch $(PYTHON)

@@ -1,36 +1,31 @@
 import re
 
-from . import rows
+from . import names, rows
 from .errors import ParameterError
 from .mos import with_dummies
 
 SHAPE = "(name, drain, gate, source, fingers)"
 
 
-def check_name(value, what):
-    if not isinstance(value, str) or not value or value.split() != [value]:
-        raise ParameterError("devices", f"{what} {value!r} must be a non-empty string without spaces")
-
-
 def check_devices(devices):
     if not isinstance(devices, (list, tuple)) or not devices:
         raise ParameterError("devices", f"{devices!r} must be a list of one or more {SHAPE} tuples")
-    names = set()
+    taken = set()
     for device in devices:
         if not isinstance(device, (list, tuple)) or len(device) != 5:
             raise ParameterError("devices", f"{device!r} is not a {SHAPE} tuple")
         name, drain, gate, source, fingers = device
-        check_name(name, "device name")
+        names.check(name, "devices", "device name")
 
         # SPICE names are case-blind, so a device named DUMMY0 would collide with the first dummy's line.
         if re.fullmatch(r"dummy\d*", name, re.IGNORECASE):
             raise ParameterError("devices", f"device name {name!r} is kept for the tied-off end fingers")
-        if name.lower() in names:
+        if name.lower() in taken:
             raise ParameterError("devices", f"two devices are named {name!r}")
-        names.add(name.lower())
+        taken.add(name.lower())
 
         for net in (drain, gate, source):
-            check_name(net, f"net of device {name}")
+            names.check(net, "devices", f"net of device {name}")
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
             raise ParameterError("devices", f"device {name} has {fingers!r} fingers, which must be a whole number "
                                             "of at least 1")

@@ -1,6 +1,7 @@
+import re
 from dataclasses import dataclass
 
-from . import tech
+from . import names, tech
 from .draw import Drawing
 from .errors import ParameterError
 from .mos import interleave
@@ -50,6 +51,17 @@ class Unit:
 def check_groups(groups, tops):
     if not isinstance(groups, dict) or not groups:
         raise ParameterError("groups", f"{groups!r} must name at least one group with its unit count")
+    for name in groups:
+        names.check(name, "groups", "group name")
+
+        # A group's bottom plate port is its name in capitals, and the netlist names the dummy units XCDUMMY0,
+        # XCDUMMY1 and so on, so a group can take neither VSS nor such a name.
+        if name.upper() == DUMMY_NET:
+            raise ParameterError("groups", f"group name {name} would put its bottom plate on the dummy net "
+                                           f"{DUMMY_NET}")
+        if re.fullmatch(r"dummy\d+", name, re.IGNORECASE):
+            raise ParameterError("groups", f"group name {name} is kept for the dummy units")
+    names.check_distinct(list(groups), "groups", "group name")
     for name, count in groups.items():
         if not isinstance(count, int) or count < 1:
             raise ParameterError("groups", f"group {name} has {count!r} units; a group needs at least one")
@@ -59,6 +71,14 @@ def check_groups(groups, tops):
     if not isinstance(tops, dict) or set(tops) != set(groups):
         raise ParameterError("tops", f"{tops!r} must give the top plate net of every group in {list(groups)}")
     nets = list(dict.fromkeys(tops.values()))
+    for net in nets:
+        names.check(net, "tops", "top plate net")
+    names.check_distinct(nets, "tops", "top plate net")
+    taken = {name.upper(): f"the bottom plate port of group {name}" for name in groups}
+    taken[DUMMY_NET] = "the dummy net"
+    for net in nets:
+        if net.upper() in taken:
+            raise ParameterError("tops", f"top plate net {net} would short to {taken[net.upper()]}")
     if len(nets) > 2:
         raise ParameterError("tops", f"{nets} are more top plate nets than the two the pattern places")
     heights = {net: sum(groups[g] for g in groups if tops[g] == net) // 2 for net in nets}

@@ -1,31 +1,74 @@
 import argparse
 import importlib
 import sys
+from collections.abc import Mapping
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import matching
 from .cells import REFERENCE
-from .errors import ParameterError
+from .errors import LoupgenError, WriteError
+
+
+class Refused(LoupgenError):
+    """A request that the command line turns down with exit status 2."""
+
+
+def one_line(error):
+    return " ".join(str(error).split())
+
+
+@contextmanager
+def working_directory_on_path():
+    # A console script starts with its own folder first on sys.path, not the working directory as python -m
+    # does, so design modules of the project at hand are found only through this entry.
+    entry = str(Path.cwd())
+    sys.path.insert(0, entry)
+    try:
+        yield
+    finally:
+        if entry in sys.path:
+            sys.path.remove(entry)
+
+
+def design_cells(source):
+    if not source.strip():
+        raise Refused("--from needs a module name")
+    try:
+        module = importlib.import_module(source)
+    except Exception as error:
+        raise Refused(f"cannot import {source}: {type(error).__name__}: {one_line(error)}") from error
+    if not hasattr(module, "CELLS"):
+        raise Refused(f"{source} has no CELLS table")
+    cells = module.CELLS
+    if not isinstance(cells, Mapping):
+        raise Refused(f"CELLS in {source} is a {type(cells).__name__}, not a table of cell names")
+    if not cells:
+        raise Refused(f"CELLS in {source} is empty")
+    for name, make in cells.items():
+        if not isinstance(name, str) or not name or not callable(make):
+            raise Refused(f"CELLS in {source} must map cell names to functions, not {name!r} to {make!r}")
+    return cells
 
 
 def build(args):
-    cells = REFERENCE
-    if args.source:
-        try:
-            cells = importlib.import_module(args.source).CELLS
-        except (ImportError, AttributeError) as error:
-            print(f"loupgen: no cells in {args.source}: {error}", file=sys.stderr)
-            return 2
-    names = args.cells or list(cells)
-    unknown = [n for n in names if n not in cells]
-    if unknown:
-        print(f"loupgen: unknown cell {', '.join(unknown)}; known: {', '.join(cells)}", file=sys.stderr)
-        return 2
-    out = Path(args.out)
-    for name in names:
-        primitive = cells[name]()
-        primitive.write(out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice")
-        print(f"built {name}")
+    with working_directory_on_path():
+        cells = REFERENCE if args.source is None else design_cells(args.source)
+        names = args.cells or list(cells)
+        unknown = [n for n in names if n not in cells]
+        if unknown:
+            raise Refused(f"unknown cell {', '.join(unknown)}, known cells are {', '.join(cells)}")
+
+        out = Path(args.out)
+        for name in names:
+            primitive = cells[name]()
+            try:
+                primitive.write(out / "gds" / f"{name}.gds", out / "spice" / f"{name}.spice")
+            except WriteError:
+                raise
+            except OSError as error:
+                raise Refused(f"cannot write {name}: {one_line(error)}") from error
+            print(f"built {name}")
     return 0
 
 
@@ -36,7 +79,9 @@ def main(argv=None):
     builder.add_argument("cells", nargs="*")
     builder.add_argument("--out", default="build")
     builder.add_argument("--from", dest="source", metavar="MODULE",
-                         help="build the cells of a design module (its CELLS) instead of the reference cells")
+                         help="build the cells of a design module (its CELLS table) instead of the reference "
+                              "cells. The module is looked up in the working directory first, then on the "
+                              "Python path.")
     builder.set_defaults(handler=build)
     checker = commands.add_parser("check", help="check guard rings, dummies and centroids of the matched groups in GDS files")
     checker.add_argument("files", nargs="+")
@@ -44,8 +89,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
-    except ParameterError as error:
-        print(f"loupgen: {error}", file=sys.stderr)
+    except LoupgenError as error:
+        print(f"loupgen: {one_line(error)}", file=sys.stderr)
         return 2
 
 

@@ -1,10 +1,9 @@
-import re
 from collections import Counter
 from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import tech
+from . import names, tech
 from .draw import Drawing
 from .errors import ParameterError
 from .mos import check_kit
@@ -17,7 +16,6 @@ TRACK_LEAST = 1000  # a track that only one riser reaches still meets Mn.d
 PAD_LENGTH = 800  # Metal2 and Metal3 landing pads, Mn.d
 SHIELD_OFFSET = 1000  # first shield strap, left of the first part
 SHIELD_PITCH = 2 * TRACK_PITCH
-NAME = re.compile(r"[A-Za-z0-9_]+")
 
 # RISER RULES
 # layer: least riser width, space, wide space, width above which the wide space applies
@@ -59,8 +57,7 @@ def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=()):
     lists groups of nets whose tracks are drawn over the same span, such as the two halves of a
     differential net."""
     check_kit(kit)
-    if not isinstance(name, str) or not NAME.fullmatch(name):
-        raise ParameterError("name", f"{name!r} must be letters, digits and underscores")
+    names.check_cell(name)
     check_parts(name, parts)
     nets = check_nets(parts, ports)
     order = check_tracks(tracks, nets)
@@ -83,8 +80,7 @@ def check_parts(name, parts):
         if not isinstance(entry, (list, tuple)) or len(entry) != 3:
             raise ParameterError("parts", f"{entry!r} is not an (instance, primitive, connections) triple")
         instance, part, connections = entry
-        if not isinstance(instance, str) or not NAME.fullmatch(instance):
-            raise ParameterError("parts", f"instance name {instance!r} must be letters, digits and underscores")
+        names.check(instance, "parts", "instance name")
         if instance in seen:
             raise ParameterError("parts", f"instance name {instance} is used twice")
         seen.add(instance)
@@ -104,9 +100,7 @@ def check_parts(name, parts):
             raise ParameterError("connections", f"part {instance} ({part.name}) leaves {', '.join(missing)} "
                                                 "unconnected")
         for port, net in connections.items():
-            if not isinstance(net, str) or not NAME.fullmatch(net):
-                raise ParameterError("connections", f"net {net!r} on {instance}.{port} must be letters, digits "
-                                                    "and underscores")
+            names.check(net, "connections", f"net of {instance}.{port}")
 
 
 def check_nets(parts, ports):

@@ -305,13 +305,27 @@ def judge_array(name, l2n, regions, dbu):
 def dummies(name, units, active, pitches, tolerance, dbu):
     pitch_x, pitch_y = pitches
     sides = {"left": (-pitch_x, 0), "right": (pitch_x, 0), "below": (0, -pitch_y), "above": (0, pitch_y)}
+
+    # Units are looked up by their centre on a grid of the tolerance, so the check grows with the unit count
+    # and not with its square.
+    step = max(tolerance, 1)
+    places = {}
+    for other in units:
+        places.setdefault((round(other.x / step), round(other.y / step)), []).append(other)
+
+    def near(x, y):
+        column, row = round(x / step), round(y / step)
+        for dx in (-1, 0, 1):
+            for dy in (-1, 0, 1):
+                yield from places.get((column + dx, row + dy), [])
+
     findings = []
     for unit in active:
         missing = []
         for side, (dx, dy) in sides.items():
             if not any(other.box.width() == unit.box.width() and other.box.height() == unit.box.height()
                        and abs(other.x - unit.x - dx) <= tolerance and abs(other.y - unit.y - dy) <= tolerance
-                       for other in units):
+                       for other in near(unit.x + dx, unit.y + dy)):
                 missing.append(side)
         if missing:
             findings.append(Finding(name, "dummy", f"active unit has no unit of its size one pitch "

@@ -1,4 +1,4 @@
-from . import blocks, caparray as array, compose as composition, rows, spice, stack as stacking, tech
+from . import blocks, caparray as array, compose as composition, names, rows, spice, stack as stacking, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
@@ -17,6 +17,7 @@ def check_count(parameter, value, least=2, step=2):
 
 def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
     """1:k current mirror; fingers is the input device's finger count, and each output has ratio times as many."""
+    names.check_cell(name)
     check_kit(kit)
     check_device(kind, w, l)
     check_count("fingers", fingers)
@@ -66,6 +67,7 @@ def mirror(name, kind, w, l, fingers, ratios=(1,), cascode=False, kit=tech.KIT):
 
 def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT):
     """Differential pair in common centroid; fingers is each half's count, body defaults to the rail."""
+    names.check_cell(name)
     check_kit(kit)
     check_device(kind, w, l)
     if pattern not in PAIR_PATTERNS:
@@ -102,6 +104,7 @@ def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True):
     each device stands on its own diffusion, between two tied-off dummies unless dummies is False. order may
     give the column tracks, the gate tracks and the straps, each a list of nets nearest the diffusion or the
     ring first, in which a repeated net is a shield; every track then runs the whole row."""
+    names.check_cell(name)
     check_kit(kit)
     check_device(kind, w, l)
     blocks.check_devices(devices)
@@ -109,11 +112,13 @@ def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True):
         raise ParameterError("dummies", f"{dummies!r} must be True or False")
     rail = RAILS[kind]
     ports = blocks.port_order(devices, rail)
+    names.check_distinct(ports, "devices", "net")
     return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ports, dummies, order))
 
 
 def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
     """NMOS or PMOS switch between A (source) and B (drain) with gate G, built as a block of one device."""
+    names.check_cell(name)
     check_kit(kit)
     check_device(kind, w, l)
     check_count("fingers", fingers, least=1, step=1)
@@ -126,6 +131,7 @@ def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
 
 def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):
     """A closed tap ring on its own, inner edge at box = (x0, y0, x1, y1) in nm, strapped on Metal1."""
+    names.check_cell(name)
     check_kit(kit)
     if len(box) != 4 or any(not isinstance(v, int) or not tech.on_grid(v) for v in box):
         raise ParameterError("box", f"{box!r} must be four whole numbers of nanometres on the {tech.GRID} nm grid")
@@ -134,6 +140,7 @@ def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):
     if x1 - x0 < least or y1 - y0 < least:
         raise ParameterError("box", f"{box!r} leaves less than {least} nm inside the ring")
     net = net or ("VSS" if kind == "ptap" else "VDD")
+    names.check(net, "net", "net")
     drawing = Drawing(name)
     ring = draw_ring(drawing, kind, x0, y0, x1, y1, **({} if width is None else {"width": width}))
     drawing.pin("Metal1", net, ring.left, ring.bottom, ring.right, y0)
@@ -145,6 +152,7 @@ def caparray(name, groups, unit, tops, kit=tech.KIT, lines="equal"):
     """Common-centroid cap_cmim array in a full ring of dummies; groups maps a group to its unit count, unit is
     the MIM side in nm (or a dict of one a group), tops maps a group to its top plate net, and lines "short"
     ends each bottom-plate line at its group's last unit instead of giving every line the column's length."""
+    names.check_cell(name)
     check_kit(kit)
     drawing, ports, units = array.build(name, groups, unit, tops, lines)
     return Primitive(name, ports, drawing, array.netlist(name, ports, groups, tops, units))

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import compose, tech
+from . import compose, names, tech
 from .draw import Drawing
 from .errors import ParameterError
 from .mos import check_kit
@@ -26,8 +26,7 @@ def stack(name, parts, ports, kit=tech.KIT, spines=None, gap=PART_GAP):
     gets shield spines the height of the stack. gap parts the parts' boxes; under the default of 2 um it is
     only for parts whose wells are all on one net."""
     check_kit(kit)
-    if not isinstance(name, str) or not compose.NAME.fullmatch(name):
-        raise ParameterError("name", f"{name!r} must be letters, digits and underscores")
+    names.check_cell(name)
     compose.check_parts(name, parts)
     nets = compose.check_nets(parts, ports)
     order = compose.check_tracks(spines, nets, "spines", "stacked", "spine")

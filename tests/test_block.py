@@ -54,6 +54,12 @@ def fingers(fields):
     (dict(devices=[("MA", "D", None, "S", 1)]), "devices"),
     (dict(devices=[("MA", "D", "G", 3, 1)]), "devices"),
     (dict(devices=[("MA", "D", "G", "S S", 1)]), "devices"),
+    (dict(devices=[("M-A", "D", "G", "S", 1)]), "devices"),
+    (dict(devices=[("MA", "D$1", "G", "S", 1)]), "devices"),
+    (dict(devices=[("MA", "OUT", "IN", "VDD", 1), ("MB", "out", "IN", "VDD", 1)]), "devices"),
+    (dict(devices=[("MA", "out", "IN", "VDD", 1), ("MB", "OUT", "IN", "VDD", 1)]), "devices"),
+    (dict(devices=[("MA", "OUT", "IN", "vdd", 1)]), "devices"),
+    (dict(name="my block"), "name"),
 ])
 def test_block_refuses(change, parameter):
     with pytest.raises(ParameterError) as error:
@@ -72,6 +78,7 @@ def test_block_refuses(change, parameter):
     (dict(fingers=True), "fingers"),
     (dict(dummies="no"), "dummies"),
     (dict(dummies=0), "dummies"),
+    (dict(name=""), "name"),
 ])
 def test_switch_refuses(change, parameter):
     with pytest.raises(ParameterError) as error:

@@ -1,3 +1,4 @@
+import re
 from collections import Counter, defaultdict
 
 import klayout.db as kdb
@@ -36,12 +37,49 @@ def unit_lines(primitive):
     (dict(tops={"cs_p": "TOP_P"}), "tops"),
     (dict(tops={"cs_p": "A", "cf_p": "B", "cs_n": "C", "cf_n": "A"}), "tops"),
     (dict(kit="nokit"), "kit"),
+    (dict(name="my caps"), "name"),
+    (dict(name=""), "name"),
 ])
 def test_caparray_refuses(change, parameter):
     with pytest.raises(ParameterError) as error:
         caparray(**{**ARRAY, **change})
     assert error.value.parameter == parameter
     assert parameter in str(error.value)
+
+
+# NAMES AND NETS
+@pytest.mark.parametrize("groups, tops, parameter, message", [
+    ({"a": 4, "b": 4}, {"a": "A", "b": "B"}, "tops", "top plate net A would short to the bottom plate port of group a"),
+    ({"b": 4, "a": 4}, {"b": "B", "a": "A"}, "tops", "top plate net B would short to the bottom plate port of group b"),
+    ({"a": 4, "b": 4}, {"a": "a", "b": "TOP"}, "tops", "top plate net a would short to the bottom plate port"),
+    ({"a": 4, "b": 4}, {"a": "VSS", "b": "TOP"}, "tops", "top plate net VSS would short to the dummy net"),
+    ({"a": 4, "b": 4}, {"a": "TOP", "b": "vss"}, "tops", "top plate net vss would short to the dummy net"),
+    ({"a": 4, "b": 4}, {"a": "top", "b": "TOP"}, "tops", "top plate net top and TOP differ only in case"),
+    ({"a": 4, "b": 4}, {"a": "TOP", "b": "top"}, "tops", "top plate net TOP and top differ only in case"),
+    ({"a": 4, "b": 4}, {"a": "TOP P", "b": "TOP_N"}, "tops", "top plate net 'TOP P' must be letters"),
+    ({"a": 4, "b": 4}, {"a": "", "b": "TOP_N"}, "tops", "top plate net '' must be letters"),
+    ({"a": 4, "b": 4}, {"a": None, "b": "TOP_N"}, "tops", "top plate net None must be letters"),
+    ({"a": 4, "A": 4}, {"a": "TOP_P", "A": "TOP_N"}, "groups", "group name a and A differ only in case"),
+    ({"A": 4, "a": 4}, {"a": "TOP_P", "A": "TOP_N"}, "groups", "group name A and a differ only in case"),
+    ({"a b": 4, "c": 4}, {"a b": "TOP_P", "c": "TOP_N"}, "groups", "group name 'a b' must be letters"),
+    ({"": 4, "c": 4}, {"": "TOP_P", "c": "TOP_N"}, "groups", "group name '' must be letters"),
+    ({"cs-p": 4, "c": 4}, {"cs-p": "TOP_P", "c": "TOP_N"}, "groups", "group name 'cs-p' must be letters"),
+    ({1: 4, "c": 4}, {1: "TOP_P", "c": "TOP_N"}, "groups", "group name 1 must be letters"),
+    ({"vss": 4, "c": 4}, {"vss": "TOP_P", "c": "TOP_N"}, "groups", "group name vss would put its bottom plate"),
+    ({"dummy0": 4, "c": 4}, {"dummy0": "TOP_P", "c": "TOP_N"}, "groups", "group name dummy0 is kept"),
+    ({"Dummy12": 4, "c": 4}, {"Dummy12": "TOP_P", "c": "TOP_N"}, "groups", "group name Dummy12 is kept"),
+])
+def test_caparray_refuses_names(groups, tops, parameter, message):
+    with pytest.raises(ParameterError, match=message) as error:
+        caparray("c", groups, 9080, tops)
+    assert error.value.parameter == parameter
+
+
+def test_names_beside_the_kept_ones_are_drawn():
+    primitive = caparray("c_1", {"dummy": 2, "vss1": 2}, 5000, {"dummy": "TOP_A", "vss1": "VSS_B"})
+    assert primitive.ports == ["TOP_A", "VSS_B", "DUMMY", "VSS1", "VSS"]
+    active = [line[:3] for line in unit_lines(primitive) if not re.fullmatch(r"XCDUMMY\d+", line[0])]
+    assert active == [["XCDUMMY", "TOP_A", "DUMMY"], ["XCVSS1", "VSS_B", "VSS1"]]
 
 
 def test_kit_minimum_named():

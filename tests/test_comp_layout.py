@@ -11,7 +11,7 @@ def test_design_cells_build_from_their_module(tmp_path):
 
 def test_unknown_module_is_refused(tmp_path, capsys):
     assert cli.main(["build", "--from", "mdac.nosuchmodule", "--out", str(tmp_path)]) == 2
-    assert "no cells in mdac.nosuchmodule" in capsys.readouterr().err
+    assert "cannot import mdac.nosuchmodule: ModuleNotFoundError" in capsys.readouterr().err
 
 
 def test_unknown_design_cell_is_refused(tmp_path):

@@ -2,9 +2,10 @@ import re
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-from loupgen import cli
+from loupgen import cli, matching
 
 CASES = Path(__file__).parent / "cases" / "matching"
 sys.path.insert(0, str(CASES))
@@ -246,3 +247,30 @@ def test_one_unjudged_file_fails_the_run(tmp_path, reference, capsys):
     status, out, _ = check(capsys, reference[0], tmp_path / "absent.gds")
     assert status == 2
     assert "checked 2 files, 1 group judged, 0 violations, 1 file not judged" in out
+
+
+# SIZE
+class CountedUnit:
+    """An array unit that counts how often the dummy rule compares it."""
+
+    compared = 0
+
+    def __init__(self, x, y, side):
+        self.x, self.y = x, y
+        self._box = kdb.Box(x - side // 2, y - side // 2, x + side // 2, y + side // 2)
+
+    @property
+    def box(self):
+        CountedUnit.compared += 1
+        return self._box
+
+
+def test_dummy_rule_grows_with_the_unit_count_not_its_square():
+    # A 40 x 40 grid of 5 um units at a 8 um pitch: comparing every unit with every other would take 2.56
+    # million comparisons, looking up the four neighbours takes a few for each unit.
+    units = [CountedUnit(column * 8000, row * 8000, 5000) for row in range(40) for column in range(40)]
+    active = [unit for unit in units if 0 < unit.x < 39 * 8000 and 0 < unit.y < 39 * 8000]
+    CountedUnit.compared = 0
+    findings = matching.dummies("big", units, active, (8000, 8000), 5, 0.001)
+    assert findings == []
+    assert CountedUnit.compared <= 4 * 2 * 2 * len(active) + len(active)

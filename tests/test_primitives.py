@@ -40,6 +40,8 @@ def device_lines(primitive):
     (dict(ratios=(1,)), "fingers"),
     (dict(ratios=(0,)), "ratios"),
     (dict(kit="nokit"), "kit"),
+    (dict(name="my cell"), "name"),
+    (dict(name=""), "name"),
 ])
 def test_mirror_refuses(change, parameter):
     with pytest.raises(ParameterError) as error:
@@ -55,6 +57,8 @@ def test_mirror_refuses(change, parameter):
     (dict(body="VDD"), "body"),
     (dict(w=145), "w"),
     (dict(kit="nokit"), "kit"),
+    (dict(name="my cell"), "name"),
+    (dict(name=""), "name"),
 ])
 def test_pair_refuses(change, parameter):
     with pytest.raises(ParameterError) as error:

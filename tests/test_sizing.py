@@ -286,7 +286,18 @@ def test_comparator_budget_is_the_sign_off_row():
     import tomllib
     from pathlib import Path
     from mdac import comparator
-    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "mdac.toml").read_text())
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "mdac.design.toml").read_text())
     (row,) = [row for row in config["spec"] if row["name"] == "comparator_input_cap"]
     assert row["unit"] == "pF"
     assert row["max"] * 1e-12 == pytest.approx(comparator.INPUT_CAP, rel=1e-12)
+
+
+def test_crossings_share_the_stage_configuration():
+    import tomllib
+    from pathlib import Path
+    folder = Path(__file__).parent.parent / "signoff"
+    stage = tomllib.loads((folder / "mdac.toml").read_text())
+    crossings = tomllib.loads((folder / "mdac-crossings.toml").read_text())
+    assert stage["include"] == crossings["include"] == "signoff/mdac.design.toml"
+    assert stage["name"] == crossings["name"]
+    assert "cell" not in crossings and "bench" not in crossings and "corner" not in stage

@@ -1,0 +1,3 @@
+.subckt bench_loop A
+XSELF A bench_loop
+.ends bench_loop

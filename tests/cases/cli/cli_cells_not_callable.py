@@ -1,0 +1,1 @@
+CELLS = {"cli_mirror": "mirror"}

@@ -1,0 +1,3 @@
+import cli_missing_dependency
+
+CELLS = {"cli_mirror": cli_missing_dependency.mirror}

@@ -1,0 +1,1 @@
+raise RuntimeError("design module stopped on purpose")

@@ -74,9 +74,11 @@ The library refuses, with an error that names the parameter, and draws nothing f
 - a finger width under 0.3 um (one contact with its Activ enclosure, which the library draws as its least) or over 10 um;
 - a device kind other than nmos and pmos, or a ring kind other than ptap and ntap;
 - a finger count the pattern cannot use (odd, a pair not a multiple of 4, or two devices with odd unit counts);
-- a kit other than sg13g2.
+- a kit other than sg13g2;
+- a cell, group, device or net name that is not letters, digits and underscores (an empty name, a space, or a character KLayout would turn into $), and two names of one cell that differ only in case, because SPICE reads them as one;
+- in a capacitor array, a top plate net that is also a group's bottom-plate port (its name in capitals) or VSS, and a group named like the dummy units (VSS, DUMMY followed by digits).
 
-A build writes the GDS and the netlist to temporary names and renames both only when both are complete, so a failed build leaves no partial file.
+A build writes the GDS and the netlist to temporary names, keeps the old GDS as NAME.previous.gds until both new files are in place, and puts it back if the netlist cannot be written. A failed build therefore leaves both old views or both new ones and no partial file, and it ends in one error line (WriteError, a loupgen error and an OSError) naming the file and the cause.
 
 ## Block and switch
 
@@ -252,6 +254,27 @@ The figures below come from `signoff sim signoff/loupgen.toml mirror --corner CO
 | lg_mirror_p | 0.3 V below the input | 0.187 | 0.198 | 0.215 |
 
 As a hand estimate, one kit NMOS finger (2 um / 1 um) at the mirror's 10 uA a finger has gds/id = 0.38 /V at Vds = Vgs in ngspice-45 (mos_tt, 27 C, deck tests/cases/nmos_output_conductance.sp, run by the bench tests), which predicts 11.5 % for 0.3 V against the 10.2 % measured at tt.
+
+## Using the library
+
+The primitives are plain Python functions in loupgen.primitives, each returning a Primitive: its drawing (a klayout.db layout with one top cell), its ports and its netlist. `Primitive.write(gds, spice)` writes both views, given as str or Path, and writes both or neither. The example below stacks a tail mirror under a pair, and a test runs it as written here.
+
+```python
+from loupgen.primitives import diffpair, mirror, stack
+
+tail = mirror("ex_tail", "nmos", w=2000, l=1000, fingers=4)
+pair = diffpair("ex_pair", "nmos", w=2000, l=500, fingers=4)
+parts = [
+    ("TAIL", tail, {"IN": "BIAS", "OUT": "TAIL", "VSS": "VSS"}),
+    ("PAIR", pair, {"G1": "INP", "G2": "INN", "D1": "OUTN", "D2": "OUTP", "S": "TAIL", "VSS": "VSS"}),
+]
+amplifier = stack("ex_amp", parts, ["INP", "INN", "OUTP", "OUTN", "BIAS", "VSS"])
+amplifier.write("example/ex_amp.gds", "example/ex_amp.spice")
+```
+
+From the command line, `loupgen build --out DIR` writes the reference cells to DIR/gds and DIR/spice. `loupgen build --from MODULE --out DIR [CELL ...]` builds the cells of a design module instead. The module is imported from the working directory (so `loupgen build --from mdac.layout` works from the project root), and it must hold CELLS, a dict from each cell name to a function that takes no argument and returns the Primitive (mdac/layout.py is one). `loupgen check GDS...` runs the matching check. Every refusal is one line on stderr with exit status 2.
+
+A capacitor array grows in height only. Each top plate takes two columns, so an array of one top plate is two columns wide and one of two top plates four, whatever its unit count. The matching check grows with the number of units: a two-plate array of 4096 units took 0.9 s to check and one of 16384 units 4.5 s (drawn and checked once each with klayout.db in the working tree of commit e279b4f).
 
 ## Matching check
 
