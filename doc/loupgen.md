@@ -293,4 +293,4 @@ CI runs it on the matched reference cells (`make check`), and signoff/loupgen.to
 
 ## Build time
 
-`make benchmark` builds the four reference cells with loupgen and, in the same run, places the same 66 fingers (dummies included) as kit PCells in `klayout -zz`, three times each. On an 8-core machine loupgen took 0.29 s of wall time against 3.3 s for the PCell script (ratio 0.09), most of which is KLayout's start-up with the kit. The drawing alone took 35 ms against 14 ms, and loupgen's drawing includes the guard rings and routing that the PCell script does not draw.
+`make benchmark` builds the reference cells that hold MOS devices (all but lg_caps) with loupgen and, in the same run, places the same MOS fingers (134, dummies included, counted through the parts of lg_compose and lg_stack) as kit PCells in `klayout -zz`, three times each. The capacitor units of lg_compose are drawn by loupgen only. In the run at commit 35423da on this 8-core machine, loupgen took 0.249 s of wall time against 2.115 s for the PCell script (ratio 0.12), most of which is KLayout's start-up with the kit. The drawing alone took 49 ms against 15 ms (ratio 3.4), and loupgen's drawing includes the guard rings, routing and capacitors that the PCell script does not draw. `scripts/benchmark_build.py --repeats 1` is the short form that the tests run.
