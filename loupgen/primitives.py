@@ -1,4 +1,4 @@
-from . import blocks, caparray as array, compose as composition, names, rows, spice, stack as stacking, tech
+from . import blocks, caparray as array, compose as composition, names, rows, stack as stacking, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
