@@ -17,17 +17,17 @@ OTA = {
     # bias from IBIAS, 10 uA into four fingers
     "MB0": ("2u", "1u", 4), "MB1": ("2u", "1u", 4), "MB2": ("2.5u", "1u", 6),
     "MB3": ("2u", "1u", 8), "RREP": ("0.5u", "13.2u"), "MB4": ("2.5u", "0.5u", 8),
-    "MB5": ("2u", "1u", 8), "RCAS": ("0.5u", "51.6u"), "MB6": ("2.5u", "1u", 8),
+    "MB5": ("2u", "1u", 8), "RCAS": ("0.5u", "51.6u"), "MB6": ("2.5u", "0.5u", 6),
     # first stage, 160 uA tail
     "MT": ("2.5u", "1u", 96), "M1P": ("2.5u", "0.5u", 32), "M1N": ("2.5u", "0.5u", 32),
-    "MCP": ("2.5u", "1u", 32), "MCN": ("2.5u", "1u", 32), "MNCP": ("2u", "0.5u", 10), "MNCN": ("2u", "0.5u", 10),
+    "MCP": ("2.5u", "0.5u", 24), "MCN": ("2.5u", "0.5u", 24), "MNCP": ("2u", "0.5u", 10), "MNCN": ("2u", "0.5u", 10),
     "MLPA": ("2u", "0.5u", 4), "MLPB": ("2u", "0.5u", 4), "MLNA": ("2u", "0.5u", 4), "MLNB": ("2u", "0.5u", 4),
     "MSH": ("1u", "0.13u", 1),
     # gain boosters of the NMOS cascodes
     "MBSP": ("2u", "0.5u", 2), "MBSN": ("2u", "0.5u", 2), "MBIP": ("2.5u", "1u", 1), "MBIN": ("2.5u", "1u", 1),
     # second stage and compensation
     "M2P": ("2u", "0.5u", 12), "M2N": ("2u", "0.5u", 12), "M2LP": ("2.5u", "0.5u", 36), "M2LN": ("2.5u", "0.5u", 36),
-    "RZP": ("0.5u", "1.3u"), "RZN": ("0.5u", "1.3u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
+    "RZP": ("0.5u", "6u"), "RZN": ("0.5u", "6u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
     # CMFB reference and switched capacitors
     "MRA": ("2u", "0.5u", 1), "MRB": ("2u", "0.5u", 1), "RREF": ("0.5u", "6.1u"), "MRL": ("2.5u", "0.5u", 6),
     "MI1": ("1u", "0.13u", 1), "MI2": ("2u", "0.13u", 1),
@@ -80,7 +80,7 @@ STAGE = {
     "reference_settling": 40e-6,
     "gm2": 2e-3,
     "first_stage_cap": (0.1e-12, 0.15e-12),
-    "nulling_resistor": (600.0, 1000.0),
+    "nulling_resistor": (2860.0, 3550.0),  # rppd 0.5 um / 6 um at fast_cold and slow_hot
     "second_stage": 380e-6,
     "boosters": 80e-6,
     "cmfb_and_bias": 100e-6,
@@ -469,7 +469,8 @@ def run_ngspice(deck_name, deck, folder):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / deck_name).write_text(deck)
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    # ngspice 45 loads devices on two threads whatever OMP_NUM_THREADS says, so the copy sets one.
+    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
 
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     run = subprocess.run([ngspice, "-b", deck_name], cwd=folder, env=environment, capture_output=True, text=True)

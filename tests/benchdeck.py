@@ -37,7 +37,8 @@ def run_bench(bench, standins, folder, figures, seed=None):
     # SIMULATION
     folder = Path(folder)
     (folder / "deck.sp").write_text(assemble(bench, standins, seed))
-    shutil.copy(NGSPICE_DIR / ".spiceinit", folder / ".spiceinit")
+    # ngspice 45 loads devices on two threads whatever OMP_NUM_THREADS says, so the copy sets one.
+    (folder / ".spiceinit").write_text((NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
     environment = dict(os.environ, PDK_ROOT="/opt/pdk", PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         run = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,

@@ -100,6 +100,7 @@ let cmfb_hold_v = const.hold
 let input_cm_v = (v(inp) + v(inn)) / 2
 let vcmi_v = v(vcmi)
 let output_cm_v = (v(outp) + v(outn)) / 2
+let supply_ua = -1e6 * i(vdd)
 let loop_input_cm_v = output_cm_v - v(vcm) + vcmi_v + v(levelp) - v(shiftp)
 let input_cm_error_mv = 1000 * abs(loop_input_cm_v - input_cm_v)
 echo "cmfb_v = $&cmfb_v"
@@ -107,6 +108,8 @@ echo "cmfb_hold_v = $&cmfb_hold_v"
 echo "input_cm_v = $&input_cm_v"
 echo "vcmi_v = $&vcmi_v"
 echo "output_cm_v = $&output_cm_v"
+* The supply includes the 10 uA that IBIAS takes from VDD.
+echo "supply_ua = $&supply_ua"
 echo "input_cm_error_mv = $&input_cm_error_mv"
 if abs(const.miss) >= 10u
   echo "Error: the hold did not bring x1.cmfb to $&const.target V in 16 steps"

@@ -16,7 +16,8 @@ def fill(template, values):
 def run_deck(folder, files, deck, timeout, who):
     """Writes files into folder, runs ngspice on deck there with one thread and returns its standard output."""
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    # ngspice 45 loads devices on two threads whatever OMP_NUM_THREADS says, so the copy sets one.
+    (folder / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
     for name, text in files.items():
         (folder / name).write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
