@@ -16,7 +16,7 @@ The front stage is a differential flip-around MDAC with Cs = Cf = C, sized with 
 | Amplify window, slew and DAC allowance | 23.5 ns, 3.5 ns |
 | Output step at the start of amplify | 0.36 V a side |
 | Op amp gain over the swing | 74 dB |
-| gm2, C1, Rz | 2 mS a side, 0.1 and 0.15 pF, 0.6 and 1 kohm |
+| gm2, C1, Rz | 2 mS a side, 0.1 and 0.15 pF, 2.86 and 3.55 kohm |
 
 ## Capacitors, feedback factor and load
 
@@ -39,10 +39,10 @@ The sampled term is EQ 54 of Appendix 2 for both halves, 2kT (2C + Cp) / (2C)^2.
 
 | Case | C | Cc | n (run) | Sampled | Op amp | Total | Of limit | Status |
 |---|---|---|---|---|---|---|---|---|
-| Sizing case, 125 C | 0.450 pF | 0.630 pF | 3.33 (tt_125) | 121 uV | 152 uV | 195 uV | 79.7% | closes |
-| slow_hot, 125 C | 0.551 pF | 0.770 pF | 3.41 (slow_hot) | 109 uV | 140 uV | 177 uV | 72.7% | closes |
+| Sizing case, 125 C | 0.450 pF | 0.630 pF | 3.26 (tt_125) | 121 uV | 151 uV | 193 uV | 79.2% | closes |
+| slow_hot, 125 C | 0.551 pF | 0.770 pF | 3.35 (slow_hot) | 109 uV | 138 uV | 176 uV | 72.2% | closes |
 
-The sizing case leaves 147 uV rms for the second stage, Rz and the switches.
+The sizing case leaves 149 uV rms for the second stage, Rz and the switches.
 
 ## Op amp noise factor
 
@@ -53,15 +53,15 @@ We define n as the first stage's differential input-referred white noise PSD div
 | Device | Finger w / l | Fingers | Total w | Current a side |
 |---|---|---|---|---|
 | input pair | 2.5 um / 0.5 um | 32 | 80 um | 80 uA |
-| PMOS cascode | 2.5 um / 1 um | 32 | 80 um | 80 uA |
+| PMOS cascode | 2.5 um / 0.5 um | 24 | 60 um | 80 uA |
 | NMOS cascode | 2 um / 0.5 um | 10 | 20 um | 80 uA |
 | NMOS load | 2 um / 0.5 um | 8 | 16 um | 80 uA |
 
 | Run | gm1 | White input noise | n white | Flicker | n | Smallest vds - vdsat | PMOS cascode gate |
 |---|---|---|---|---|---|---|---|
-| tt_27 (mos_tt, 27 C, 1.20 V) | 1.144 mS | 7.86 nV/rtHz | 3.20 | 6.0% | 3.39 | -135 mV (PMOS cascode) | -0.083 V |
-| tt_125 (mos_tt, 125 C, 1.20 V) | 0.944 mS | 9.91 nV/rtHz | 3.16 | 5.3% | 3.33 | -394 mV (PMOS cascode) | -0.373 V |
-| slow_hot (mos_ss, 125 C, 1.08 V) | 0.936 mS | 10.00 nV/rtHz | 3.19 | 6.9% | 3.41 | -206 mV (PMOS cascode) | -0.131 V |
+| tt_27 (mos_tt, 27 C, 1.20 V) | 1.144 mS | 7.78 nV/rtHz | 3.13 | 6.2% | 3.32 | -111 mV (PMOS cascode) | -0.049 V |
+| tt_125 (mos_tt, 125 C, 1.20 V) | 0.945 mS | 9.80 nV/rtHz | 3.09 | 5.5% | 3.26 | -328 mV (PMOS cascode) | -0.284 V |
+| slow_hot (mos_ss, 125 C, 1.08 V) | 0.937 mS | 9.89 nV/rtHz | 3.12 | 7.1% | 3.35 | -171 mV (PMOS cascode) | -0.077 V |
 
 Note that the PMOS cascode is out of saturation in every run, where the PMOS cascode gate also lands below VSS. At these sizes the stack does not fit the supply, so n belongs to a first stage that cannot be biased as drawn, and it must be taken again from the op amp's own sizes.
 
@@ -81,7 +81,7 @@ EQ 38 gives the least op amp gain for a 10-bit first stage, and the thesis asks 
 | Largest closed-loop time constant | 2.466 ns |
 | Crossover f GBW needed at slow_hot | 64.6 MHz (GBW 155 MHz) |
 | gm1 needed at slow_hot (Cc 10% high) | 0.750 mS a side |
-| Crossover from the device table | 108.4 MHz (run tt_27), 80.6 MHz (run slow_hot) |
+| Crossover from the device table | 108.4 MHz (run tt_27), 80.7 MHz (run slow_hot) |
 | Slew rate and time, nominal Cc | 114 V/us, 3.15 ns |
 | Slew rate and time at slow_hot | 104 V/us, 3.46 ns (99% of the allowance, closes) |
 | Left for the DAC switches at slow_hot | 35 ps |
@@ -93,7 +93,7 @@ While the rising side slews, its second-stage NMOS is off, and the PMOS load alo
 
 The budget is held at the output, where 0.5 LSB at the input is 977 uV, and it must close at 80% of that. Static gain error is Vref / (A f) at the gain over the swing, linear settling is Vref exp(-2 pi fc t) over the linear window, and the ratio line is the extracted Cs/Cf error at the largest Vin - D Vref, 0.375 V. The last three lines are allocations. The first column uses the crossover that the settling fraction asks for, the second the crossover the device table gives at slow_hot.
 
-| Term | At 64.6 MHz | At 80.6 MHz (run slow_hot) |
+| Term | At 64.6 MHz | At 80.7 MHz (run slow_hot) |
 |---|---|---|
 | Static gain error | 239 uV | 239 uV |
 | Linear settling | 150 uV | 20 uV |
@@ -101,7 +101,7 @@ The budget is held at the output, where 0.5 LSB at the input is 977 uV, and it m
 | Charge injection and clock feedthrough | 80 uV | 80 uV |
 | Systematic op amp offset | 50 uV | 50 uV |
 | Reference settling | 40 uV | 40 uV |
-| **Total** | **747 uV (76.5%)** | **617 uV (63.2%)** |
+| **Total** | **747 uV (76.5%)** | **617 uV (63.1%)** |
 | Status | closes | closes |
 
 Random mismatch is outside this budget. The kit's MIM mismatch gives a Cs/Cf ratio sigma of 0.078% for 4 units, against the 0.098% that Table 5 asks of a 10-bit stage without trimming. The residue_mismatch row measures it.
@@ -127,25 +127,25 @@ The loop crossover is f gm1 / Cc with gm1 from run tt_27. The second pole is gm2
 
 | Rz | C1 | With Cc | With Cc halved |
 |---|---|---|---|
-| 0.6 kohm | 0.1 pF | 56.2 degrees | 31.4 degrees |
-| 0.6 kohm | 0.15 pF | 52.8 degrees | 25.9 degrees |
-| 1 kohm | 0.1 pF | 65.3 degrees | 38.9 degrees |
-| 1 kohm | 0.15 pF | 61.1 degrees | 32.1 degrees |
+| 2.86 kohm | 0.1 pF | 93.1 degrees | 60.4 degrees |
+| 2.86 kohm | 0.15 pF | 85.6 degrees | 48.3 degrees |
+| 3.55 kohm | 0.1 pF | 97.6 degrees | 63.0 degrees |
+| 3.55 kohm | 0.15 pF | 89.1 degrees | 49.7 degrees |
 
 ## Checks
 
 | Check | Requirement | Value | Status |
 |---|---|---|---|
-| Crossover at slow_hot | at least 64.6 MHz | 80.6 MHz (run slow_hot) | met |
+| Crossover at slow_hot | at least 64.6 MHz | 80.7 MHz (run slow_hot) | met |
 | Second stage keeps up with the first stage's slew | at least 270 uA a side | 190 uA a side | not met |
-| Phase margin with Cc at tt | at least 60 degrees | 52.8 degrees, the least of 4 rows | not met |
-| Phase margin with Cc halved at tt | under 60 degrees, so the fault fails | 38.9 degrees, the most of 4 rows | met |
-| First stage in saturation in the noise deck | every vds - vdsat above 0 | -394 mV, PMOS cascode (run tt_125) | not met |
-| Swing gain in the headroom cases | at least 74 dB in each of the 9 cases | 76.0 dB, the least (run headroom_ff_125C_cm-42mV) | met |
+| Phase margin with Cc at tt | at least 60 degrees | 85.6 degrees, the least of 4 rows | met |
+| Phase margin with Cc halved at tt | under 60 degrees, so the fault fails | 63.0 degrees, the most of 4 rows | not met |
+| First stage in saturation in the noise deck | every vds - vdsat above 0 | -328 mV, PMOS cascode (run tt_125) | not met |
+| Swing gain in the headroom cases | at least 74 dB in each of the 9 cases | 75.8 dB, the least (run headroom_ff_125C_cm-42mV) | met |
 
 ## Headroom and gain
 
-The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit feec693, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
+The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 66656b8 with uncommitted changes, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
 
 The same nine cases were also run through the signed-off opamp bench, with its real switched-capacitor CMFB, by `signoff sim signoff/mdac-crossings.toml opamp --schematic --at cm_shift=-0.042,0,0.042` at slow_cold, slow_devices_fast_passives and fast_hot_low, and the three CI corners by `signoff sim signoff/mdac.toml opamp --schematic`. Those figures are in the op amp note. Where the conditions are the same (ss -40 C against slow_cold, ff 125 C against fast_hot_low, ss 125 C at zero shift against slow_hot) they agree with the table below within 0.8 dB. The crossing slow_devices_fast_passives takes bcs passives, which the table's ss 125 C rows do not, and reads up to 3 dB higher.
 
@@ -155,22 +155,22 @@ The differential output is stepped over 11 levels from -0.5 V to +0.5 V. DC gain
 
 | Corner | VDD | CM shift | DC gain | Swing gain | Smallest vds - vdss | Device | Margin sign | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| ss -40 C | 1.08 V | -42 mV | 87.3 dB | 85.9 dB | -2 mV | XMNCP | negative | headroom_ss_-40C_cm-42mV | met |
-| ss -40 C | 1.08 V | +0 mV | 89.4 dB | 87.9 dB | -3 mV | XMNCP | negative | headroom_ss_-40C_cm+0mV | met |
-| ss -40 C | 1.08 V | +42 mV | 91.1 dB | 89.7 dB | -22 mV | XMT | negative | headroom_ss_-40C_cm+42mV | met |
-| ss 125 C | 1.08 V | -42 mV | 78.8 dB | 76.1 dB | 4 mV | XMNCP | positive | headroom_ss_125C_cm-42mV | met |
-| ss 125 C | 1.08 V | +0 mV | 82.5 dB | 79.9 dB | -32 mV | XMT | negative | headroom_ss_125C_cm+0mV | met |
-| ss 125 C | 1.08 V | +42 mV | 85.2 dB | 82.6 dB | -67 mV | XMT | negative | headroom_ss_125C_cm+42mV | met |
-| ff 125 C | 1.08 V | -42 mV | 79.4 dB | 76.0 dB | -86 mV | XMLPA | negative | headroom_ff_125C_cm-42mV | met |
-| ff 125 C | 1.08 V | +0 mV | 80.5 dB | 77.2 dB | -84 mV | XMLPA | negative | headroom_ff_125C_cm+0mV | met |
-| ff 125 C | 1.08 V | +42 mV | 81.4 dB | 78.2 dB | -78 mV | XMT | negative | headroom_ff_125C_cm+42mV | met |
+| ss -40 C | 1.08 V | -42 mV | 85.8 dB | 84.4 dB | -2 mV | XMNCP | negative | headroom_ss_-40C_cm-42mV | met |
+| ss -40 C | 1.08 V | +0 mV | 87.7 dB | 86.3 dB | -3 mV | XMNCP | negative | headroom_ss_-40C_cm+0mV | met |
+| ss -40 C | 1.08 V | +42 mV | 89.4 dB | 88.0 dB | -22 mV | XMT | negative | headroom_ss_-40C_cm+42mV | met |
+| ss 125 C | 1.08 V | -42 mV | 79.4 dB | 76.7 dB | 4 mV | XMNCP | positive | headroom_ss_125C_cm-42mV | met |
+| ss 125 C | 1.08 V | +0 mV | 82.5 dB | 79.8 dB | -32 mV | XMT | negative | headroom_ss_125C_cm+0mV | met |
+| ss 125 C | 1.08 V | +42 mV | 84.7 dB | 82.2 dB | -67 mV | XMT | negative | headroom_ss_125C_cm+42mV | met |
+| ff 125 C | 1.08 V | -42 mV | 79.2 dB | 75.8 dB | -86 mV | XMLPA | negative | headroom_ff_125C_cm-42mV | met |
+| ff 125 C | 1.08 V | +0 mV | 80.3 dB | 76.9 dB | -84 mV | XMLPA | negative | headroom_ff_125C_cm+0mV | met |
+| ff 125 C | 1.08 V | +42 mV | 81.1 dB | 77.9 dB | -78 mV | XMLPA | negative | headroom_ff_125C_cm+42mV | met |
 
-The op amp draws 500 uA (headroom_ss_-40C_cm+42mV) to 704 uA (headroom_ff_125C_cm-42mV) from VDD at zero output, including IBIAS. The supply table gives its branches 720 uA.
+The op amp draws 501 uA (headroom_ss_-40C_cm+42mV) to 705 uA (headroom_ff_125C_cm-42mV) from VDD at zero output, including IBIAS. The supply table gives its branches 720 uA.
 
 ## Open points
 
 These budgets and checks are not met with the present inputs and device table:
 
 - Second stage keeps up with the first stage's slew
-- Phase margin with Cc at tt
+- Phase margin with Cc halved at tt
 - First stage in saturation in the noise deck
