@@ -15,10 +15,12 @@ lg_block, lg_compose, lg_stack), signed off with DRC, LVS and benches for mirror
 offset and capacitor group error, and the matching check (loupgen check) with
 its two planted faults. Of the stage, the sizing code, the op amp schematic
 (mdac_ota) and the comparator (mdac_comp, schematic and layout) exist. The
-opamp bench runs on the schematic at the corners and at three crossings, and
-the comparator bench on the extracted layout at the corners, with 40
-mismatch samples at tt, and at two crossings. The switches, capacitor network,
-the op amp layout, the stage layout and the stage benches do not exist yet.
+opamp and loop benches run on the schematic at the corners and at three
+crossings, and the comparator bench on the extracted layout at the corners,
+with 40 mismatch samples at tt, and at two crossings. The loop bench draws the
+capacitor network and its switches itself. The switches and capacitor network
+of the stage (mdac_sc), the op amp layout, the stage layout and the stage
+benches do not exist yet.
 Rows name the test or run that covers them, or the one that is planned.
 
 Findings of the plan review
@@ -47,7 +49,13 @@ No requirement was eased by a fix.
        1 Tohm resistor at the value a short transient gives. Benches print
        the held values and fail when a switch that should be on has less
        than 90% of VDD. The loop bench prints the load it sees.
-     - not built yet: loop and noise bench checks, cc_halved fault run
+     - loop bench: the CMFB control node is held at the value its
+       60-period transient ends with, and the bench fails a flip or
+       next-stage input switch with less than 90% of VDD of gate drive and
+       prints the load each output sees (2.02 / 2.17 / 1.87 pF at tt /
+       slow_hot / fast_cold on the schematic). With Cc halved it reads 46.6 /
+       47.1 / 44.9 degrees. Not built yet: the noise bench, the cc_halved
+       fault run (comes with the op amp layout)
    * - DR-2
      - A plain inductor in the DC loop of the opamp bench puts the input
        common mode at 0.6 V instead of about 0.35 V. At slow_hot the tail is
@@ -69,8 +77,10 @@ No requirement was eased by a fix.
      - serious
      - mdac_ota gets SENSEP and SENSEN pins, which mdac_stage joins to the
        outputs. The CM probe is placed between the outputs and these pins.
-     - built: the SENSEP and SENSEN pins of mdac_ota (netlist test holds
-       the port order). Not built yet: loop bench (cm_pm_deg)
+     - the SENSEP and SENSEN pins of mdac_ota (netlist test holds the port
+       order) and the loop bench's common-mode probe between them and the
+       outputs: cm_pm_deg 109.0 / 105.7 / 112.0 degrees on the schematic,
+       with stand-in tests in tests/test_loop_bench.py
    * - DR-4
      - The stage transient starts with the CMFB node wherever leakage left
        it. Two warm-up conversions remove only half of a 0.32 V error, and
@@ -207,7 +217,9 @@ No requirement was eased by a fix.
        series with Cs is the weakest path.
      - minor
      - phase_margin is the smallest margin over the three DAC states.
-     - not built yet: loop bench in each DAC state
+     - loop bench, pm_deg and worst_state: the zero state is the weakest
+       at every corner on the schematic (71.9 against 73.7 degrees at tt),
+       with stand-in tests of unequal states in both orders
    * - DR-16
      - A transmission gate for the DAC zero level would need about
        80/160 um to reach 1.25 kohm at ss, -40 C, because a 4/8 gate
@@ -357,8 +369,8 @@ Review of the extracted comparator and the op amp schematic
 ===========================================================
 
 These findings were made on the first extracted comparator and the op amp
-schematic. DR-23, DR-25, DR-26, DR-27 and DR-29 belong to the loop bench and
-the sizing, which are not taken up yet; their rows are added with that work.
+schematic. DR-25, DR-26, DR-27 and DR-29 belong to the sizing, which is not
+taken up yet, and their rows are added with that work.
 
 .. list-table::
    :header-rows: 1
@@ -369,6 +381,24 @@ the sizing, which are not taken up yet; their rows are added with that work.
      - Severity
      - Fix adopted
      - Covered by
+   * - DR-23
+     - The loop had 29 to 37 degrees of phase margin against 56 to 68 in
+       the sizing's two-pole model, because the model left out the CMFB
+       capacitors on each output and the pole of the 80 um / 1 um PMOS
+       cascode at the pair's drain.
+     - serious
+     - A loop bench with Tian probes in differential and common mode in
+       the three DAC states runs on the schematic. The PMOS cascodes are
+       24 fingers of 2.5 um / 0.5 um (with their replica), and Rz is a
+       nulling resistor of about 3.2 kohm whose zero sits near the output
+       pole. The sizing's model is not yet held to the bench.
+     - loop bench through signoff run signoff/mdac.toml on the netlist of
+       commit 66656b8: 71.9 / 73.1 / 68.3 degrees at tt / slow_hot /
+       fast_cold, 66.2 to 70.4 at three crossings, phase_margin/schematic
+       met and the row pending until the layout exists. Stand-in tests in
+       tests/test_loop_bench.py and the gate-break comparison in
+       tests/test_loop_second_method.py (agreement within 0.01 degrees at
+       tt). Not built yet: the sizing model's comparison with the bench
    * - DR-24
      - The comparator put 500 fF of CIN a side on whatever drives it, so
        the next stage's two comparators loaded the op amp with 1.0 pF a

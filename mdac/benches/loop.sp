@@ -164,6 +164,7 @@ let tv = 0
 let ti = 0
 let supply = 0
 let vcmi_start = 0
+let output_cm_end = 0
 let zero_gate = 0
 let crossings = 0
 let k = 0
@@ -182,6 +183,7 @@ meas tran cmfb_end find v(x1.cmfb) at=2999n
 meas tran outcm_end find outcm at=2999n
 meas tran outcm_period_before find outcm at=2949n
 let const.target = cmfb_end
+let const.output_cm_end = outcm_end
 alter ldcp = 1G
 alter ldcn = 1G
 let output_cm_drift_mv = 1000 * abs(outcm_end - outcm_period_before)
@@ -212,9 +214,18 @@ while const.steps < 16
   let const.steps = const.steps + 1
 end
 let cmfb_v = v(x1.cmfb)
+let held_output_cm_v = (v(outp) + v(outn)) / 2
+let held_cm_shift_mv = 1000 * abs(held_output_cm_v - const.output_cm_end)
 echo "cmfb_v = $&cmfb_v"
+echo "held_cm_shift_mv = $&held_cm_shift_mv"
 if abs(const.miss) >= 10u
   echo "Error: the hold did not bring x1.cmfb to $&const.target V in 16 steps"
+end
+
+* A held node that is not the cell's own CMFB node leaves the output common mode where the
+* operating point puts it, away from where the transient left it.
+if held_cm_shift_mv > 2
+  echo "Error: the held operating point moves the output common mode by $&held_cm_shift_mv mV from the transient"
 end
 
 * DAC STATES
@@ -277,7 +288,7 @@ foreach state 1 0 -1
   alter vdmp acmag = 0.5
   alter vdmn acmag = 0.5
   alter vdmn acphase = 180
-  ac dec 20 100 10g
+  ac dec 100 100 10g
   let const.tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
   alter vdmp acmag = 0
   alter vdmn acmag = 0
@@ -288,7 +299,7 @@ foreach state 1 0 -1
   alter idmp acmag = 0.5
   alter idmn acmag = 0.5
   alter idmn acphase = 180
-  ac dec 20 100 10g
+  ac dec 100 100 10g
   let amp_current = i(vdmp) - i(vdmn)
   let const.ti = -amp_current / (amp_current + 1)
   let net_admittance = (amp_current + 1) / (v(outp) - v(outn))
@@ -368,7 +379,7 @@ foreach state 1 0 -1
   alter vcmp acmag = 0.5
   alter vcmn acmag = 0.5
   alter vcmn acphase = 0
-  ac dec 20 100 10g
+  ac dec 100 100 10g
   let const.tv = -(v(outp) + v(outn)) / (v(senp) + v(senn))
   alter vcmp acmag = 0
   alter vcmn acmag = 0
@@ -377,7 +388,7 @@ foreach state 1 0 -1
   alter icmp acmag = 0.5
   alter icmn acmag = 0.5
   alter icmn acphase = 0
-  ac dec 20 100 10g
+  ac dec 100 100 10g
   let amp_current = i(vcmp) + i(vcmn)
   let const.ti = -amp_current / (amp_current + 1)
   alter icmp acmag = 0

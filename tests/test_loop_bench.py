@@ -1,0 +1,262 @@
+import cmath
+import functools
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from benchdeck import BenchError, run_bench
+
+BENCH = Path(__file__).parent.parent / "mdac" / "benches" / "loop.sp"
+CASES = Path(__file__).parent / "cases"
+CAP_MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
+FIGURES = ["pm_deg", "ugf_mhz", "worst_state", "peaking_db", "load_pf", "feedback_factor", "cm_pm_deg", "cm_ugf_mhz"]
+STATE_FIGURES = ["pm_state_deg", "ugf_state_mhz", "peaking_state_db", "load_state_pf", "feedback_state",
+                 "cm_pm_state_deg", "cm_ugf_state_mhz"]
+STATES = [1, 0, -1]  # in the bench's order
+WORST_OF = {"ugf_mhz": "ugf_state_mhz", "peaking_db": "peaking_state_db", "load_pf": "load_state_pf",
+            "feedback_factor": "feedback_state"}
+A0 = 10 ** (70 / 20)
+CM_GAIN = 100
+SWEEP_HZ = [100 * 10 ** (k / 20) for k in range(161)]  # the bench's AC points
+UNIT_PF = (1.5 * 9.08 ** 2 + 0.04 * 4 * 9.08) / 1000  # cap_cmim from area and perimeter
+
+
+def run_case(case, folder, bench=BENCH):
+    # benchdeck loads the MOS models alone, and the bench draws its capacitors with the kit's cap_cmim.
+    standins = f".lib {CAP_MODELS} cap_typ\n"
+    if case:
+        standins += (CASES / f"{case}.spice").read_text()
+    figures = run_bench(bench, standins, folder, FIGURES + STATE_FIGURES)
+    assert all(len(figures[name]) == 1 for name in FIGURES)
+    assert all(len(figures[name]) == len(STATES) for name in STATE_FIGURES)
+    return {name: values if name in STATE_FIGURES else values[0] for name, values in figures.items()}
+
+
+# HAND CALCULATION
+def pole(frequency):
+    return lambda s: 1 / (1 + s / (2 * math.pi * frequency))
+
+
+def two_pole(gain, first, second):
+    return lambda s: gain * pole(first)(s) * pole(second)(s)
+
+
+def two_pole_crossing(gain, first, second):
+    # |T(jw)| = 1 is a quadratic in w^2
+    w1, w2 = 2 * math.pi * first, 2 * math.pi * second
+    a, b, c = 1 / (w1 * w2) ** 2, 1 / w1 ** 2 + 1 / w2 ** 2, 1 - gain ** 2
+    w = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(w / w1) + math.atan(w / w2)), w / (2e6 * math.pi)
+
+
+def crossings(loop):
+    # Every fall of |T| through 1 from 100 Hz to 10 GHz, bisected from a grid of 1000 points a decade
+    grid = [2 * math.pi * 10 ** (2 + k / 1000) for k in range(8001)]
+    found = []
+    for low, high in zip(grid, grid[1:]):
+        if abs(loop(1j * low)) >= 1 > abs(loop(1j * high)):
+            for _ in range(50):
+                middle = math.sqrt(low * high)
+                if abs(loop(1j * middle)) >= 1:
+                    low = middle
+                else:
+                    high = middle
+            found.append((180 + math.degrees(cmath.phase(loop(1j * low))), low / (2e6 * math.pi)))
+    return found
+
+
+def peaking(loop):
+    closed = [loop(2j * math.pi * frequency) / (1 + loop(2j * math.pi * frequency)) for frequency in SWEEP_HZ]
+    return max(20 * math.log10(abs(value)) for value in closed)
+
+
+def notch_loop(gain, damping, depth):
+    w0 = 2 * math.pi * 10e6
+
+    def loop(s):
+        band = 2 * damping * w0 * s / (s * s + 2 * damping * w0 * s + w0 * w0)
+        return two_pole(gain, 20e3, 100e6)(s) * (1 - (1 - depth) * band)
+    return loop
+
+
+def shelf_loop(gain):
+    def loop(s):
+        section = (1 + s / (2 * math.pi * 2.5e6)) * pole(50e6)(s)
+        return two_pole(gain, 500, 50e6)(s) * section ** 2
+    return loop
+
+
+# TWO-POLE OP AMP
+# With 1 ohm outputs the loop gain is f A(s), and f is the one figure the hand calculation takes from the
+# run. The network reads about 0.6 degrees more margin in states 1 and -1 than in state 0 near 30 MHz,
+# so the zero state is the worst here and lands within 0.1 degree of the hand figure.
+@pytest.fixture(scope="module")
+def two_pole_run(tmp_path_factory):
+    return run_case("loop_two_pole", tmp_path_factory.mktemp("loop_two_pole"))
+
+
+def test_two_pole_margin_matches_hand(two_pole_run):
+    figures = two_pole_run
+    gain = figures["feedback_factor"] * A0
+    margin, crossover = two_pole_crossing(gain, 20e3, 100e6)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["ugf_mhz"] == pytest.approx(crossover, rel=2e-3)
+    assert figures["peaking_db"] == pytest.approx(peaking(two_pole(gain, 20e3, 100e6)), abs=0.01)
+
+    margin, crossover = two_pole_crossing(CM_GAIN, 1e6, 300e6)
+    assert figures["cm_pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["cm_ugf_mhz"] == pytest.approx(crossover, rel=2e-3)
+
+
+# LOAD AND FEEDBACK FACTOR
+# Cf in series with Cs is 2 units and the next stage's 2C is 8, with the comparators and the wiring on
+# top. The switches' own capacitance adds about 3 % to the load and takes about 2 % from Cf / (Cf + Cs).
+def test_load_and_feedback_factor(two_pole_run):
+    figures = two_pole_run
+    assert figures["load_pf"] == pytest.approx(10 * UNIT_PF + 2 * 0.12 + 0.13, rel=0.05)
+    assert figures["feedback_factor"] == pytest.approx(0.5, rel=0.03)
+
+
+# OUTPUT RESISTANCE
+# With 1 kohm outputs neither injection alone gives the loop gain. From the voltage injection alone the
+# bench would read 81.4 and 54.0 degrees. The hand calculation takes the load as the capacitance the
+# bench prints, and the load's real part (the switches in series with the next stage's capacitors)
+# adds about 0.9 degrees of lead at the common-mode crossover.
+def test_output_resistance_takes_both_injections(tmp_path):
+    figures = run_case("loop_output_1k", tmp_path)
+    output_pole = pole(1 / (2 * math.pi * 1e3 * figures["load_pf"] * 1e-12))
+    gain = figures["feedback_factor"] * A0
+    [(margin, crossover)] = crossings(lambda s: two_pole(gain, 20e3, 200e6)(s) * output_pole(s))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"] == pytest.approx(crossover, rel=0.01)
+
+    [(margin, crossover)] = crossings(lambda s: two_pole(CM_GAIN, 1e6, 1e9)(s) * output_pole(s))
+    assert figures["cm_pm_deg"] == pytest.approx(margin, abs=1.5)
+    assert figures["cm_ugf_mhz"] == pytest.approx(crossover, rel=0.02)
+
+
+# MARGINS JUST PAST THE LIMITS
+# Signoff asks for 60 degrees differential and 45 degrees common mode. Each stand-in has one margin
+# 1.5 degrees under its limit and the other 1.5 degrees over, and both tests read the same two runs.
+@pytest.fixture(scope="module")
+def limit_runs(tmp_path_factory):
+    return {case: run_case(case, tmp_path_factory.mktemp(case)) for case in ["loop_pm_58p5", "loop_pm_61p5"]}
+
+
+@pytest.mark.parametrize("case, second_pole, hand", [
+    ("loop_pm_58p5", 43.1e6, 58.5),
+    ("loop_pm_61p5", 50.13e6, 61.5),
+])
+def test_margin_just_past_60_degrees(limit_runs, case, second_pole, hand):
+    figures = limit_runs[case]
+    gain = figures["feedback_factor"] * A0
+    margin, crossover = two_pole_crossing(gain, 20e3, second_pole)
+    assert margin == pytest.approx(hand, abs=0.05)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert (figures["pm_deg"] > 60) == (hand > 60)
+    assert figures["ugf_mhz"] == pytest.approx(crossover, rel=2e-3)
+    assert figures["peaking_db"] == pytest.approx(peaking(two_pole(gain, 20e3, second_pole)), abs=0.01)
+
+
+@pytest.mark.parametrize("case, second_pole, hand", [
+    ("loop_pm_58p5", 73.3e6, 46.5),
+    ("loop_pm_61p5", 62.4e6, 43.5),
+])
+def test_cm_margin_just_past_45_degrees(limit_runs, case, second_pole, hand):
+    figures = limit_runs[case]
+    margin, crossover = two_pole_crossing(CM_GAIN, 1e6, second_pole)
+    assert margin == pytest.approx(hand, abs=0.05)
+    assert figures["cm_pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert (figures["cm_pm_deg"] > 45) == (hand > 45)
+    assert figures["cm_ugf_mhz"] == pytest.approx(crossover, rel=2e-3)
+
+
+# WORST DAC STATE
+# The stand-ins read the state from the bench's gate nodes. Each state's hand margin takes that state's
+# feedback factor, and states 1 and -1 are held to 1 degree for the 0.6 degrees the network adds there.
+# The differential worst comes first in one case and last in the other, the common-mode worst in the
+# middle and first.
+@pytest.mark.parametrize("case, second_poles, cm_second_poles, worst, cm_worst", [
+    ("loop_worst_state1", [50e6, 100e6, 200e6], [300e6, 75e6, 150e6], 1, 0),
+    ("loop_worst_state_minus1", [200e6, 100e6, 50e6], [75e6, 300e6, 150e6], -1, 1),
+])
+def test_worst_state_is_the_least(case, second_poles, cm_second_poles, worst, cm_worst, tmp_path):
+    figures = run_case(case, tmp_path)
+    for index, state in enumerate(STATES):
+        margin, crossover = two_pole_crossing(figures["feedback_state"][index] * A0, 20e3, second_poles[index])
+        assert figures["pm_state_deg"][index] == pytest.approx(margin, abs=1), state
+        assert figures["ugf_state_mhz"][index] == pytest.approx(crossover, rel=2e-3), state
+        margin, crossover = two_pole_crossing(CM_GAIN, 1e6, cm_second_poles[index])
+        assert figures["cm_pm_state_deg"][index] == pytest.approx(margin, abs=0.2), state
+        assert figures["cm_ugf_state_mhz"][index] == pytest.approx(crossover, rel=2e-3), state
+
+    index = STATES.index(worst)
+    assert figures["worst_state"] == worst
+    assert figures["pm_deg"] == min(figures["pm_state_deg"]) == figures["pm_state_deg"][index]
+    for name, state_name in WORST_OF.items():
+        assert figures[name] == figures[state_name][index], name
+
+    index = STATES.index(cm_worst)
+    assert figures["cm_pm_deg"] == min(figures["cm_pm_state_deg"]) == figures["cm_pm_state_deg"][index]
+    assert figures["cm_ugf_mhz"] == figures["cm_ugf_state_mhz"][index]
+
+
+# LEAST OF TWO CROSSINGS
+# The loop gain falls through 0 dB twice in these stand-ins, with the worse margin first on the notch
+# and second on the shelf. Near the notch the phase turns quickly between the bench's points, and the
+# bench reads that crossing 1.2 degrees high and 0.6 % low in frequency.
+@pytest.mark.parametrize("case, loop, worst", [
+    ("loop_notch", functools.partial(notch_loop, damping=0.5, depth=0.1), 0),
+    ("loop_shelf", shelf_loop, 1),
+])
+def test_least_of_two_crossings(case, loop, worst, tmp_path):
+    figures = run_case(case, tmp_path)
+    found = crossings(loop(figures["feedback_factor"] * A0))
+    assert len(found) == 2
+    margin, crossover = found[worst]
+    assert margin < found[1 - worst][0] - 20
+    assert figures["pm_deg"] == pytest.approx(margin, abs=2)
+    assert figures["ugf_mhz"] == pytest.approx(crossover, rel=0.01)
+
+
+def test_sharp_notch_read_within_1_degree(tmp_path):
+    figures = run_case("loop_notch_sharp", tmp_path)
+    [(margin, crossover), _] = crossings(notch_loop(figures["feedback_factor"] * A0, damping=0.3, depth=0.2))
+    assert figures["ugf_mhz"] == pytest.approx(crossover, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1)
+
+
+# BROKEN PROBES
+@pytest.mark.parametrize("old, new", [
+    pytest.param("Vdmn oan outn dc 0 ac 0\n", "", id="vdmn_removed"),
+    pytest.param("Vdmp oap outp", "Vdmp outp oap", id="vdmp_swapped"),
+    pytest.param("Idmp 0 outp", "Idmp 0 oap", id="idmp_on_amp_side"),
+    pytest.param("Icmn 0 senn dc 0 ac 0\n", "", id="icmn_removed"),
+    pytest.param("Vcmp outp senp", "Vcmp senp outp", id="vcmp_swapped"),
+    pytest.param("Icmp 0 senp", "Icmp 0 outp", id="icmp_on_amp_side"),
+])
+def test_broken_probe_fails(old, new, tmp_path):
+    text = BENCH.read_text()
+    assert text.count(old) == 1
+    deck = tmp_path / "loop.sp"
+    deck.write_text(text.replace(old, new))
+    with pytest.raises(BenchError):
+        run_case("loop_two_pole", tmp_path, deck)
+
+
+# BROKEN CELLS
+@pytest.mark.parametrize("case", ["", "loop_misnamed", "loop_wrong_ports", "loop_truncated"])
+def test_broken_cell_fails(case, tmp_path):
+    with pytest.raises(BenchError):
+        run_case(case, tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    assert not re.search(r"^pm_deg\s*=", log, re.MULTILINE)
+
+
+# A cell without a node named cmfb leaves the bench holding a top-level node of that name, while the
+# cell's own CMFB node floats in the operating points and AC runs.
+def test_cell_without_cmfb_node_fails(tmp_path):
+    with pytest.raises(BenchError, match="moves the output common mode"):
+        run_case("loop_cmfb_misnamed", tmp_path)

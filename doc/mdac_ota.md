@@ -20,29 +20,73 @@ mdac_ota is a two-stage, fully differential, Miller-compensated op amp for the 1
 - Bias. IBIAS feeds an NMOS diode of four 2 um / 1 um fingers, and every bias current is a copy of it: the PMOS tail reference, the two replica branches and the booster currents. No gate voltage leaves the bias block except vbp for PMOS sources.
 - Input pair. Two PMOS devices of 32 fingers 2.5 um / 0.5 um in their own NWell tied to the common source, on a tail of 96 fingers 2.5 um / 1 um (160 uA nominal).
 - VCMI. A replica of the pair (eight fingers at 20 uA, the pair's current density) hangs from a 13.2 um rppd resistor, so VCMI sits one pair Vgs below VDD minus the tail's headroom (about 0.14 V). VCMI therefore tracks the pair over process, temperature and supply: 0.58 V at tt, 0.46 V at slow_hot and 0.72 V at fast_cold.
-- PMOS cascodes. Their gate comes from a second replica, a cascode finger pair under a longer resistor, so the pair's drain sits a fixed drop (about 0.4 V more) below VDD and the pair keeps its drain-source voltage at every corner.
+- PMOS cascodes. 24 fingers of 2.5 um / 0.5 um a side. Their gate comes from a second replica, six cascode fingers of the same size at 20 uA (the cascodes' current density) under a longer resistor, so the pair's drain sits a fixed drop (about 0.4 V more) below VDD and the pair keeps its drain-source voltage at every corner. The cascodes were 32 fingers of 2.5 um / 1 um, whose 80 um2 of gate area put a pole at the pair's drain close enough to cost about 10 degrees of margin (DR-23).
 - NMOS side. Each side's load is split in two halves of four fingers, one gated by each first-stage output. The loads therefore hold the first-stage output common mode at the gate voltage the second stage needs, and the second stage's current follows the first stage's by its finger ratio (12 against 8). The NMOS cascodes are gain-boosted by a single NMOS common-source amplifier each (regulated cascode), whose 2 uA bias sets the load's drain at one low-density Vgs.
 - Second stage. NMOS common source of 12 fingers 2 um / 0.5 um per side, about 170 uA at tt, with PMOS loads of 36 fingers 2.5 um / 0.5 um gated by the CMFB.
-- Compensation. Cc of 0.7 pF (a 21.55 um cap_cmim) in series with Rz of about 0.8 kohm (rppd 0.5 um / 1.3 um) from each output back to the first-stage output.
+- Compensation. Cc of 0.7 pF (a 21.55 um cap_cmim) in series with Rz (rppd 0.5 um / 6 um, 3.19 kohm at tt, 3.55 kohm at slow_hot and 2.86 kohm at fast_cold) from each output back to the first-stage output. Rz is a nulling resistor: its zero, at 1 / (Cc (Rz - 1/gm2)), sits near the output pole that gm2 and the 1.9 to 2.2 pF of load set, so the loop falls at 20 dB a decade through the crossover.
 - CMFB. Switched capacitors: 0.2 pF sense capacitors from SENSEP and SENSEN to the control node cmfb, and 0.1 pF refresh capacitors that take VCM against a reference in PH1 and sit beside the sense capacitors otherwise. The reference vref is a sixth-size replica of the second stage, gated by both first-stage outputs, so the control node settles where the loads need it and the output common mode lands within a few millivolts of VCM.
 - First-stage short. An NMOS switch between the first-stage outputs, on while PH1 is high, so that the first stage never saturates against the reset of the outputs while the loop is open.
 
-The plan asked for gain boosting of both cascodes (four boosters). The PMOS cascodes are not boosted. A common-source booster would put the pair's drain at VDD minus one PMOS Vgs, which by our hand estimate (not simulated) leaves the pair with about 0.13 V at the fast-hot-low crossing, and the other booster forms we considered need more than 1.08 V. The PMOS side has three times the NMOS's intrinsic gain, so the boosted NMOS side and a plain PMOS cascode of 1 um length together still give 74 dB over the swing at every corner and crossing.
+The plan asked for gain boosting of both cascodes (four boosters). The PMOS cascodes are not boosted. A common-source booster would put the pair's drain at VDD minus one PMOS Vgs, which by our hand estimate (not simulated) leaves the pair with about 0.13 V at the fast-hot-low crossing, and the other booster forms we considered need more than 1.08 V. The PMOS side has three times the NMOS's intrinsic gain, so the boosted NMOS side and a plain PMOS cascode of 0.5 um length together still give 74 dB over the swing at every corner, crossing and headroom case.
 
 ## Results on the schematic
 
-Opamp bench (mdac/benches/opamp.sp) through `signoff sim signoff/mdac.toml opamp --schematic` at the three corners, and through signoff/mdac-crossings.toml at three crossings with the input common mode moved by -42, 0 and +42 mV (`--at cm_shift=-0.042,0,0.042`). All runs used the netlist of commit c857cdb (later commits leave it unchanged), signoff 1.6c. The three corner rows were repeated, to the last printed digit, by the CI script on a clean clone of commit 5a28931.
+Opamp bench (mdac/benches/opamp.sp) through `signoff run signoff/mdac.toml` and `signoff sim signoff/mdac.toml opamp --schematic` at the three corners, and through `signoff sim signoff/mdac-crossings.toml opamp --schematic --corner NAME --at cm_shift=-0.042,0,0.042` at three crossings, all on the netlist of commit 66656b8 with signoff 1.6c. The supply is the current from VDD in the amplify state, including the 10 uA that IBIAS takes.
 
-| Corner | CM shift | DC gain | Swing gain | Input CM error |
-|---|---|---|---|---|
-| tt | 0 | 93.6 dB | 92.5 dB | 2.5 mV |
-| slow_hot | 0 | 82.5 dB | 80.2 dB | 6.1 mV |
-| fast_cold | 0 | 97.9 dB | 97.1 dB | 0.8 mV |
-| slow_cold | -42, 0, +42 mV | 87.3, 89.4, 91.1 dB | 86.0, 88.0, 89.7 dB | 7.0, 6.8, 6.6 mV |
-| fast_hot_low | -42, 0, +42 mV | 79.4, 80.5, 81.4 dB | 76.8, 78.0, 78.9 dB | 6.4, 6.1, 5.6 mV |
-| slow_devices_fast_passives | -42, 0, +42 mV | 81.4, 85.0, 87.4 dB | 79.1, 82.7, 85.1 dB | 6.1, 5.9, 5.3 mV |
+| Corner | CM shift | DC gain | Swing gain | Input CM error | Supply |
+|---|---|---|---|---|---|
+| tt | 0 | 92.0 dB | 91.0 dB | 2.4 mV | 616 uA |
+| slow_hot | 0 | 82.5 dB | 80.1 dB | 6.1 mV | 577 uA |
+| fast_cold | 0 | 95.9 dB | 95.2 dB | 1.0 mV | 673 uA |
+| slow_cold | -42, 0, +42 mV | 85.8, 87.7, 89.4 dB | 84.5, 86.4, 88.1 dB | 7.1, 6.9, 6.7 mV | 530, 521, 501 uA |
+| fast_hot_low | -42, 0, +42 mV | 79.2, 80.3, 81.1 dB | 76.6, 77.7, 78.7 dB | 6.3, 6.1, 5.6 mV | 704, 680, 633 uA |
+| slow_devices_fast_passives | -42, 0, +42 mV | 81.5, 84.5, 86.7 dB | 79.2, 82.2, 84.5 dB | 6.2, 6.0, 5.3 mV | 585, 561, 517 uA |
 
-The limits are 66 dB for the DC gain and 74 dB (stretch) for the swing gain, and the bench fails a run whose input common-mode error passes 10 mV. Every run meets both. The weakest swing point is always the -0.5 V end, where the negative output is near VDD and its PMOS load leaves saturation first. The op amp draws about 0.62 mA from VDD at tt, bias included.
+The limits are 66 dB for the DC gain and 74 dB (stretch) for the swing gain, and the bench fails a run whose input common-mode error passes 10 mV. The supply row of our own (opamp_supply) holds the op amp to 720 uA, its share of the stage's 1 mA in the sizing's supply table (first stage 160 uA, second stage 380 uA, boosters 80 uA, CMFB, replicas and bias 100 uA). Every run meets all three. The weakest swing point is always the -0.5 V end, where the negative output is near VDD and its PMOS load leaves saturation first. The nine headroom cases of the sizing (doc/mdac_sizing.md) give at least 75.8 dB of swing gain, at ff 125 C with the input common mode 42 mV low.
+
+## Loop gain
+
+The loop bench (mdac/benches/loop.sp) holds the op amp in the amplify state of the stage. Until mdac_sc exists the bench draws Cs and Cf (four 9.08 um cap_cmim units each), the flip, DAC, input and top-plate switches with the kit's devices, and the next stage in its sampling state (its 2C behind its input switches, its top plates on VCMI), with the next stage's two comparators as 2 x 0.12 pF (INPUT_CAP of mdac/comparator.py) and 0.13 pF of wiring on each output. Bootstrapped switches take their gate from an ideal source at the node plus VDD. The CMFB settles in a 60-period transient with PH1 clocked, and its control node is then held as in the opamp bench.
+
+Two probes break the loop. The differential one sits between the op amp outputs and the network, and the common-mode one between the outputs and SENSEP and SENSEN. Each takes a voltage and a current injection (antiphase for the differential loop, in phase for the common mode), and the loop gain is Middlebrook's combination (Tv Ti - 1) / (Tv + Ti + 2). Every fall of the loop gain through 0 dB is a crossover, and the margin is the least of them. This runs in each DAC state, and pm_deg and cm_pm_deg are the least over the three. The bench also prints the load each output sees and the feedback factor, both at 10 MHz from the current-injection run.
+
+Figures from `signoff run signoff/mdac.toml` on the netlist of commit 66656b8 (signoff 1.6c), and from `signoff sim signoff/mdac-crossings.toml loop --schematic --corner NAME` for the crossings:
+
+| Corner | Margin | Crossover | CM margin | CM crossover | Load | Feedback factor |
+|---|---|---|---|---|---|---|
+| tt | 71.9 degrees | 110.8 MHz | 109.0 degrees | 36.6 MHz | 2.02 pF | 0.360 |
+| slow_hot | 73.1 degrees | 71.0 MHz | 105.7 degrees | 28.0 MHz | 2.17 pF | 0.374 |
+| fast_cold | 68.3 degrees | 154.9 MHz | 112.0 degrees | 45.1 MHz | 1.87 pF | 0.344 |
+| slow_cold | 70.4 degrees | 131.3 MHz | 114.9 degrees | | | |
+| fast_hot_low | 67.6 degrees | 75.5 MHz | 104.9 degrees | | | |
+| slow_devices_fast_passives | 66.2 degrees | 68.5 MHz | 99.7 degrees | | | |
+
+The zero state is the weakest at every corner, because its bootstrapped switch to VCM adds the most resistance in series with Cs (the other two states give 73.7 / 75.2 / 69.8 degrees at tt / slow_hot / fast_cold). The closed loop shows no peaking. The limits are 60 degrees for the margin (our design target is 62) and 45 degrees for the common mode.
+
+The feedback factor is 0.34 to 0.37, not the 0.42 of the sizing, because the input pair's gate capacitance (about 0.35 pF a side) is larger than the 0.2 pF the sizing allows for the whole summing node. The load is 1.9 to 2.2 pF, of which 0.3 pF are the CMFB's own capacitors.
+
+With Cc halved (15.24 um cap_cmim) the same bench gives 46.6 / 47.1 / 44.9 degrees at tt / slow_hot / fast_cold, so the cc_halved fault, planted with the layout, fails the row by a wide margin.
+
+The bench's margin is held at tt by a second method (tests/test_loop_second_method.py). The deck mdac/study/loop_gate_break.sp breaks the loop at the op amp's input gates instead and terminates the network's summing nodes with a second mdac_ota biased like the first. Both methods gave 71.9 degrees and 110.8 MHz on this netlist and agree within 0.01 degrees on the other netlists we tried.
+
+## Compensation study
+
+The first schematic had 41.3 / 41.1 / 40.6 degrees at tt / slow_hot / fast_cold in this bench, with 3.1 dB of closed-loop peaking and a crossover of only 52 MHz at slow_hot. The output pole (gm2 of 1.9 mS against about 2 pF, about 110 MHz) and the PMOS cascode's pole at the pair's drain took most of the margin. We ran the bench at the three corners on copies of the netlist with the changes below (scratch runs of the bench of commit 66656b8, not kept), and the headroom cases where the first stage changed.
+
+| Change | Margin, tt / slow_hot / fast_cold | Crossover at tt | Least swing gain of the headroom cases |
+|---|---|---|---|
+| none (first schematic) | 41.3 / 41.1 / 40.6 | 73 MHz | 76.0 dB |
+| Cc into the NMOS cascode source, Rz kept | 70.7 / 73.0 / 66.0 | 107 MHz | not run |
+| the same with PMOS cascodes of 16 x 2.5 / 0.5 um | 88.8 / 89.2 / 85.4 | 113 MHz | 73.4 dB (same first stage, run with Miller compensation) |
+| Cc into the NMOS cascode source, no Rz, PMOS cascodes of 16 x 2.5 / 0.5 um | 72.1 / 74.1 / 69.8 | 86 MHz | 73.4 dB (same first stage) |
+| the same with six times the booster current | 51.9 / 53.4 / 50.3 | 89 MHz | not run |
+| Miller, Rz 1.9 kohm | 54.6 / 54.0 / 53.2 | 81 MHz | not run |
+| Miller, Rz 2.3 kohm, PMOS cascodes of 16 x 2.5 / 0.5 um | 71.5 / 69.3 / 71.4 | 89 MHz | 73.4 dB (same first stage) |
+| Miller, Cc 0.6 pF, Rz 2.7 kohm, PMOS cascodes of 32 x 2.5 / 0.5 um | 63.4 / 62.5 / 62.0 | 103 MHz | 76.3 dB |
+| Miller, Cc 0.6 pF, Rz 3.2 kohm, PMOS cascodes of 24 x 2.5 / 0.5 um and their replica | 66.1 / 66.9 / 63.1 | 114 MHz | 75.8 dB |
+| chosen: the same with Cc 0.7 pF | 71.9 / 73.1 / 68.3 | 111 MHz | 75.8 dB |
+
+Cascode (indirect) compensation into the NMOS cascode source gave high margins, but its loop gain had a shelf between 100 and 250 MHz from the gain booster's own pole, so that it hugged 0 dB over almost an octave. With the short cascode the margin read 89 degrees at 113 MHz, while the phase was already -133 degrees at 250 MHz, 4 dB below the crossover, and faster boosters made it worse. We kept Miller compensation with Rz as a nulling resistor, whose loop falls at 20 dB a decade through the crossover at every corner. A PMOS cascode of 0.5 um with fewer fingers moves its pole up but costs swing gain (73.4 dB with 16 fingers), and 24 fingers keeps 75.8 dB. More gm2 was not tried, because the second stage would need about twice its current and the supply has no room for it (704 uA at the fast_hot_low crossing against the 720 uA share).
 
 ## Bench notes
 
@@ -52,5 +96,7 @@ The limits are 66 dB for the DC gain and 74 dB (stretch) for the swing gain, and
 
 ## Open points
 
-- Layout, extraction and the signed-off rows are in a later issue (dc_gain stays pending as a layout row, with the schematic figures above as its reason).
-- The loop bench (phase margin, common-mode phase margin) is not built yet. With the extra 0.3 pF of CMFB capacitors on each output, the load is larger than the plan's 1.45 pF, and Rz still has to be set against the real second pole.
+- Layout, extraction and the signed-off rows are in a later issue. dc_gain, opamp_supply, phase_margin and cm_phase_margin stay pending as layout rows, with the schematic figures above as their reasons, and the cc_halved fault comes with the layout.
+- The loop bench draws the capacitor network and its switches itself until mdac_sc exists, and its bootstrapped gates are ideal. Its references are ideal too, because through their 25 ohm the CMFB transient stopped on a PH1 edge at three of five corners (timestep too small at the reference node), and the 25 ohm acts on the loop only near 12 GHz.
+- The margins above are for the comparators' budget of 0.12 pF each. The extracted comparator puts 0.18 to 0.20 pF on each input. With 0.195 pF each (`signoff sim signoff/mdac.toml loop --schematic --at comparator_cap=0.195p`) the load rises by 0.15 pF and the bench gives 70.3 / 71.4 / 66.8 degrees at tt / slow_hot / fast_cold, with the crossover at 69 MHz at slow_hot.
+- The sizing's two-pole model does not describe the new compensation yet. With the new Rz it predicts 86 to 98 degrees, and 48 to 63 degrees with Cc halved, against 68 to 73 and 45 to 47 in the bench, because it leaves out the pole at the pair's drain and the first stage's inner nodes and counts 0.2 pF where the summing node holds about 0.35 pF of gate capacitance. It is to be taken again from the loop bench.
