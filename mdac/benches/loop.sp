@@ -1,7 +1,7 @@
 Loop gain of mdac_ota in the amplify configuration, differential and common mode, in each DAC state
 
 * Until mdac_sc exists, the stage's capacitors and switches and the next stage's input are drawn here
-* with the kit's devices: Cs and Cf of four 9.08 um units as in mdac/sizing.py, the next stage's 2C in
+* with the kit's devices: Cs and Cf of four 9.08 um units as in mdac/sizing/devices.py, the next stage's 2C in
 * its sampling state, its two comparators as INPUT_CAP of mdac/comparator.py each and the wiring
 * allowance of the sizing. Bootstrapped switches take their gate from an ideal source at the node plus
 * VDD, which stands in for the bootstrap circuits of mdac_sc.

@@ -1,4 +1,4 @@
-First stage of mdac_ota for .noise, a template that mdac/sizing.py fills in
+First stage of mdac_ota for .noise, a template that mdac/sizing/runs.py fills in
 .lib cornerMOSlv.lib ${corner}
 .temp ${temperature}
 .param vdd=${supply} vcmi=0.35 vocm=0.5 pairsd=0.25 loadds=0.3

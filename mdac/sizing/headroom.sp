@@ -1,4 +1,4 @@
-Gain and saturation of mdac_ota over the output swing, a template that mdac/sizing.py fills in
+Gain and saturation of mdac_ota over the output swing, a template that mdac/sizing/runs.py fills in
 .include ${netlist}
 .lib cornerMOSlv.lib ${mos}
 .lib cornerRES.lib ${res}

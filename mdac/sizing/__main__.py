@@ -1,0 +1,29 @@
+import sys
+
+from .design import size
+from .devices import DOC, ROOT
+from .note import ngspice_version, render, source_commit, status
+
+
+def main(argv=None):
+    result = size()
+    text = render(result, ngspice_version(), source_commit())
+    DOC.write_text(text)
+    for budget in result.budgets.values():
+        print(f"{budget.name}: {100 * budget.fraction:.1f}% of the limit, {status(budget.closes)}")
+    for rz, c1, with_cc, halved in result.values["phase_margins"]:
+        print(f"Phase margin at Rz {rz / 1e3:g} kohm, C1 {c1 * 1e12:g} pF: {with_cc:.1f} degrees with Cc, "
+              f"{halved:.1f} degrees with Cc halved")
+    for check in result.checks:
+        print(f"{check.name}: {check.value}, {'met' if check.met else 'not met'}")
+    print("Headroom and gain:")
+    print("\n".join(result.headroom))
+    print(f"wrote {DOC.relative_to(ROOT)}")
+    if result.unmet:
+        print("not met: " + "; ".join(result.unmet), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

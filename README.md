@@ -24,6 +24,6 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS is signed 
 | tests/ | pytest tests, cases/ for our own test inputs |
 | doc/ | the library datasheet, the op amp note, the stage sizing (generated), the comparator design study and the table of design review findings |
 | scripts/ | the build benchmark |
-| mdac/ | the stage: sizing.py, the comparator's device table (comparator.py), layouts composed from loupgen (layout.py), the threshold hand check, xschem/ (schematics and their generators), benches/, and study/ with schematic-level studies run by hand and not by CI |
+| mdac/ | the stage: sizing/ (the device table, the equations, the ngspice runs and the generated note), the comparator's device table (comparator.py), layouts composed from loupgen (layout.py), the threshold hand check, xschem/ (schematics and their generators), benches/, and study/ with schematic-level studies run by hand and not by CI |
 
 Nothing in build/ is committed, and neither are GDS files, waveforms or extraction output.
