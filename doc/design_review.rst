@@ -369,8 +369,8 @@ Review of the extracted comparator and the op amp schematic
 ===========================================================
 
 These findings were made on the first extracted comparator and the op amp
-schematic. DR-25, DR-26, DR-27 and DR-29 belong to the sizing, which is not
-taken up yet, and their rows are added with that work.
+schematic. The sizing figures below are from `python -m mdac.sizing` (its
+note, doc/mdac_sizing.md, names the commit).
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +398,9 @@ taken up yet, and their rows are added with that work.
        met and the row pending until the layout exists. Stand-in tests in
        tests/test_loop_bench.py and the gate-break comparison in
        tests/test_loop_second_method.py (agreement within 0.01 degrees at
-       tt). Not built yet: the sizing model's comparison with the bench
+       tt). The sizing's loop model (node by node from an operating point
+       of the netlist) gives 74.2 / 75.6 / 69.1 degrees and is held within
+       5 degrees of the bench at tt by tests/test_sizing_loop_model.py
    * - DR-24
      - The comparator put 500 fF of CIN a side on whatever drives it, so
        the next stage's two comparators loaded the op amp with 1.0 pF a
@@ -414,6 +416,45 @@ taken up yet, and their rows are added with that work.
        test_comparator_term_is_the_comparators_own_input_cap and
        test_comparator_budget_is_the_sign_off_row. Not built yet: the
        stage bench at slow_hot with +-0.49 V
+   * - DR-25
+     - The 1 mA supply did not close. The op amp alone drew 615 / 576 /
+       673 uA, and slewing 0.36 V in the allowance with the real load asked
+       for 391 uA a side in the second stage.
+     - serious
+     - The supply table takes the op amp's branch currents from runs of
+       its netlist at each corner, and the slew check is replaced by one
+       that adds the rising slew through the second stage's PMOS load, the
+       DAC switches and the settling time constants at slow_hot with the
+       real load against the 23.5 ns window.
+     - sizing: supply 69.6 / 65.7 / 75.5% of 1 mA at tt / slow_hot /
+       fast_cold (closes at 80%), tests/test_sizing_supply.py. The window
+       check does not close: 26.4 ns at slow_hot (7.0 ns of rising slew at
+       51 V/us and 18.9 ns of settling), held as a listed miss in
+       tests/test_sizing_settling.py. Not built yet: the stage bench's
+       supply figure
+   * - DR-26
+     - The op amp noise term was about 20% low, because the loop's noise
+       bandwidth was 1.5 times f gm1 / (4 Cc).
+     - serious
+     - The op amp term uses the noise bandwidth of the loop bench's zero
+       state and n from a .noise run of the op amp netlist itself.
+     - sizing: noise bandwidth 158.2 / 131.6 MHz in the sizing case and at
+       slow_hot against 150.7 / 120.4 MHz by f gm1 / (4 Cc), n 4.41 / 3.97,
+       total 230 uV (94% of 244 uV) in the sizing case. The bandwidth is
+       held within 10% of a closed loop driven at the pair's drains at
+       slow_hot (tests/test_sizing_noise_bandwidth.py). The op amp's tail
+       and NMOS loads sit 31 to 36 mV below the PSP vdss in those runs, an
+       unmet check of the note. Not built yet: the noise bench
+   * - DR-27
+     - VCMI is 0.41 to 0.72 V, not 0.35 V, so an NMOS top-plate switch
+       needs far more width than planned.
+     - serious
+     - The top-plate switch is sized at the op amp's own VCMI at the three
+       corners and two crossings, and its capacitance goes into Cp.
+     - sizing: 9 fingers of 2 um (18 um), 0.459 ns with Cs + Cf at
+       fast_hot_low, the worst corner, and Cp 0.2002 pF without and 0.2173
+       pF with the switch (tests/test_sizing_switches.py). Not built yet:
+       the stage bench's switch prints and mdac_sc
    * - DR-28
      - Pulling CIN to VDD kicked about 64 fC a comparator a side into the
        driving output, and the stage had no source for VCML.
@@ -426,3 +467,14 @@ taken up yet, and their rows are added with that work.
      - comparator bench with VCML tied to VCM at every corner and crossing.
        Not built yet: the stage bench's output common mode at the start of
        amplify, which measures the kick
+   * - DR-29
+     - The thesis's limit on the skew between the comparators' and the
+       stage's sampling instants (EQ 45) was not in the sizing.
+     - minor
+     - The sizing computes the limit from EQ 45 (Low-Power Low-Voltage
+       Analog-to-Digital Conversion Techniques using Pipelined
+       Architectures, section 5.2).
+     - sizing: 3.02 ns for a 10 MHz input with 30 mV of comparator error,
+       2.19 ns with 56 mV and 1.11 ns with 90 mV, with a case worked by
+       hand in tests/test_sizing_skew.py. Not built yet: the clocks bench,
+       which measures the skew

@@ -68,7 +68,7 @@ def flat_runs():
 
 
 def sized():
-    return sizing.size(runs=flat_runs(), headroom_rows=[]).values
+    return sizing.size(runs=flat_runs(), headroom_rows=[], measured=False).values
 
 
 def test_comparator_term_is_the_comparators_own_input_cap():
@@ -104,7 +104,7 @@ def test_missing_input_cap_is_refused(monkeypatch):
 
 def test_stage_inputs_may_not_set_their_own_comparator_cap():
     with pytest.raises(SizingError, match="INPUT_CAP"):
-        sizing.size(stage={**sizing.STAGE, "comparator": 0.015e-12}, runs=flat_runs(), headroom_rows=[])
+        sizing.size(stage={**sizing.STAGE, "comparator": 0.015e-12}, runs=flat_runs(), headroom_rows=[], measured=False)
 
 
 # PLAN FIGURES

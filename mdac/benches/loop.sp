@@ -312,6 +312,7 @@ foreach state 1 0 -1
 
   * LOOP GAIN, MIDDLEBROOK'S FORM OF THE TWO INJECTIONS
   let loop = (const.tv * const.ti - 1) / (const.tv + const.ti + 2)
+  wrdata loop_gain_state{$state}.txt loop
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
   let closed = loop / (1 + loop)

@@ -11,9 +11,9 @@ def main(argv=None):
     DOC.write_text(text)
     for budget in result.budgets.values():
         print(f"{budget.name}: {100 * budget.fraction:.1f}% of the limit, {status(budget.closes)}")
-    for rz, c1, with_cc, halved in result.values["phase_margins"]:
-        print(f"Phase margin at Rz {rz / 1e3:g} kohm, C1 {c1 * 1e12:g} pF: {with_cc:.1f} degrees with Cc, "
-              f"{halved:.1f} degrees with Cc halved")
+    for corner, model in result.loop_models.items():
+        print(f"Phase margin at {corner}, loop model: {model.margin.degrees:.1f} degrees at "
+              f"{model.margin.crossover / 1e6:.1f} MHz, {model.halved.degrees:.1f} degrees with Cc halved")
     for check in result.checks:
         print(f"{check.name}: {check.value}, {'met' if check.met else 'not met'}")
     print("Headroom and gain:")

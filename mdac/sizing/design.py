@@ -6,6 +6,7 @@ from .equations import (Check, check_devices, check_stage, comparator_input_cap,
                         load_terms, minimum_gain, noise_budget, phase_margin, require_keys, residue_budget,
                         slew_budget, slew_time, stage_requirements, supply_budget, time_constants)
 from .runs import headroom_check, headroom_runs, headroom_table, noise_factor, run_first_stage, smallest_margin
+from . import loop_model, noise_bandwidth, settling, skew, supply, switches
 
 
 # SIZING
@@ -22,6 +23,13 @@ class Sizing:
     checks: list = field(default_factory=list)
     headroom: list = field(default_factory=list)
     headroom_rows: list = field(default_factory=list)
+    measured: bool = False
+    switch: object = None
+    loop_models: dict = field(default_factory=dict)
+    settling: object = None
+    branch_runs: dict = field(default_factory=dict)
+    supply_budgets: dict = field(default_factory=dict)
+    noise_runs: dict = field(default_factory=dict)
 
     @property
     def unmet(self):
@@ -29,11 +37,13 @@ class Sizing:
                [check.name for check in self.checks if not check.met]
 
 
-def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=WORK):
+def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=WORK, measured=True):
+    """The sizing from the thesis's equations, and with measured=True the runs of the op amp's own netlist."""
     check_stage(stage)
     check_devices(devices)
     if runs is None:
-        runs = {name: run_first_stage(name, devices, folder=work / name, **setting) for name, setting in RUNS.items()}
+        runs = {name: run_first_stage(name, devices, setting["corner"], setting["temperature"], setting["supply"],
+                                      work / name) for name, setting in RUNS.items()}
     require_keys(runs, RUNS, "the first-stage runs")
     result = Sizing(stage, devices, runs)
     value = result.values
@@ -45,7 +55,14 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
     side = stage["unit_side"]
     value["unit"] = stage["mim_area_cap"] * side ** 2 + stage["mim_edge_cap"] * 4 * side
     value["c"] = c = value["unit"] * stage["units"]
-    value["cp"] = cp = stage["parasitic_ratio"] * 2 * c
+    value["cp_without_switch"] = cp = stage["parasitic_ratio"] * 2 * c
+    if measured:
+        result.measured = True
+        result.switch = switches.top_plate_switch(2 * c, cp, work)
+        value["switch_fingers"] = result.switch.fingers
+        value["switch_cap"] = result.switch.loaded.capacitance
+        cp = result.switch.cp
+    value["cp"] = cp
     value["f"] = f = feedback_factor(c, cp, stage_bits)
     value["comparator"] = comparator_input_cap()
     value["load_terms"] = load_terms(c, cp, stage["next_stage_unit"], value["comparator"], stage["wiring"],
@@ -65,7 +82,17 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
     for case, (scale, run) in cases.items():
         result.budgets[f"noise_{case}"] = judged(
             noise_budget, c * (1 + scale), cp * (1 + scale), cc * (1 + scale), result.factors[run].total, f, hot,
-            value["noise_limit"], name=f"Noise, {'sizing case' if case == 'sizing' else case}")
+            value["noise_limit"], name=f"Noise, {'sizing case' if case == 'sizing' else case}",
+            stage_bits=stage_bits)
+    if measured:
+        result.noise_runs = noise_bandwidth.noise_runs(tuple(cases), work, cc=cc, spread=spread)
+        for case, (loop, opamp) in result.noise_runs.items():
+            scale = cases[case][0]
+            value[f"noise_bandwidth_{case}"] = loop.bandwidth
+            result.budgets[f"noise_measured_{case}"] = judged(
+                noise_bandwidth.measured_noise_budget, c * (1 + scale), cp * (1 + scale), opamp, loop, hot,
+                value["noise_limit"],
+                name=f"Noise with the measured loop, {'sizing case' if case == 'sizing' else case}")
     sizing_noise = result.budgets["noise_sizing"]
     value["noise_left"] = math.sqrt(max(value["noise_limit"] ** 2 - sizing_noise.total ** 2, 0))
 
@@ -112,7 +139,14 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
                 ("CMFB, replica VCMI and bias branches", stage["cmfb_and_bias"]),
                 ("Comparators, logic, clock buffers, bootstrap (dynamic)", stage["dynamic"])]
     result.budgets["supply"] = judged(supply_budget, branches, stage["supply_limit"])
-    value["supply_with_slew"] = result.budgets["supply"].total + 2 * max(
+    if measured:
+        result.branch_runs = supply.branch_runs(work)
+        result.supply_budgets = supply.supply_tables(result.branch_runs, stage["dynamic"], stage["supply_limit"])
+        del result.budgets["supply"]
+        for corner, budget in result.supply_budgets.items():
+            result.budgets[f"supply_{corner}"] = budget
+        fullest = result.supply_budgets[supply.worst_table(result.supply_budgets)]
+    value["supply_with_slew"] = (fullest if measured else result.budgets["supply"]).total + 2 * max(
         value["second_stage_needed"] - value["second_stage_side"], 0)
 
     # PHASE MARGIN
@@ -121,6 +155,13 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
         (rz, c1, phase_margin(gm1_tt, stage["gm2"], f, cc, load, c1, rz),
          phase_margin(gm1_tt, stage["gm2"], f, cc / 2, load, c1, rz))
         for rz in stage["nulling_resistor"] for c1 in stage["first_stage_cap"]]
+
+    # LOOP MODEL AND SETTLING
+    if measured:
+        result.loop_models = {corner: loop_model.run_loop_model(corner, work) for corner in loop_model.CORNERS}
+        result.settling = settling.run_settling(work)
+        result.budgets["settling"] = result.settling.budget
+    value["skew_limit"] = skew.stage_skew_limit(stage)
 
     # CHECKS
     limit = stage["phase_margin_limit"]
@@ -132,17 +173,29 @@ def size(stage=STAGE, devices=FIRST_STAGE, runs=None, headroom_rows=None, work=W
         Check("Crossover at slow_hot", f"at least {value['crossover_needed'] / 1e6:.1f} MHz",
               f"{value['crossover_slow_hot'] / 1e6:.1f} MHz (run slow_hot)",
               value["crossover_slow_hot"] >= value["crossover_needed"]),
-        Check("Second stage keeps up with the first stage's slew",
-              f"at least {value['second_stage_needed'] * 1e6:.0f} uA a side",
-              f"{value['second_stage_side'] * 1e6:.0f} uA a side",
-              value["second_stage_side"] >= value["second_stage_needed"]),
-        Check("Phase margin with Cc at tt", f"at least {limit:.0f} degrees",
-              f"{worst:.1f} degrees, the least of {len(value['phase_margins'])} rows", worst >= limit),
-        Check("Phase margin with Cc halved at tt", f"under {limit:.0f} degrees, so the fault fails",
-              f"{best_fault:.1f} degrees, the most of {len(value['phase_margins'])} rows", best_fault < limit),
         Check("First stage in saturation in the noise deck", "every vds - vdsat above 0",
               f"{tightest[2] * 1e3:.0f} mV, {DEVICE_LABELS[tightest[1]]} (run {tightest[0]})", tightest[2] > 0),
     ]
+
+    if not measured:
+        result.checks[1:1] = [
+            Check("Second stage keeps up with the first stage's slew",
+                  f"at least {value['second_stage_needed'] * 1e6:.0f} uA a side",
+                  f"{value['second_stage_side'] * 1e6:.0f} uA a side",
+                  value["second_stage_side"] >= value["second_stage_needed"])]
+        result.checks[2:2] = [
+            Check("Phase margin with Cc at tt", f"at least {limit:.0f} degrees",
+                  f"{worst:.1f} degrees, the least of {len(value['phase_margins'])} rows", worst >= limit),
+            Check("Phase margin with Cc halved at tt", f"under {limit:.0f} degrees, so the fault fails",
+                  f"{best_fault:.1f} degrees, the most of {len(value['phase_margins'])} rows", best_fault < limit)]
+    if measured:
+        result.checks += loop_model.loop_checks(result.loop_models, limit)
+        result.checks += [result.settling.check, result.switch.check]
+        outside = {case: opamp.outside for case, (_, opamp) in result.noise_runs.items() if opamp.outside}
+        result.checks.append(Check(
+            "Op amp in saturation in its own noise run", "every first-stage vds - vdsat above 0",
+            "; ".join(f"{', '.join(devices)} (case {case})" for case, devices in outside.items()) or "met in both cases",
+            not outside))
 
     if headroom_rows is None:
         headroom_rows = headroom_runs(work)

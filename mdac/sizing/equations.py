@@ -52,6 +52,10 @@ def check_stage(stage):
             raise SizingError(f"{name} must be a whole number, got {stage[name]!r}")
     if stage["cap_spread"] >= 1:
         raise SizingError(f"cap_spread is a fraction, got {stage['cap_spread']!r}")
+    if stage["stage_bits"] != 1:
+        raise SizingError(f"stage_bits is {stage['stage_bits']!r}, but the sizing holds only for B = 1, because it "
+                          "takes Cs = Cf: Cp is parasitic_ratio times 2C and the noise terms are written for two "
+                          "equal capacitors")
 
 
 def comparator_input_cap():
@@ -73,27 +77,33 @@ def check_devices(devices):
 
 # THESIS EQUATIONS
 
-def thermal(temperature):
-    kelvin = temperature + 273.15
+def thermal(temperature_c):
+    kelvin = temperature_c + 273.15
     if not kelvin > 0:
-        raise SizingError(f"temperature {temperature!r} C is below absolute zero")
+        raise SizingError(f"temperature {temperature_c!r} C is below absolute zero")
     return BOLTZMANN * kelvin
 
 
-def ktc_noise(capacitance, temperature):
+def ktc_noise(capacitance, temperature_c):
     """rms kT/C noise of one sampled capacitor (section 2.3.1, Table 2)."""
-    return math.sqrt(thermal(temperature) / positive("capacitance", capacitance))
+    return math.sqrt(thermal(temperature_c) / positive("capacitance", capacitance))
 
 
-def sampled_noise(capacitance, parasitic, temperature):
+def sampled_noise(capacitance, parasitic, temperature_c, stage_bits=1):
     """Input-referred variance of the differential flip-around stage, Cs = Cf = capacitance (EQ 54, both halves)."""
+    if stage_bits != 1:
+        raise SizingError(f"the sampled noise takes Cs = Cf, which holds only for B = 1, got B = {stage_bits!r}")
     total = 2 * positive("capacitance", capacitance)
-    return 2 * thermal(temperature) * (total + nonnegative("parasitic", parasitic)) / total ** 2
+    return 2 * thermal(temperature_c) * (total + nonnegative("parasitic", parasitic)) / total ** 2
 
 
-def amplifier_noise(factor, feedback, cc, temperature):
-    """Input-referred variance of a Miller op amp in the stage, EQ 58 of Appendix 2 with Cc for CLT, times n."""
-    return positive("noise factor", factor) * thermal(temperature) / (
+def amplifier_noise(factor, feedback, cc, temperature_c, stage_bits=1):
+    """Input-referred variance of a Miller op amp in the stage, EQ 58 of Appendix 2 with Cc for CLT, doubled for
+    the two halves, times n."""
+    if stage_bits != 1:
+        raise SizingError("the op amp noise refers to the input through Cf / (Cs + Cf) = 1/2, which holds only for "
+                          f"B = 1, got B = {stage_bits!r}")
+    return positive("noise factor", factor) * thermal(temperature_c) / (
         3 * positive("feedback factor", feedback) * positive("Cc", cc))
 
 
@@ -196,10 +206,11 @@ class Budget:
         return self
 
 
-def noise_budget(capacitance, parasitic, cc, factor, feedback, temperature, limit, target=1.0, name="Noise"):
+def noise_budget(capacitance, parasitic, cc, factor, feedback, temperature_c, limit, target=1.0, name="Noise",
+                 stage_bits=1):
     terms = [
-        ("Sampled on Cs and Cf", math.sqrt(sampled_noise(capacitance, parasitic, temperature))),
-        ("Op amp during amplify", math.sqrt(amplifier_noise(factor, feedback, cc, temperature))),
+        ("Sampled on Cs and Cf", math.sqrt(sampled_noise(capacitance, parasitic, temperature_c, stage_bits))),
+        ("Op amp during amplify", math.sqrt(amplifier_noise(factor, feedback, cc, temperature_c, stage_bits))),
     ]
     return Budget(name, terms, positive("limit", limit), target, rss=True).require()
 

@@ -6,6 +6,7 @@ import subprocess
 from .devices import COMMAND, DEVICE_LABELS, FLICKER_BAND, HEADROOM_DEVICES, HEADROOM_SUPPLY, ROOT, RUNS, WHITE_BAND
 from .equations import SizingError
 from .runs import deck_parameter
+from . import loop_model, noise_bandwidth, settling, skew, supply, switches
 
 
 # REPORT
@@ -81,7 +82,8 @@ def render(result, version, commit):
         ("Vref, clock", f"{stage['vref']:g} V, {stage['clock'] / 1e6:g} MHz"),
         ("Unit capacitor", f"{stage['unit_side'] * 1e6:g} um cap_cmim, {value['unit'] * 1e15:.2f} fF, "
                            f"{stage['units']} units a capacitor"),
-        ("Summing-node parasitic Cp", f"{stage['parasitic_ratio']:g} (Cs + Cf)"),
+        ("Summing-node parasitic Cp", f"{stage['parasitic_ratio']:g} (Cs + Cf)"
+                                      + (" plus the top-plate switch" if result.measured else "")),
         ("Cc", f"{stage['cc'] * 1e12:g} pF a side"),
         ("Next stage, comparator input, wiring",
          f"{2 * stage['next_stage_unit'] * 1e12:g} pF, {value['comparator'] * 1e12:g} pF a side each "
@@ -153,6 +155,17 @@ def render(result, version, commit):
         note += (f" It sits at {100 * sizing_case.fraction:.0f}% of the limit, above the 80% that the first pass "
                  f"asks of the other budgets, while slow_hot is at {100 * slow_case.fraction:.0f}%.")
     lines += ["", note]
+    if result.measured:
+        lines += ["", *noise_bandwidth.noise_lines(result.noise_runs), ""]
+        measured = [(label, budgets[f"noise_measured_{case}"]) for case, label in
+                    (("sizing", f"Sizing case, {stage['noise_temperature']:g} C"),
+                     ("slow_hot", f"slow_hot, {stage['noise_temperature']:g} C")) if f"noise_measured_{case}" in budgets]
+        lines += table(("Case, measured loop", "Sampled", "Op amp", "Total", "Of limit", "Status"), [
+            (label, f"{budget.terms[0][1] * 1e6:.0f} uV", f"{budget.terms[1][1] * 1e6:.0f} uV",
+             f"{budget.total * 1e6:.0f} uV", f"{100 * budget.fraction:.1f}%", status(budget.closes))
+            for label, budget in measured])
+        lines += ["", "The budgets with the measured loop are the ones that count. The single-pole rows above are "
+                      "kept to show how far the hand term was off."]
 
     # NOISE FACTOR
     lines += [
@@ -169,7 +182,8 @@ def render(result, version, commit):
         "",
         "We define n as the first stage's differential input-referred white noise PSD divided by 2 x 4kT(2/3)/gm1, "
         "that is, the half circuit's input-referred PSD over that of the single noisy transistor of Appendix 2 "
-        "(EQ 55). With n = 1 the op amp term above is exactly EQ 58. The white level is the least PSD between "
+        "(EQ 55). With n = 1 the op amp term above is twice EQ 58, which gives kT / (6 f Cc) for one half with "
+        "Cf / (Cs + Cf) = 1/2. The white level is the least PSD between "
         f"{WHITE_BAND[0] / 1e6:g} and {WHITE_BAND[1] / 1e6:g} MHz. Flicker is added as a fraction of the white "
         f"noise, integrated from {FLICKER_BAND[0] / 1e3:g} kHz under the closed loop's single pole, and the budget "
         "uses n with flicker.",
@@ -288,26 +302,39 @@ def render(result, version, commit):
     ]
 
     # SUPPLY
-    supply = budgets["supply"]
     lines += ["", "## Supply current", "", f"The stage must draw at most {stage['supply_limit'] * 1e3:g} mA and the "
               "budget must close at 80% of it.", ""]
-    lines += table(("Branch", "Current", "Of limit"), budget_rows(supply, 1e6, "uA"))
-    lines += ["", f"The budget {status(supply.closes)}."]
+    if result.measured:
+        lines += supply.supply_lines(result.supply_budgets, result.branch_runs)
+    else:
+        planned = budgets["supply"]
+        lines += table(("Branch", "Current", "Of limit"), budget_rows(planned, 1e6, "uA"))
+        lines += ["", f"The planned budget {status(planned.closes)}."]
 
     # PHASE MARGIN
-    lines += [
-        "",
-        "## Phase margin",
-        "",
-        "The loop crossover is f gm1 / Cc with gm1 from run tt_27. The second pole is "
-        "gm2 Cc / (C1 Cc + C1 CL + Cc CL) with CL the load CLT above and C1 the first-stage output capacitance. Rz "
-        "moves the Miller zero into the left half plane and adds a pole at 1 / (Rz C1). Halving Cc is the planted "
-        "compensation fault, which must fail the 60-degree row.",
-        "",
-    ]
-    lines += table(("Rz", "C1", "With Cc", "With Cc halved"), [
-        (f"{rz / 1e3:g} kohm", f"{c1 * 1e12:g} pF", f"{with_cc:.1f} degrees", f"{halved:.1f} degrees")
-        for rz, c1, with_cc, halved in value["phase_margins"]])
+    if result.measured:
+        lines += ["", "## Phase margin", "", *loop_model.note_lines(result.loop_models), "",
+                  "The loop bench (mdac/benches/loop.sp) is the measure. tests/test_sizing_loop_model.py runs both "
+                  "at tt on the same netlist and holds the model's margin within 5 degrees of the bench's, its "
+                  "crossover within 10% and its load within 5%."]
+        lines += ["", "## Slewing and settling", "", *settling.note_lines(result.settling)]
+        lines += ["", *switches.note_lines(result.switch)]
+    else:
+        lines += [
+            "",
+            "## Phase margin",
+            "",
+            "The loop crossover is f gm1 / Cc with gm1 from run tt_27. The second pole is "
+            "gm2 Cc / (C1 Cc + C1 CL + Cc CL) with CL the load CLT above and C1 the first-stage output capacitance. Rz "
+            "moves the Miller zero into the left half plane and adds a pole at 1 / (Rz C1). Halving Cc is the planted "
+            "compensation fault, which must fail the 60-degree row.",
+            "",
+        ]
+        lines += table(("Rz", "C1", "With Cc", "With Cc halved"), [
+            (f"{rz / 1e3:g} kohm", f"{c1 * 1e12:g} pF", f"{with_cc:.1f} degrees", f"{halved:.1f} degrees")
+            for rz, c1, with_cc, halved in value["phase_margins"]])
+
+    lines += ["", *skew.note_lines(stage)]
 
     # CHECKS
     lines += ["", "## Checks", ""]

@@ -46,13 +46,13 @@ def kit_corners():
     return set(re.findall(r"^\.LIB\s+(\S+)", library.read_text(), re.MULTILINE | re.IGNORECASE))
 
 
-def render_deck(devices, corner, temperature, supply):
+def render_deck(devices, corner, temperature_c, supply):
     check_devices(devices)
     if corner not in kit_corners():
         raise SizingError(f"corner {corner!r} is not a section of the kit's cornerMOSlv.lib")
     values = {
         "corner": corner,
-        "temperature": f"{float(temperature):g}",
+        "temperature": f"{float(temperature_c):g}",
         "supply": f"{positive('supply', supply):g}",
         "tail_current": f"{2 * devices['pair']['current']:.6g}",
     }
@@ -146,14 +146,14 @@ def run_ngspice(deck_name, deck, folder):
     return run.stdout
 
 
-def run_first_stage(name, devices, corner, temperature, supply, folder):
+def run_first_stage(name, devices, corner, temperature_c, supply, folder):
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice is not on the PATH")
-    deck = render_deck(devices, corner, temperature, supply)
+    deck = render_deck(devices, corner, temperature_c, supply)
     output = run_ngspice("first_stage_noise.sp", deck, folder)
     figures = parse_figures(output, FIGURES)
     frequency, density = parse_spectrum(Path(folder) / "inoise.txt")
-    return FirstStageRun(name, corner, float(temperature), float(supply), figures, frequency, density)
+    return FirstStageRun(name, corner, float(temperature_c), float(supply), figures, frequency, density)
 
 
 def noise_factor(run, feedback, cc):
@@ -185,39 +185,39 @@ def smallest_margin(run):
 
 # HEADROOM AND GAIN
 
-def headroom_run_name(process, temperature, shift):
-    return f"headroom_{process}_{temperature}C_cm{shift:+d}mV"
+def headroom_run_name(process, temperature_c, shift):
+    return f"headroom_{process}_{temperature_c}C_cm{shift:+d}mV"
 
 
-def render_headroom_deck(process, temperature, shift, netlist=NETLIST):
-    if (process, temperature, shift) not in HEADROOM_CASES:
-        raise SizingError(f"{(process, temperature, shift)!r} is not one of the nine headroom cases")
+def render_headroom_deck(process, temperature_c, shift, netlist=NETLIST):
+    if (process, temperature_c, shift) not in HEADROOM_CASES:
+        raise SizingError(f"{(process, temperature_c, shift)!r} is not one of the nine headroom cases")
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SizingError(f"{netlist} is missing, run `make netlists` to write the op amp netlist")
-    mos, resistor, capacitor = HEADROOM_MODELS[(process, temperature)]
+    mos, resistor, capacitor = HEADROOM_MODELS[(process, temperature_c)]
     if mos not in kit_corners():
         raise SizingError(f"corner {mos!r} is not a section of the kit's cornerMOSlv.lib")
     values = {"netlist": str(netlist), "mos": mos, "res": resistor, "cap": capacitor,
-              "temperature": f"{temperature:g}", "supply": f"{HEADROOM_SUPPLY:g}", "shift": f"{shift / 1000:g}"}
+              "temperature": f"{temperature_c:g}", "supply": f"{HEADROOM_SUPPLY:g}", "shift": f"{shift / 1000:g}"}
     try:
         return string.Template(HEADROOM_DECK.read_text()).substitute(values)
     except (KeyError, ValueError) as error:
         raise SizingError(f"{HEADROOM_DECK} has a field that the sizing does not fill: {error}") from error
 
 
-def headroom_row(process, temperature, shift, figures, run):
+def headroom_row(process, temperature_c, shift, figures, run):
     margins = {name: figures[f"margin_{name.lower()}_mv"] for name in HEADROOM_DEVICES}
     device = min(margins, key=margins.get)
-    return {"process": process, "temperature": temperature, "shift_mv": shift,
+    return {"process": process, "temperature": temperature_c, "shift_mv": shift,
             "dc_gain_db": figures["dc_gain_db"], "swing_gain_db": figures["swing_gain_db"],
             "margin_mv": margins[device], "device": device, "run": run, "supply_ua": figures["supply_ua"]}
 
 
-def run_headroom(process, temperature, shift, folder, netlist=NETLIST):
-    deck = render_headroom_deck(process, temperature, shift, netlist)
+def run_headroom(process, temperature_c, shift, folder, netlist=NETLIST):
+    deck = render_headroom_deck(process, temperature_c, shift, netlist)
     output = run_ngspice("headroom.sp", deck, folder)
-    return headroom_row(process, temperature, shift, parse_figures(output, HEADROOM_FIGURES), Path(folder).name)
+    return headroom_row(process, temperature_c, shift, parse_figures(output, HEADROOM_FIGURES), Path(folder).name)
 
 
 def headroom_runs(work=WORK, netlist=NETLIST):
