@@ -260,3 +260,176 @@ def test_broken_cell_fails(case, tmp_path):
 def test_cell_without_cmfb_node_fails(tmp_path):
     with pytest.raises(BenchError, match="moves the output common mode"):
         run_case("loop_cmfb_misnamed", tmp_path)
+
+
+# CASES JUST PAST THE BENCH'S OWN CHECKS
+# Each check has a case just inside its limit and one just past it. Where one stand-in is inside two
+# limits at once, both inside tests read its one run, to keep the CPU time down.
+CHECK_FIGURES = ["output_cm_drift_mv", "cmfb_v", "held_cm_shift_mv", "output_cm_v", "output_diff_v",
+                 "flip_vgs_v", "next_input_vgs_v"]
+GATE_SOURCES = {"flip": ["Egflipp gflipp outp vdd 0 1", "Egflipn gflipn outn vdd 0 1"],
+                "next_input": ["Egnsp gnsp outp vdd 0 1", "Egnsn gnsn outn vdd 0 1"]}
+
+
+def run_check_case(case, folder, bench=BENCH):
+    standins = f".lib {CAP_MODELS} cap_typ\n" + (CASES / f"{case}.spice").read_text()
+    figures = run_bench(bench, standins, folder, FIGURES + STATE_FIGURES + CHECK_FIGURES)
+    return {name: values if len(values) > 1 else values[0] for name, values in figures.items()}
+
+
+def run_past_case(case, folder, match, bench=BENCH):
+    # run_bench raises before it returns the figures, so a failing case's figures are read from its log.
+    with pytest.raises(BenchError, match=match) as error:
+        run_check_case(case, folder, bench)
+    log = (Path(folder) / "run.log").read_text()
+    figures = {}
+    for name in CHECK_FIGURES + STATE_FIGURES:
+        values = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        assert values, name
+        figures[name] = [float(value) for value in values]
+    return str(error.value), figures
+
+
+def gate_bench(folder, gains):
+    text = BENCH.read_text()
+    for switch, gain in gains.items():
+        for line in GATE_SOURCES[switch]:
+            assert text.count(line) == 1
+            text = text.replace(line, line[:-1] + str(gain))
+    deck = Path(folder) / "loop.sp"
+    deck.write_text(text)
+    return deck
+
+
+def hold_secant(root):
+    # The bench's secant steps on the leak of loop_hold_8uv_cm_45mv and loop_hold_12uv, each operating
+    # point solved by bisection on v = 0.375 + 0.01 (hold - v - root)^3.
+    def node(hold):
+        low, high = -100.0, 100.0
+        for _ in range(200):
+            middle = (low + high) / 2
+            if middle - 0.375 - 0.01 * (hold - middle - root) ** 3 < 0:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    hold, last_hold, last_miss = 0.375, 0.0, 0.0
+    for step in range(16):
+        miss = 0.375 - node(hold)
+        if abs(miss) < 10e-6:
+            break
+        following = hold + 0.1 if step == 0 else hold - miss * (hold - last_hold) / (miss - last_miss)
+        hold, last_hold, last_miss = following, hold, miss
+    return step + 1, 0.375 - miss
+
+
+# OUTPUT COMMON-MODE DRIFT AND HELD OPERATING POINT
+@pytest.fixture(scope="module")
+def drift_held_run(tmp_path_factory):
+    return run_check_case("loop_drift_0p8mv_held_1p8mv", tmp_path_factory.mktemp("loop_drift_0p8mv_held_1p8mv"))
+
+
+def test_drift_0p8mv_passes(drift_held_run):
+    assert drift_held_run["output_cm_drift_mv"] == pytest.approx(0.8, abs=0.005)
+
+
+def test_drift_1p2mv_fails(tmp_path):
+    _, figures = run_past_case("loop_drift_1p2mv", tmp_path,
+                               r"the output common mode still moves by 1\.\d+ mV a period after 60 periods")
+    assert figures["output_cm_drift_mv"] == [pytest.approx(1.2, abs=0.005)]
+    assert figures["held_cm_shift_mv"] == [pytest.approx(0.038, abs=0.005)]
+
+
+def test_held_1p8mv_passes(drift_held_run):
+    assert drift_held_run["held_cm_shift_mv"] == pytest.approx(1.825, abs=0.005)
+    assert drift_held_run["output_cm_v"] == [pytest.approx(0.6018, abs=1e-4)] * len(STATES)
+
+
+def test_held_2p2mv_fails(tmp_path):
+    _, figures = run_past_case("loop_held_2p2mv", tmp_path,
+                               r"the held operating point moves the output common mode by 2\.\d+ mV from the transient")
+    assert figures["held_cm_shift_mv"] == [pytest.approx(2.2, abs=0.005)]
+    assert figures["output_cm_drift_mv"] == [pytest.approx(0, abs=0.005)]
+
+
+# HOLD OF THE CMFB NODE
+# The bench prints x1.cmfb to a microvolt.
+@pytest.fixture(scope="module")
+def hold_cm_run(tmp_path_factory):
+    return run_check_case("loop_hold_8uv_cm_45mv", tmp_path_factory.mktemp("loop_hold_8uv_cm_45mv"))
+
+
+def test_hold_8uv_short_passes(hold_cm_run):
+    steps, node = hold_secant(9.5)
+    assert steps == 16 and 0.375 - node == pytest.approx(7.9e-6, abs=0.05e-6)
+    assert hold_cm_run["cmfb_v"] == pytest.approx(node, abs=1.5e-6)
+
+
+def test_hold_12uv_short_fails(tmp_path):
+    steps, node = hold_secant(14)
+    assert steps == 16 and 0.375 - node == pytest.approx(12.1e-6, abs=0.05e-6)
+    _, figures = run_past_case("loop_hold_12uv", tmp_path, r"the hold did not bring x1\.cmfb to 0\.375 V in 16 steps")
+    assert figures["cmfb_v"] == [pytest.approx(node, abs=1.5e-6)]
+
+
+# OUTPUT COMMON MODE IN EACH DAC STATE
+def test_output_cm_45mv_passes(hold_cm_run):
+    assert hold_cm_run["output_cm_v"] == [pytest.approx(0.645, abs=1e-4)] * len(STATES)
+
+
+def test_output_cm_55mv_in_state_minus1_fails(tmp_path):
+    message, figures = run_past_case("loop_cm_55mv_state_minus1", tmp_path,
+                                     r"the output common mode sits at 0\.655\d* V in the -1 state")
+    assert message.count("the output common mode sits at") == 1
+    assert figures["output_cm_v"] == [pytest.approx(value, abs=1e-4) for value in [0.645, 0.645, 0.655]]
+
+
+# DIFFERENTIAL OUTPUT AND PEAK LOOP GAIN
+# The bench does not print the peak loop gain, so the inside case is judged by the crossover and by the
+# closed loop's gain where the loop gain is flat, both from the hand figure of 22 dB.
+@pytest.fixture(scope="module")
+def diff_peak_run(tmp_path_factory):
+    return run_check_case("loop_diff_8mv_peak_22db", tmp_path_factory.mktemp("loop_diff_8mv_peak_22db"))
+
+
+def test_differential_output_8mv_passes(diff_peak_run):
+    assert diff_peak_run["output_diff_v"] == [pytest.approx(8e-3, abs=2e-6)] * len(STATES)
+
+
+def test_differential_output_12mv_fails(tmp_path):
+    message, figures = run_past_case("loop_diff_12mv", tmp_path, r"the differential output sits at 0\.0119\d* V in the 1 state")
+    assert message.count("the differential output sits at") == len(STATES)
+    assert figures["output_diff_v"] == [pytest.approx(11.996e-3, abs=2e-6)] * len(STATES)
+
+
+@pytest.mark.parametrize("case, gain_db", [("loop_diff_8mv_peak_22db", 22), ("loop_peak_18db", 18)])
+def test_peak_loop_gain_just_past_20db(case, gain_db, request, tmp_path):
+    if gain_db > 20:
+        figures = request.getfixturevalue("diff_peak_run")
+    else:
+        _, figures = run_past_case(case, tmp_path, r"the loop gain never exceeds 20 dB in the 1 state")
+    gain = figures["feedback_state"][STATES.index(0)] * {22: 25.65, 18: 16.18}[gain_db]
+    assert 20 * math.log10(gain) == pytest.approx(gain_db, abs=0.01)
+    margin, crossover = two_pole_crossing(gain, 1e6, 100e6)
+    state = STATES.index(0)
+    assert figures["ugf_state_mhz"][state] == pytest.approx(crossover, rel=5e-3)
+    assert figures["pm_state_deg"][state] == pytest.approx(margin, abs=1)
+    assert figures["peaking_state_db"][state] == pytest.approx(peaking(two_pole(gain, 1e6, 100e6)), abs=0.01)
+
+
+# SWITCH GATE DRIVE
+# The gates come from ideal sources in the bench, so the cases edit their gain in a copy, 0.92 and 0.88
+# of VDD for 1.104 and 1.056 V against the limit of 1.08 V.
+def test_gate_drive_0p92_vdd_passes(tmp_path):
+    figures = run_check_case("loop_two_pole", tmp_path, gate_bench(tmp_path, {"flip": 0.92, "next_input": 0.92}))
+    assert figures["flip_vgs_v"] == [pytest.approx(1.104, abs=1e-6)] * len(STATES)
+    assert figures["next_input_vgs_v"] == [pytest.approx(1.104, abs=1e-6)] * len(STATES)
+
+
+def test_gate_drive_0p88_vdd_fails(tmp_path):
+    deck = gate_bench(tmp_path, {"flip": 0.88, "next_input": 0.88})
+    message, figures = run_past_case("loop_two_pole", tmp_path, r"the flip switch has only 1\.056 V of gate drive", deck)
+    assert message.count("the flip switch has only 1.056 V of gate drive") == len(STATES)
+    assert message.count("the next stage's input switch has only 1.056 V of gate drive") == len(STATES)
+    assert figures["flip_vgs_v"] == figures["next_input_vgs_v"] == [pytest.approx(1.056, abs=1e-6)] * len(STATES)

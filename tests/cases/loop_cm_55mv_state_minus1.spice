@@ -1,0 +1,41 @@
+* stand-in for mdac_ota as loop_two_pole, with its output common mode 45 mV above VCM, and 55 mV in
+* state -1
+* The sense path reads the sense pins less 45 mV, and 10.1 mV more while GNP is at VDD, which happens
+* in state -1 alone. The transient runs in the zero state, where the CMFB integrator leaves 0.645 V on
+* the outputs, and x1.cmfb is held there. In state -1 the common-mode gain of 100 adds 100/101 of the
+* 10.1 mV, for 0.655 V. GNP is declared global so that the cell can read it.
+.global gnp
+.subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
+Vreplica VCMI VSS 0.35
+Vbias IBIAS VSS 0.5
+
+* COMMON-MODE SHIFT
+Bshift shift VSS v = 45m + 10.1m * v(gnp) / v(VDD)
+
+* DIFFERENTIAL GAIN
+Bgm VSS x i = 1m * v(VINP, VINN)
+Rx x VSS 3.16227766meg
+Cx x VSS {1 / (6.28318531 * 20k * 3.16227766meg)}
+Bpole VSS od i = {6.28318531 * 100meg * 1p} * v(x, od)
+Cpole od VSS 1p
+
+* COMMON-MODE GAIN FROM THE SENSE PINS
+Bcmgm VSS c1 i = 1m * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS)))
+Rc1 c1 VSS 100k
+Cc1 c1 VSS {1 / (6.28318531 * 1meg * 100k)}
+Bcmpole VSS c2 i = {6.28318531 * 300meg * 1p} * v(c1, c2)
+Cc2 c2 VSS 1p
+Csensep SENSEP VSS 10f
+Csensen SENSEN VSS 10f
+
+* OUTPUTS
+Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Eoutp drivep cm od VSS 0.5
+Eoutn cm driven od VSS 0.5
+Routp drivep VOUTP 1
+Routn driven VOUTN 1
+
+* CMFB, INTEGRATING WHILE PH1 IS HIGH
+Bcmfb VSS cmfb i = 10m * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
+Ccmfb cmfb VSS 1p
+.ends mdac_ota

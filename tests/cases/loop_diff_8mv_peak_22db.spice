@@ -1,0 +1,36 @@
+* stand-in for mdac_ota: 28.2 dB with poles at 1 MHz and 100 MHz and 8.312 mV of input offset
+* With the bench's feedback factor of 0.4908, the gain of 25.65 gives a loop gain of 12.59 (22.0 dB) on
+* its flat part from a few kilohertz to 1 MHz, and the loop crosses 0 dB near 12.5 MHz. The bench's DC
+* path closes the differential loop at unit gain, so the outputs sit at the offset times 25.65 / 26.65,
+* 8.000 mV. The common-mode loop is that of loop_two_pole.
+.subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
+Vreplica VCMI VSS 0.35
+Vbias IBIAS VSS 0.5
+
+* DIFFERENTIAL GAIN
+Bgm VSS x i = 1m * (v(VINP, VINN) + 8.312m)
+Rx x VSS 25.65k
+Cx x VSS {1 / (6.28318531 * 1meg * 25.65k)}
+Bpole VSS od i = {6.28318531 * 100meg * 1p} * v(x, od)
+Cpole od VSS 1p
+
+* COMMON-MODE GAIN FROM THE SENSE PINS
+Bcmgm VSS c1 i = 1m * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2)
+Rc1 c1 VSS 100k
+Cc1 c1 VSS {1 / (6.28318531 * 1meg * 100k)}
+Bcmpole VSS c2 i = {6.28318531 * 300meg * 1p} * v(c1, c2)
+Cc2 c2 VSS 1p
+Csensep SENSEP VSS 10f
+Csensen SENSEN VSS 10f
+
+* OUTPUTS
+Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Eoutp drivep cm od VSS 0.5
+Eoutn cm driven od VSS 0.5
+Routp drivep VOUTP 1
+Routn driven VOUTN 1
+
+* CMFB, INTEGRATING WHILE PH1 IS HIGH
+Bcmfb VSS cmfb i = 10m * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Ccmfb cmfb VSS 1p
+.ends mdac_ota
