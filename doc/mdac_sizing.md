@@ -212,7 +212,7 @@ The first row is the figure of DR-29, about 3 ns. The whole comparator error of 
 
 ## Headroom and gain
 
-The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 734e7f3 with uncommitted changes, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
+The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 75cb82d, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
 
 The same nine cases were also run through the signed-off opamp bench, with its real switched-capacitor CMFB, by `signoff sim signoff/mdac-crossings.toml opamp --schematic --at cm_shift=-0.042,0,0.042` at slow_cold, slow_devices_fast_passives and fast_hot_low, and the three CI corners by `signoff sim signoff/mdac.toml opamp --schematic`. Those figures are in the op amp note. Where the conditions are the same (ss -40 C against slow_cold, ff 125 C against fast_hot_low, ss 125 C at zero shift against slow_hot) they agree with the table below within 0.8 dB. The crossing slow_devices_fast_passives takes bcs passives, which the table's ss 125 C rows do not, and reads up to 3 dB higher.
 
