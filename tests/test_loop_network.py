@@ -21,11 +21,11 @@ def units(prefix):
 
 # THE BENCH'S NETWORK FOLLOWS THE SIZING
 def test_comparator_load_is_the_comparators_own_budget():
-    assert parameter("comparator_cap") == pytest.approx(comparator.INPUT_CAP, rel=1e-9)
+    assert parameter("comparator_cap") == pytest.approx(comparator.INPUT_CAP, rel=1e-9, abs=0)
 
 
 def test_wiring_and_unit_follow_the_sizing():
-    assert parameter("wiring_cap") == pytest.approx(sizing.STAGE["wiring"], rel=1e-9)
+    assert parameter("wiring_cap") == pytest.approx(sizing.STAGE["wiring"], rel=1e-9, abs=0)
     assert parameter("unit_side") == pytest.approx(sizing.STAGE["unit_side"], rel=1e-9)
 
 

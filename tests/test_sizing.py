@@ -22,7 +22,7 @@ def test_table_2_ktc_noise_at_room_temperature(capacitance, printed):
 
 
 def test_room_temperature_4kt():
-    assert 4 * sizing.thermal(27) == pytest.approx(1.66e-20, rel=5e-3)
+    assert 4 * sizing.thermal(27) == pytest.approx(1.66e-20, rel=5e-3, abs=0)
 
 
 @pytest.mark.parametrize("bits, printed", [(10, 6.9), (12, 8.3)])
@@ -50,9 +50,9 @@ def test_eq_30_and_31_for_one_bit():
     unit, opamp = 0.5e-12, 0.2e-12
     assert sizing.feedback_factor(unit, opamp) == pytest.approx(unit / (2 * unit + opamp))
     terms = sizing.load_terms(unit, opamp, 0.5e-12, 0.015e-12)
-    assert terms["series"] == pytest.approx(unit * (unit + opamp) / (2 * unit + opamp))
-    assert terms["next_stage"] == pytest.approx(1.0e-12)
-    assert terms["comparators"] == pytest.approx(0.03e-12)
+    assert terms["series"] == pytest.approx(unit * (unit + opamp) / (2 * unit + opamp), rel=1e-12, abs=0)
+    assert terms["next_stage"] == pytest.approx(1.0e-12, rel=1e-12, abs=0)
+    assert terms["comparators"] == pytest.approx(0.03e-12, rel=1e-12, abs=0)
 
 
 # COMPARATOR LOAD
@@ -74,7 +74,7 @@ def sized():
 def test_comparator_term_is_the_comparators_own_input_cap():
     value = sized()
     assert value["comparator"] == comparator.INPUT_CAP
-    assert value["load_terms"]["comparators"] == pytest.approx(2 * comparator.INPUT_CAP, rel=1e-12)
+    assert value["load_terms"]["comparators"] == pytest.approx(2 * comparator.INPUT_CAP, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change", [0.03e-12, -0.03e-12])
@@ -82,8 +82,8 @@ def test_load_moves_by_twice_the_change_of_input_cap(monkeypatch, change):
     before = sized()
     monkeypatch.setattr(comparator, "INPUT_CAP", comparator.INPUT_CAP + change)
     after = sized()
-    assert after["load_terms"]["comparators"] - before["load_terms"]["comparators"] == pytest.approx(2 * change)
-    assert after["load"] - before["load"] == pytest.approx(2 * change, rel=1e-9)
+    assert after["load_terms"]["comparators"] - before["load_terms"]["comparators"] == pytest.approx(2 * change, rel=1e-9, abs=0)
+    assert after["load"] - before["load"] == pytest.approx(2 * change, rel=1e-9, abs=0)
     spread = 1 + sizing.STAGE["cap_spread"]
     assert after["second_stage_needed"] - before["second_stage_needed"] == pytest.approx(
         2 * change * spread * before["slew_rate_slow_hot"], rel=1e-9)
@@ -289,7 +289,7 @@ def test_comparator_budget_is_the_sign_off_row():
     config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "mdac.design.toml").read_text())
     (row,) = [row for row in config["spec"] if row["name"] == "comparator_input_cap"]
     assert row["unit"] == "pF"
-    assert row["max"] * 1e-12 == pytest.approx(comparator.INPUT_CAP, rel=1e-12)
+    assert row["max"] * 1e-12 == pytest.approx(comparator.INPUT_CAP, rel=1e-12, abs=0)
 
 
 def test_crossings_share_the_stage_configuration():

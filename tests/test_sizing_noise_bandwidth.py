@@ -66,7 +66,7 @@ def test_a_loop_without_gain_at_low_frequency_fails():
 def test_single_pole_bandwidth_gives_the_sizing_term(factor, gm1, feedback, cc, temperature):
     bandwidth = single_pole_bandwidth(gm1, feedback, cc)
     assert measured_amplifier_noise(factor, gm1, feedback, bandwidth, temperature) == \
-        pytest.approx(amplifier_noise(factor, feedback, cc, temperature), rel=1e-12)
+        pytest.approx(amplifier_noise(factor, feedback, cc, temperature), rel=1e-12, abs=0)
 
 
 def test_twice_the_bandwidth_gives_twice_the_variance():

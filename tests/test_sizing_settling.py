@@ -42,7 +42,7 @@ def test_just_past_the_window_fails():
 def test_slewing_term_is_the_hand_figure():
     label, value = budget().terms[0]
     assert "rising" in label
-    assert value == pytest.approx(0.36 * 3.07e-12 / 150e-6)
+    assert value == pytest.approx(0.36 * 3.07e-12 / 150e-6, rel=1e-9, abs=0)
 
 
 # SLOWEST EDGE
