@@ -9,10 +9,12 @@ of its plan (Design review of the MDAC plan, sections Serious and Minor), made
 before any design work. They were not re-simulated for this table.
 
 The library now contains the guard ring, mirror, differential pair, capacitor
-array, block, switch, composition and stack primitives with their reference
-cells (lg_mirror_n, lg_mirror_p, lg_pair_n, lg_pair_p, lg_caps, lg_switch,
-lg_block, lg_compose, lg_stack), signed off with DRC, LVS and benches for mirror ratio error, pair
-offset and capacitor group error, and the matching check (loupgen check) with
+array, resistor, block, switch (with the transmission gate), composition and
+stack primitives with their reference cells (lg_mirror_n, lg_mirror_p,
+lg_pair_n, lg_pair_p, lg_caps, lg_resistor, lg_switch, lg_tgate, lg_block,
+lg_compose, lg_stack), signed off with DRC, LVS and benches for mirror ratio
+error, pair offset, capacitor group error, resistor ratio error and the
+transmission gate's on-resistance, and the matching check (loupgen check) with
 its two planted faults. Of the stage, the sizing code, the op amp schematic
 (mdac_ota) and the comparator (mdac_comp, schematic and layout) exist. The
 opamp and loop benches run on the schematic at the corners and at three

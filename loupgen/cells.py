@@ -1,4 +1,4 @@
-from .primitives import block, caparray, compose, diffpair, mirror, stack, switch
+from .primitives import block, caparray, compose, diffpair, mirror, resistor, stack, switch
 
 UNIT_125F = 9080  # side of a 125.1 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um, on Magic's 10 nm grid
 
@@ -36,7 +36,9 @@ REFERENCE = {
     "lg_pair_p": lambda: diffpair("lg_pair_p", "pmos", w=2000, l=500, fingers=8, pattern="cross", body="S"),
     "lg_caps": lambda: caparray("lg_caps", {"cs_p": 4, "cf_p": 4, "cs_n": 4, "cf_n": 4}, UNIT_125F,
                                 {"cs_p": "TOP_P", "cf_p": "TOP_P", "cs_n": "TOP_N", "cf_n": "TOP_N"}),
+    "lg_resistor": lambda: resistor("lg_resistor", {"a": 2, "b": 4}, w=500, l=6000),
     "lg_switch": lambda: switch("lg_switch", "nmos", w=2000, l=130, fingers=4),
+    "lg_tgate": lambda: switch("lg_tgate", "tgate", w=2000, l=130, fingers=(2, 4)),
     "lg_block": lambda: block("lg_block", "pmos", w=2000, l=130, devices=[
         ("MA", "OUTA", "IN", "VDD", 2), ("MB", "OUTB", "OUTA", "VDD", 3), ("MC", "VDD", "IN", "OUTB", 1)]),
     "lg_compose": compose_reference,

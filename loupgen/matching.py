@@ -8,7 +8,7 @@ import klayout.db as kdb
 
 from . import tech
 
-FAMILIES = ("loupgen mirror", "loupgen diffpair", "loupgen caparray")
+FAMILIES = ("loupgen mirror", "loupgen diffpair", "loupgen caparray", "loupgen resistor")
 LIMIT = 0.01  # centroid error allowed, as a fraction of the pitch
 GDS_HEADER = bytes([0, 6, 0, 2])  # HEADER record that opens every GDS stream
 
@@ -17,6 +17,7 @@ LAYERS = {
     "metal1": tech.METAL1, "via1": tech.VIA1, "metal2": tech.METAL2, "via2": tech.VIA2, "metal3": tech.METAL3,
     "via3": tech.VIA3, "metal4": tech.METAL4, "via4": tech.VIA4, "metal5": tech.METAL5,
     "topvia1": tech.TOPVIA1, "topmetal1": tech.TOPMETAL1, "mim": tech.MIM, "vmim": tech.VMIM,
+    "polyres": tech.POLYRES,
 }
 STACK = ("cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5")
 
@@ -357,13 +358,147 @@ def array_centroid(name, active, pitches, dbu):
     return findings, [figure]
 
 
+# RESISTOR RULES
+@dataclass
+class Body:
+    box: kdb.Box
+    ends: tuple  # net clusters of the two heads
+
+    @property
+    def x(self):
+        return (self.box.left + self.box.right) / 2
+
+    @property
+    def y(self):
+        return (self.box.bottom + self.box.top) / 2
+
+    @property
+    def area(self):
+        return self.box.area()
+
+    @property
+    def active(self):
+        return self.ends[0] != self.ends[1]
+
+
+def resistor_bodies(name, l2n, regions, dbu):
+    """Every PolyRes body with the nets of the GatPoly heads at its two ends, along its longer side."""
+    bodies = []
+    step = max(1, round(tech.GRID * tech.DBU / dbu))
+    for polygon in regions["polyres"].merged().each():
+        box = polygon.bbox()
+        where = f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}) um"
+        if not polygon.is_box():
+            raise Unjudged(f"cell {name}: the resistor body at {where} is not a rectangle")
+        centre = box.center()
+        if box.height() >= box.width():
+            points = [kdb.Point(centre.x, box.bottom - step), kdb.Point(centre.x, box.top + step)]
+        else:
+            points = [kdb.Point(box.left - step, centre.y), kdb.Point(box.right + step, centre.y)]
+        # probe_net can answer with a net of another layer where no GatPoly is, so the head is looked for first.
+        heads = [not (regions["gatpoly"] & kdb.Region(kdb.Box(point, point).enlarged(1, 1))).is_empty()
+                 for point in points]
+        nets = [l2n.probe_net(regions["gatpoly"], point) if head else None for point, head in zip(points, heads)]
+        if None in nets:
+            raise Unjudged(f"cell {name}: the resistor body at {where} has no poly head at both ends")
+        bodies.append(Body(box, tuple(net.cluster_id for net in nets)))
+    return bodies
+
+
+def resistor_groups(active):
+    """Active bodies joined through the nets of their heads, so a group is one resistor of series or parallel
+    segments."""
+    parent = list(range(len(active)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    first = {}
+    for index, body in enumerate(active):
+        for net in body.ends:
+            if net in first:
+                parent[root(index)] = root(first[net])
+            else:
+                first[net] = index
+    groups = {}
+    for index, body in enumerate(active):
+        groups.setdefault(root(index), []).append(body)
+    return sorted(groups.values(), key=lambda group: min((body.y, body.x) for body in group))
+
+
+def judge_resistor(name, l2n, regions, dbu):
+    bodies = resistor_bodies(name, l2n, regions, dbu)
+    active = [body for body in bodies if body.active]
+    if not active:
+        raise Unjudged(f"cell {name} is marked as a resistor but has no segment between two nets")
+    tolerance = tech.GRID * tech.DBU / dbu
+    vertical = active[0].box.height() >= active[0].box.width()
+    axis = 0 if vertical else 1
+    segment_pitch = pitch([(body.x, body.y) for body in bodies], axis, tolerance)
+
+    # DUMMIES
+    findings = []
+    for body in active:
+        missing = []
+        for side, sign in (("left" if vertical else "below", -1), ("right" if vertical else "above", 1)):
+            if segment_pitch is None or not any(
+                    other.box.width() == body.box.width() and other.box.height() == body.box.height()
+                    and abs((other.x, other.y)[axis] - (body.x, body.y)[axis] - sign * segment_pitch) <= tolerance
+                    and abs((other.x, other.y)[1 - axis] - (body.x, body.y)[1 - axis]) <= tolerance
+                    for other in bodies):
+                missing.append(side)
+        if missing:
+            findings.append(Finding(name, "dummy", f"active segment has no segment of its size one pitch "
+                                                   f"{', '.join(missing)}", body.x * dbu, body.y * dbu))
+
+    # GUARD RING
+    taps = regions["activ"].merged().not_interacting(regions["gate"])
+    for body in active:
+        shape = kdb.Region(body.box)
+        wanted = "ntap" if (shape - regions["nwell"]).is_empty() else "ptap"
+        if wanted == "ptap":
+            holes = ring_holes((taps & regions["psd"]) - regions["nwell"])
+        else:
+            holes = ring_holes((taps & regions["nwell"]) - regions["psd"])
+        if not any((shape - hole).is_empty() for hole in holes):
+            findings.append(Finding(name, "guard ring", f"resistor segment is not inside a closed {wanted} ring",
+                                    body.x * dbu, body.y * dbu))
+
+    # CENTROIDS
+    groups = resistor_groups(active)
+    if segment_pitch is None:
+        findings.append(Finding(name, "resistor centroid", "the segments do not stand in a row of two or more, "
+                                                           "so the groups cannot be interleaved",
+                                active[0].x * dbu, active[0].y * dbu))
+        return findings, []
+    centre = centroid(active)
+    worst = None
+    for group in groups:
+        x, y = centroid(group)
+        share = math.hypot(x - centre[0], y - centre[1]) / segment_pitch
+        label = f"group of {len(group)} segments from {start(group, dbu)} um"
+        if worst is None or share > worst[0]:
+            worst = (share, label)
+        if share > LIMIT:
+            findings.append(Finding(name, "resistor centroid", f"{label} is off the centroid of all segments by "
+                                                               f"{100 * share:.2f}% of the segment pitch",
+                                    x * dbu, y * dbu))
+    share, label = worst
+    figure = (f"{name}: worst resistor centroid error is {100 * share:.2f}% of the {segment_pitch * dbu:.3f} um "
+              f"segment pitch, {label}")
+    return findings, [figure]
+
+
 # RUN
 def check_file(path):
     """Number of groups judged, violations and worst figures of one GDS file."""
     layout = read(path)
     primitives = marked_cells(layout)
     if not primitives:
-        raise Unjudged("no matched group, no cell carries a loupgen mirror, diffpair or caparray marker")
+        raise Unjudged("no matched group, no cell carries a loupgen mirror, diffpair, caparray or resistor marker")
     findings, figures = [], []
     for cell, family in primitives:
         try:
@@ -372,6 +507,8 @@ def check_file(path):
             raise Unjudged(f"cell {cell.name} cannot be extracted: {error}") from None
         if family == "caparray":
             cell_findings, cell_figures = judge_array(cell.name, l2n, regions, layout.dbu)
+        elif family == "resistor":
+            cell_findings, cell_figures = judge_resistor(cell.name, l2n, regions, layout.dbu)
         else:
             cell_findings, cell_figures = judge_mos(cell.name, family, l2n, regions, layout.dbu)
         findings += cell_findings

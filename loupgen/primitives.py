@@ -1,4 +1,4 @@
-from . import blocks, caparray as array, compose as composition, names, rows, stack as stacking, tech
+from . import blocks, caparray as array, compose as composition, names, resistor as rppd, rows, stack as stacking, tech
 from .draw import Drawing
 from .guardring import draw_ring
 from .errors import ParameterError
@@ -7,6 +7,7 @@ from .primitive import Primitive
 
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 PAIR_PATTERNS = ("abba", "cross")
+TGATE_PORTS = ["A", "B", "GN", "GP", "VDD", "VSS"]
 
 
 def check_count(parameter, value, least=2, step=2):
@@ -117,9 +118,13 @@ def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True):
 
 
 def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
-    """NMOS or PMOS switch between A (source) and B (drain) with gate G, built as a block of one device."""
+    """NMOS or PMOS switch between A (source) and B (drain) with gate G, built as a block of one device. Kind
+    "tgate" is a transmission gate, an NMOS switch (gate GN) stacked under a PMOS switch (gate GP) with A and B
+    in common, and fingers may then be a pair (NMOS, PMOS)."""
     names.check_cell(name)
     check_kit(kit)
+    if kind == "tgate":
+        return transmission_gate(name, w, l, fingers, dummies)
     check_device(kind, w, l)
     check_count("fingers", fingers, least=1, step=1)
     if not isinstance(dummies, bool):
@@ -127,6 +132,28 @@ def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
     rail = RAILS[kind]
     devices = [("M", "B", "G", "A", fingers)]
     return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ["A", "B", "G", rail], dummies))
+
+
+def transmission_gate(name, w, l, fingers, dummies):
+    for kind in RAILS:
+        check_device(kind, w, l)
+    if isinstance(fingers, (list, tuple)):
+        if len(fingers) != 2:
+            raise ParameterError("fingers", f"{fingers!r} must be one count for both devices or a pair (NMOS, PMOS)")
+        counts = list(fingers)
+    else:
+        counts = [fingers, fingers]
+    for count in counts:
+        check_count("fingers", count, least=1, step=1)
+    if not isinstance(dummies, bool):
+        raise ParameterError("dummies", f"{dummies!r} must be True or False")
+    nmos = switch(f"{name}_n", "nmos", w, l, counts[0], dummies)
+    pmos = switch(f"{name}_p", "pmos", w, l, counts[1], dummies)
+    parts = [
+        ("N", nmos, {"A": "A", "B": "B", "G": "GN", "VSS": "VSS"}),
+        ("P", pmos, {"A": "A", "B": "B", "G": "GP", "VDD": "VDD"}),
+    ]
+    return stack(name, parts, TGATE_PORTS)
 
 
 def guardring(name, kind, box, width=None, net=None, kit=tech.KIT):
@@ -156,6 +183,17 @@ def caparray(name, groups, unit, tops, kit=tech.KIT, lines="equal"):
     check_kit(kit)
     drawing, ports, units = array.build(name, groups, unit, tops, lines)
     return Primitive(name, ports, drawing, array.netlist(name, ports, groups, tops, units))
+
+
+def resistor(name, groups, w, l, connection="series", pattern="abba", kit=tech.KIT):
+    """Matched rppd resistors in one row of segments w by l nm, with a dummy at each end and a ptap ring; groups
+    maps a group to its segment count, connection joins a group's segments in series or in parallel, and the
+    "abba" pattern mirrors the row so that every group has its centroid at the middle. A group's ports are its
+    name in capitals with 1 and 2."""
+    names.check_cell(name)
+    check_kit(kit)
+    drawing, ports, row = rppd.build(name, groups, w, l, connection, pattern)
+    return Primitive(name, ports, drawing, rppd.netlist(name, ports, row, w, l))
 
 
 def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=()):

@@ -19,7 +19,7 @@ from loupgen.tech import MODELS  # noqa: E402
 
 KLAYOUT_PATH = str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout")
 PCELLS = {model: kind for kind, model in MODELS.items()}  # model: SG13_dev PCell
-LOUPGEN_ONLY = {"cap_cmim"}
+LOUPGEN_ONLY = {"cap_cmim", "rppd"}
 LENGTH = re.compile(r"\d+(\.\d+)?u")
 
 # PCELL SCRIPT

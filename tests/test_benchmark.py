@@ -69,7 +69,7 @@ def test_reference_cells_plan_through_their_parts(tmp_path):
     assert fingers["lg_compose"] == 20
     assert fingers["lg_stack"] == 30
     assert others["lg_caps"] == {"cap_cmim": 36}
-    assert all(fingers[name] > 0 for name in REFERENCE if name != "lg_caps")
+    assert all(fingers[name] > 0 for name in REFERENCE if name not in ("lg_caps", "lg_resistor"))
 
 
 # ARGUMENTS AND TOOLS
@@ -102,8 +102,8 @@ def test_short_benchmark_builds_every_cell_with_mos(tmp_path):
                             text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[0] == f"built {', '.join(name for name in REFERENCE if name != 'lg_caps')}"
-    assert re.fullmatch(r"8 cells, \d+ MOS fingers, 1 run a side, medians in seconds", lines[1])
+    assert lines[0] == f"built {', '.join(name for name in REFERENCE if name not in ('lg_caps', 'lg_resistor'))}"
+    assert re.fullmatch(rf"{len(lines[0].split(', '))} cells, \d+ MOS fingers, 1 run a side, medians in seconds", lines[1])
     assert "left out lg_caps, which holds no MOS device for a PCell to place (36 cap_cmim)" in lines
     assert "drawn by loupgen only: 18 cap_cmim in lg_compose" in lines
     for side in ("loupgen", "pcells"):

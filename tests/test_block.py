@@ -70,7 +70,7 @@ def test_block_refuses(change, parameter):
 
 @pytest.mark.parametrize("change, parameter", [
     (dict(kit="nokit"), "kit"),
-    (dict(kind="tgate"), "kind"),
+    (dict(kind="cmos"), "kind"),
     (dict(w=145), "w"),
     (dict(l=125), "l"),
     (dict(fingers=0), "fingers"),

@@ -1,0 +1,3 @@
+.subckt lg_resistor A1 A2 B1 B2 VSS
+RA A1 A2 1000
+.ends lg_resistor

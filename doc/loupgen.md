@@ -93,12 +93,18 @@ A block holds MOS devices of one kind and size that are not matched to each othe
 
 A switch is a block of one device (M) with its source on A, its drain on B and its gate on G. Because a switch is not matched, its end dummies can be dropped with dummies=False to save area. This shortens the row by l + 0.38 um at each end. Without dummies the body may reach no finger, and it then gets its own Metal2 track to the bottom-left corner of the ring.
 
+A transmission gate (kind tgate) is an NMOS switch with its gate on GN stacked under a PMOS switch with its gate on GP, with A and B in common (see Stack). It conducts over the whole rail while GN is high and GP is low. The stage uses transmission gates for the output reset to VCM and the first-stage short, which are not in the signal path at the sampling instant.
+
+- Both devices take the same finger w and l. fingers is one count for both or a pair (NMOS, PMOS), so a PMOS twice as wide as the NMOS is given as fingers=(2, 4).
+- The two switches are cells of their own, NAME_n and NAME_p, placed 2 um apart with the NMOS at the bottom, and their nets are joined on Metal3 spines left of them. dummies applies to both.
+- The ports are A, B, GN, GP, VDD and VSS. The NMOS body is VSS and the PMOS body (its NWell) is VDD.
+
 | Primitive | Parameters | Ports |
 |---|---|---|
 | block | kind (nmos, pmos), w, l, devices as (name, drain, gate, source, fingers), order (see Track order), dummies (default True) | the device nets, then the rail |
-| switch | kind (nmos, pmos), w, l, fingers, dummies (default True) | A, B, G, the rail |
+| switch | kind (nmos, pmos, tgate), w, l, fingers (or a pair for tgate), dummies (default True) | A, B, G, the rail; A, B, GN, GP, VDD, VSS for tgate |
 
-A block may drop its dummies too (dummies=False), which the comparator's latch rows do to keep their nodes short. A block with many devices is one long row, because rows are not folded yet. The transmission gate is not drawn as a primitive. It will be composed from an NMOS and a PMOS switch.
+A block may drop its dummies too (dummies=False), which the comparator's latch rows do to keep their nodes short. A block with many devices is one long row, because rows are not folded yet.
 
 Besides the refusals that every MOS primitive shares (listed under Primitives), a block refuses, naming the parameter devices:
 
@@ -108,7 +114,7 @@ Besides the refusals that every MOS primitive shares (listed under Primitives), 
 - a device named dummy, or dummy followed by digits, because those names are kept for the end dummies;
 - a device or net name that is empty, not a string or holds a space.
 
-A switch refuses a finger count that is not a whole number of at least 1 (naming fingers), a dummies value other than True or False, and a kind other than nmos and pmos, which includes a transmission gate.
+A switch refuses a finger count that is not a whole number of at least 1 (naming fingers), a dummies value other than True or False, and a kind other than nmos, pmos and tgate. A transmission gate also refuses a finger pair of more or fewer than two counts (naming fingers), and its w and l are checked as for either device.
 
 The matching check does not judge blocks and switches. It fails a file in which no cell carries a marker ("no matched group"), so `make check` is given only the GDS files of the matched reference cells, listed as MATCHED in the Makefile, and a test keeps that list equal to the reference cells that carry a marker.
 ## Composition
@@ -179,21 +185,23 @@ stack refuses, naming the parameter, what compose refuses about names, parts, co
 | lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 224.2 um2 |
 | lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6831 um2 |
 | lg_switch | NMOS switch, 2 um / 0.13 um fingers, 4 fingers | dummy, 4 fingers, dummy | A B G VSS | 40.7 um2 |
+| lg_tgate | transmission gate, 2 um / 0.13 um fingers, 2 NMOS and 4 PMOS fingers (4 um / 8 um) | NMOS switch under PMOS switch, a dummy at both ends of each | A B GN GP VDD VSS | 150.0 um2 |
 | lg_block | PMOS block, 2 um / 0.13 um fingers, MA (OUTA IN VDD) 2 fingers, MB (OUTB OUTA VDD) 3, MC (VDD IN OUTB) 1 | one segment a device, a dummy at both ends of each | OUTA IN OUTB VDD | 86.7 um2 |
 | lg_stack | a five-transistor amplifier: an NMOS 1:1 tail mirror (2 um / 1 um, 4 fingers each), an NMOS pair (2 um / 0.5 um, 4 a half) and a PMOS 1:1 load mirror (2 um / 1 um, 4 fingers each) | tail, pair, load from the bottom up | INP INN OUT BIAS VDD VSS | 529.0 um2 |
 | lg_compose | an NMOS 1:1 mirror (2 um / 1 um, 4 fingers each) feeding the common source of an NMOS pair (2 um / 1 um, 4 a half), and an array of two groups of two 5 um units whose top plates are the pair's gates | mirror, pair, array in one row | IN1 IN2 OUT1 OUT2 BIAS B1 B2 VSS | 4065 um2 |
 
 In lg_compose the mirror's input is BIAS and its output is the pair's common source (TAIL, an inner net). The array's top plates TOP1 and TOP2 are IN1 and IN2, its bottom plates are B1 and B2, and the pair's drains are OUT1 and OUT2.
 
-They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on all nine cells. The switch, block, composition and stack cells have no bench and are signed off on DRC, LVS and extraction. The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
+They are signed off by signoff/loupgen.toml, once for each pair (variants loupgen-n and loupgen-p), because a sigma row takes exactly one offset a sample. Both variants run DRC with the kit's KLayout deck and LVS and extraction with Magic and netgen on every reference cell. The switch, block, composition and stack cells have no bench and are signed off on DRC, LVS and extraction. lg_tgate has a bench, but its figure gates nothing (see Transmission gate under Results). The benches simulate the extracted netlists with wire resistance and capacitance (parasitics = "rc").
 
 ## Benches
 
 - mirror: 20 uA into each mirror, with the output held at the input's voltage by a voltage-controlled source, so that the figure is the ratio error of the drawn devices and their wiring rather than the output conductance. The cascode gate of lg_mirror_p is biased by a bench PMOS of one input finger at 20 uA. The bench prints ratio_error_pct as a magnitude for each mirror. It then moves each output 0.3 V away from its input and prints ratio_error_offset_pct in the same way (see Mirror output conductance below).
 - pair_n and pair_p: a 40 uA ideal tail, drains held by voltage sources (0.4 V below VDD for NMOS, 0.3 V for PMOS), input common mode 0.7 V (NMOS) and 0.45 V (PMOS). A DC sweep of the differential input over +-30 mV in 20 uV steps finds where the drain currents balance. The measure accepts only a crossing with the slope of a correctly wired pair, so a pair with its drains exchanged voids the run. The offset is printed with its sign, because the sigma row needs the signed spread.
 - caps: four copies of lg_caps, each with one group's bottom plate driven by 1 V of AC at 1 MHz and every other port at AC ground, plates biased at VDD/2 and dummies at ground. The current into the group's top plate gives its capacitance, wiring included. The bench prints the four group capacitances, the mean unit, and group_error_pct, the largest minus the least group over their mean.
+- tgate: lg_tgate with A and B held 5 mV either side of VDD/2, GN at VDD and GP at VSS. ron_kohm is the 10 mV between them over the current into A. A second copy with GN at VSS and GP at VDD must carry less than 1 % of that current, and the current out of B must match the current into A to within 1 %, or the bench prints no figure. An open cell, a cell with its gates swapped and one that leaks from A or B to another port would otherwise still give a finite resistance.
 
-The measurements in these decks have their own tests (tests/test_benches.py), which run them in ngspice on stand-in cells of known ratio and offset.
+The measurements in these decks have their own tests (tests/test_benches.py, and tests/test_tgate.py for tgate), which run them in ngspice on stand-in cells of known ratio, offset and resistance.
 
 ## Results
 
@@ -238,6 +246,26 @@ The switch and block cells come from `signoff run signoff/loupgen.toml -D pair=n
 
 The reference cells do not cover a switch without dummies, so DRC, LVS and extraction were also run once with signoff on cells that are not kept in the repository: a 4-finger NMOS and a 3-finger PMOS switch without dummies (2 um / 0.13 um), a one-finger PMOS switch of 0.3 um / 0.13 um, and an NMOS block of 0.5 um / 0.5 um fingers with four devices of 1, 1, 2 and 5 fingers, one of them diode-connected and one with its gate on VDD. All four passed. Without dummies the 4-finger NMOS switch takes 34.0 um2 against the 40.7 um2 of lg_switch.
 
+### Transmission gate
+
+lg_tgate is sized as the 4 um / 8 um gate of the stage's switch table, so its figures can be compared with the one measured there. The figures below come from `signoff run signoff/loupgen.toml -D pair=n` and `-D pair=p` (signoff 1.6c), run in a working tree based on commit e305e1b, once before and once after lg_resistor joined the cells list. All four runs ended in SIGNOFF PASS and gave the same figures for lg_tgate.
+
+| Check | Result |
+|---|---|
+| DRC | no violation |
+| LVS | 6 devices and 6 ports match |
+| Extraction | 16.68 fF and 52 resistors of wiring |
+
+| Figure | tt | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|
+| on-resistance at VDD/2 (kohm) | 1.21 | 2.58 | 0.572 | none (stretch) |
+
+The stage has no on-resistance limit for its reset switches yet, so the figure has a stretch row of our own without a limit in signoff/loupgen.toml (tgate_on_resistance). It is printed on the console, noted in the report and written to spec/values.csv, and it gates nothing. A bench run that prints no figure leaves the row not measured: `signoff sim ... --schematic` on a netlist of lg_tgate with the PMOS gate moved to GN reported "1 of 1 runs gave no value".
+
+As a second simulation, the kit's devices of lg_tgate were run on their own at mid-rail (deck tests/cases/tgate_devices.sp, ngspice-45, mos_tt, 27 C, 1.2 V, run by the tgate tests). The NMOS (2 fingers) gives 2.346 kohm and the PMOS (4 fingers) 2.349 kohm, so their parallel is 1.174 kohm, exactly what the bench gives on the drawn netlist. The extracted 1.21 kohm is 3.2 % higher, which is the wiring.
+
+The switch table's figure is for ss, -40 C and 1.08 V, which is no corner of the library. `signoff sim` with a configuration that includes signoff/loupgen.toml and adds that corner (kept in build/ only, not in the repository) gave 24.38 kohm on the extracted layout at VDD/2 = 0.54 V. The same devices deck with mos_ss at -40 C and 1.08 V gave 40.5 kohm (NMOS) and 61.0 kohm (PMOS), a parallel of 24.34 kohm. That is at the upper end of the 19 to 24 kohm in the switch table at 0.55 V. At this corner the NMOS carries 60 % of the current, while at tt the two devices carry equal shares.
+
 ### Mirror output conductance
 
 In its second operating point the mirror bench holds the output of lg_mirror_n 0.3 V above its input and that of lg_mirror_p 0.3 V below, so that the output devices stay in saturation. The figure (ratio_error_offset_pct) has no limit and no spec row. `signoff sim` prints it on the console and in each run's log, but does not write it to spec/values.csv, which holds spec rows only.
@@ -254,6 +282,21 @@ The figures below come from `signoff sim signoff/loupgen.toml mirror --corner CO
 | lg_mirror_p | 0.3 V below the input | 0.187 | 0.198 | 0.215 |
 
 As a hand estimate, one kit NMOS finger (2 um / 1 um) at the mirror's 10 uA a finger has gds/id = 0.38 /V at Vds = Vgs in ngspice-45 (mos_tt, 27 C, deck tests/cases/nmos_output_conductance.sp, run by the bench tests), which predicts 11.5 % for 0.3 V against the 10.2 % measured at tt.
+
+### Resistor
+
+`resistor` draws matched rppd resistors as one row of segments w by l, every segment between two GatPoly heads with one contact row, in a ptap ring whose net VSS is also the bulk of every segment. A dummy segment of the same size stands at each end of the row, both heads strapped to the ring. The row is mirror-symmetric (pattern abba), so every group has its centroid at the middle, and at most one group may have an odd segment count. A group's segments are joined in series (turning at alternate heads) or in parallel on Metal2 tracks above and below the row, with two vias at every joint. Each port (the group's name with 1 and 2) drops on a 1 um Metal3 riser right of the row to a pin below the ring. The netlist has one `rppd w=... l=... m=1 b=0` a segment with VSS as its bulk, so netgen merges the series segments by adding l, as it does in the layout.
+
+The reference cell lg_resistor holds A of two and B of four segments of 0.5 um by 6 um in series (row B A B B A B between the dummies). Its bench drives 10 uA through each from port 1 to port 2, which sits at mid-supply, and prints the ratio error of B to 2A as a magnitude. Figures are from `signoff run signoff/loupgen.toml -D pair=n` and `-D pair=p` (both SIGNOFF PASS, identical figures), on commit d6bd828 with the resistor and transmission gate work uncommitted.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| A (ohm) | 6429 | 7153 | 5782 |
+| B (ohm) | 12849 | 14297 | 11556 |
+| one segment, A / 2 (ohm) | 3214 | 3576 | 2891 |
+| ratio error B / 2A (%) | 0.062 | 0.056 | 0.069 |
+
+The ratio error comes from the port wiring, which is the same for A and B rather than twice as much for B. Single vias and 0.3 um risers gave 0.22 % in a development run. By hand, one segment at tt is 260 ohm/sq times 6 um over 0.512 um (w grows by 6 nm in the kit's subcircuit and by its model card's xw of 6 nm) plus 70 ohm at each end, 3187 ohm. The extracted segment reads 0.9 % higher because of the contact and vias at each head.
 
 ## Using the library
 
@@ -282,12 +325,14 @@ A capacitor array grows in height only. Each top plate takes two columns, so an 
 
 | Rule | Applies to | Fails when |
 |---|---|---|
-| guard ring | every MOS device of a mirror or pair | the gate is not inside the hole of a closed ptap ring (NMOS) or ntap ring (PMOS) |
+| guard ring | every MOS device of a mirror or pair, every segment of a resistor | the gate or segment is not inside the hole of a closed ptap ring (NMOS, rppd) or ntap ring (PMOS) |
 | dummy | every active unit of an array | there is no unit of the same size one pitch away on each of its four sides |
 | array centroid | every group of an array (top net, bottom net) | its centroid is more than 1% of the pitch from the centre of the active units, in x or y |
 | pair centroid | the two halves of a pair (active devices by gate net) | their centroids are more than 1% of the finger pitch apart, or there are not exactly two halves |
+| dummy | every active segment of a resistor | there is no segment of the same size one pitch away on each side along the row |
+| resistor centroid | every group of a resistor (segments joined through their heads' nets) | its centroid is more than 1% of the segment pitch from the centroid of all active segments, or the segments do not stand in a row |
 
-A unit whose two plates are on one net is a dummy. Each violation is printed as CELL: RULE: message at (x, y) um, with the worst centroid figure of each array and pair. The exit status is 0 only when at least one group was judged and nothing failed, 1 for violations, and 2 for a file that cannot be judged (missing, not GDS, cut short, no marked cell, an unknown marker, a marked cell with no devices or units).
+A unit whose two plates are on one net is a dummy, and so is a resistor segment whose two heads are on one net. Resistor groups are found by the nets that join their segments, so two resistors of a composed cell that share a net would be judged as one group. Each violation is printed as CELL: RULE: message at (x, y) um, with the worst centroid figure of each array and pair. The exit status is 0 only when at least one group was judged and nothing failed, 1 for violations, and 2 for a file that cannot be judged (missing, not GDS, cut short, no marked cell, an unknown marker, a marked cell with no devices or units).
 
 CI runs it on the matched reference cells (`make check`), and signoff/loupgen.toml plants two faults that it must catch: guard_ring_removed (MOS blocks drawn without their ring, checked on lg_pair_n, must print "guard ring") and dummies_removed (the array drawn without its dummy ring, checked on lg_caps, must print "dummy"). Both were caught in the sign-off runs above.
 
