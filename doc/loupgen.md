@@ -63,6 +63,7 @@ Both top plate strips are equal and cross every plate bus once, so each group ga
 | mirror | kind, w, l, fingers of the input, ratios (1:k for each output), cascode | IN, OUT (OUT1, OUT2, ... for several outputs), VB with a cascode, the rail |
 | diffpair | kind, w, l, fingers of each half, pattern (abba, cross), body (rail or S) | G1, G2, D1, D2, S, and the rail when it is the body |
 | caparray | groups with unit counts, unit side (or one a group), top plate net of each group, lines (equal or short) | top plate nets, one bottom plate port a group, VSS |
+| resistor | groups with segment counts, w, l, connection (series, parallel), pattern (abba) | the group's name with 1 and 2 for each group (A1, A2, ...), VSS |
 | compose | parts, each an instance name, a primitive and its connections; the cell's ports; tracks; matched | as given |
 | stack | parts as for compose, bottom to top; the cell's ports; spines; gap | as given |
 
@@ -184,6 +185,7 @@ stack refuses, naming the parameter, what compose refuses about names, parts, co
 | lg_pair_n | NMOS pair, 2 um / 1 um fingers, 8 a half | ABAB BABA | G1 G2 D1 D2 S VSS | 230.9 um2 |
 | lg_pair_p | PMOS pair in its own well tied to S, 2 um / 0.5 um fingers, 8 a half | AABB over BBAA | G1 G2 D1 D2 S | 224.2 um2 |
 | lg_caps | cap_cmim, four groups (cs_p, cf_p, cs_n, cf_n) of four 9.08 um units, 20 dummies | 6 x 6 units, P N N P columns | TOP_P TOP_N CS_P CF_P CS_N CF_N VSS | 6831 um2 |
+| lg_resistor | rppd 1:2, A of two and B of four 0.5 um / 6 um segments in series | dummy, B A B B A B, dummy | A1 A2 B1 B2 VSS | 322.5 um2 |
 | lg_switch | NMOS switch, 2 um / 0.13 um fingers, 4 fingers | dummy, 4 fingers, dummy | A B G VSS | 40.7 um2 |
 | lg_tgate | transmission gate, 2 um / 0.13 um fingers, 2 NMOS and 4 PMOS fingers (4 um / 8 um) | NMOS switch under PMOS switch, a dummy at both ends of each | A B GN GP VDD VSS | 150.0 um2 |
 | lg_block | PMOS block, 2 um / 0.13 um fingers, MA (OUTA IN VDD) 2 fingers, MB (OUTB OUTA VDD) 3, MC (VDD IN OUTB) 1 | one segment a device, a dummy at both ends of each | OUTA IN OUTB VDD | 86.7 um2 |
@@ -199,9 +201,10 @@ They are signed off by signoff/loupgen.toml, once for each pair (variants loupge
 - mirror: 20 uA into each mirror, with the output held at the input's voltage by a voltage-controlled source, so that the figure is the ratio error of the drawn devices and their wiring rather than the output conductance. The cascode gate of lg_mirror_p is biased by a bench PMOS of one input finger at 20 uA. The bench prints ratio_error_pct as a magnitude for each mirror. It then moves each output 0.3 V away from its input and prints ratio_error_offset_pct in the same way (see Mirror output conductance below).
 - pair_n and pair_p: a 40 uA ideal tail, drains held by voltage sources (0.4 V below VDD for NMOS, 0.3 V for PMOS), input common mode 0.7 V (NMOS) and 0.45 V (PMOS). A DC sweep of the differential input over +-30 mV in 20 uV steps finds where the drain currents balance. The measure accepts only a crossing with the slope of a correctly wired pair, so a pair with its drains exchanged voids the run. The offset is printed with its sign, because the sigma row needs the signed spread.
 - caps: four copies of lg_caps, each with one group's bottom plate driven by 1 V of AC at 1 MHz and every other port at AC ground, plates biased at VDD/2 and dummies at ground. The current into the group's top plate gives its capacitance, wiring included. The bench prints the four group capacitances, the mean unit, and group_error_pct, the largest minus the least group over their mean.
+- resistor: lg_resistor with 10 uA driven through each group from port 1 to port 2, which sits at VDD/2. The bench prints ratio_error_pct, the error of B against twice A, as a magnitude.
 - tgate: lg_tgate with A and B held 5 mV either side of VDD/2, GN at VDD and GP at VSS. ron_kohm is the 10 mV between them over the current into A. A second copy with GN at VSS and GP at VDD must carry less than 1 % of that current, and the current out of B must match the current into A to within 1 %, or the bench prints no figure. An open cell, a cell with its gates swapped and one that leaks from A or B to another port would otherwise still give a finite resistance.
 
-The measurements in these decks have their own tests (tests/test_benches.py, and tests/test_tgate.py for tgate), which run them in ngspice on stand-in cells of known ratio, offset and resistance.
+The measurements in these decks have their own tests (tests/test_benches.py, tests/test_resistor.py for resistor and tests/test_tgate.py for tgate), which run them in ngspice on stand-in cells of known ratio, offset and resistance.
 
 ## Results
 
@@ -248,7 +251,7 @@ The reference cells do not cover a switch without dummies, so DRC, LVS and extra
 
 ### Transmission gate
 
-lg_tgate is sized as the 4 um / 8 um gate of the stage's switch table, so its figures can be compared with the one measured there. The figures below come from `signoff run signoff/loupgen.toml -D pair=n` and `-D pair=p` (signoff 1.6c), run in a working tree based on commit e305e1b, once before and once after lg_resistor joined the cells list. All four runs ended in SIGNOFF PASS and gave the same figures for lg_tgate.
+lg_tgate is sized as the 4 um / 8 um gate of the stage's switch table, so its figures can be compared with the one measured there. The figures below come from `signoff run signoff/loupgen.toml -D pair=n` and `-D pair=p` (signoff 1.6c) in the CI run of commit ea64044 (.ci/run on a clean clone). Both ended in SIGNOFF PASS and gave the same figures for lg_tgate.
 
 | Check | Result |
 |---|---|
@@ -287,7 +290,7 @@ As a hand estimate, one kit NMOS finger (2 um / 1 um) at the mirror's 10 uA a fi
 
 `resistor` draws matched rppd resistors as one row of segments w by l, every segment between two GatPoly heads with one contact row, in a ptap ring whose net VSS is also the bulk of every segment. A dummy segment of the same size stands at each end of the row, both heads strapped to the ring. The row is mirror-symmetric (pattern abba), so every group has its centroid at the middle, and at most one group may have an odd segment count. A group's segments are joined in series (turning at alternate heads) or in parallel on Metal2 tracks above and below the row, with two vias at every joint. Each port (the group's name with 1 and 2) drops on a 1 um Metal3 riser right of the row to a pin below the ring. The netlist has one `rppd w=... l=... m=1 b=0` a segment with VSS as its bulk, so netgen merges the series segments by adding l, as it does in the layout.
 
-The reference cell lg_resistor holds A of two and B of four segments of 0.5 um by 6 um in series (row B A B B A B between the dummies). Its bench drives 10 uA through each from port 1 to port 2, which sits at mid-supply, and prints the ratio error of B to 2A as a magnitude. Figures are from `signoff run signoff/loupgen.toml -D pair=n` and `-D pair=p` (both SIGNOFF PASS, identical figures), on commit d6bd828 with the resistor and transmission gate work uncommitted.
+The reference cell lg_resistor holds A of two and B of four segments of 0.5 um by 6 um in series (row B A B B A B between the dummies). Its bench drives 10 uA through each from port 1 to port 2, which sits at mid-supply, and prints the ratio error of B to 2A as a magnitude. Figures are from `signoff run signoff/loupgen.toml -D pair=n` and `-D pair=p` (signoff 1.6c, both SIGNOFF PASS, identical figures) in the CI run of commit ea64044 (.ci/run on a clean clone).
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
