@@ -49,11 +49,8 @@ class Gate:
     dummy: bool  # source and drain on one net
 
 
-@dataclass
-class Unit:
-    box: kdb.Box
-    top: int  # net clusters
-    bottom: int
+class Boxed:
+    """A shape judged by its box: a capacitor unit or a resistor segment."""
 
     @property
     def x(self):
@@ -66,6 +63,13 @@ class Unit:
     @property
     def area(self):
         return self.box.area()
+
+
+@dataclass
+class Unit(Boxed):
+    box: kdb.Box
+    top: int  # net clusters
+    bottom: int
 
     @property
     def active(self):
@@ -360,21 +364,9 @@ def array_centroid(name, active, pitches, dbu):
 
 # RESISTOR RULES
 @dataclass
-class Body:
+class Body(Boxed):
     box: kdb.Box
     ends: tuple  # net clusters of the two heads
-
-    @property
-    def x(self):
-        return (self.box.left + self.box.right) / 2
-
-    @property
-    def y(self):
-        return (self.box.bottom + self.box.top) / 2
-
-    @property
-    def area(self):
-        return self.box.area()
 
     @property
     def active(self):

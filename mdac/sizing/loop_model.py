@@ -1,12 +1,11 @@
 import cmath
 import math
-import string
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 from .devices import NETLIST, STAGE, WORK
 from .equations import Check, SizingError, comparator_input_cap, feedback_factor, load_terms, nonnegative, positive
-from .runs import kit_corners, parse_figures, run_ngspice
+from .runs import parse_figures, render_opamp_deck, run_ngspice
 
 OPERATING_POINT_DECK = Path(__file__).resolve().parent / "operating_point.sp"
 
@@ -76,18 +75,7 @@ def probe_lines():
 def render_operating_point_deck(corner, netlist=NETLIST):
     if corner not in CORNERS:
         raise SizingError(f"corner {corner!r} is none of {', '.join(CORNERS)}")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SizingError(f"{netlist} is missing, run `make netlists` to write the op amp netlist")
-    mos, resistor, capacitor, temperature, supply = CORNERS[corner]
-    if mos not in kit_corners():
-        raise SizingError(f"corner {mos!r} is not a section of the kit's cornerMOSlv.lib")
-    values = {"netlist": str(netlist), "mos": mos, "res": resistor, "cap": capacitor,
-              "temperature": f"{temperature:g}", "supply": f"{supply:g}"}
-    try:
-        return string.Template(OPERATING_POINT_DECK.read_text()).substitute(values, probes=probe_lines())
-    except (KeyError, ValueError) as error:
-        raise SizingError(f"{OPERATING_POINT_DECK} has a field that the loop model does not fill: {error}") from error
+    return render_opamp_deck(OPERATING_POINT_DECK, CORNERS[corner], netlist, probes=probe_lines())
 
 
 def check_operating_point(figures):

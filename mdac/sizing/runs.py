@@ -189,21 +189,28 @@ def headroom_run_name(process, temperature_c, shift):
     return f"headroom_{process}_{temperature_c}C_cm{shift:+d}mV"
 
 
-def render_headroom_deck(process, temperature_c, shift, netlist=NETLIST):
-    if (process, temperature_c, shift) not in HEADROOM_CASES:
-        raise SizingError(f"{(process, temperature_c, shift)!r} is not one of the nine headroom cases")
+def render_opamp_deck(deck, setting, netlist=NETLIST, **fields):
+    """A template deck of the op amp netlist filled for one setting (MOS, resistor and capacitor sections of the
+    kit's corner libraries, temperature in C, supply) and the deck's own fields."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SizingError(f"{netlist} is missing, run `make netlists` to write the op amp netlist")
-    mos, resistor, capacitor = HEADROOM_MODELS[(process, temperature_c)]
+    mos, resistor, capacitor, temperature_c, supply = setting
     if mos not in kit_corners():
         raise SizingError(f"corner {mos!r} is not a section of the kit's cornerMOSlv.lib")
     values = {"netlist": str(netlist), "mos": mos, "res": resistor, "cap": capacitor,
-              "temperature": f"{temperature_c:g}", "supply": f"{HEADROOM_SUPPLY:g}", "shift": f"{shift / 1000:g}"}
+              "temperature": f"{temperature_c:g}", "supply": f"{supply:g}", **fields}
     try:
-        return string.Template(HEADROOM_DECK.read_text()).substitute(values)
+        return string.Template(Path(deck).read_text()).substitute(values)
     except (KeyError, ValueError) as error:
-        raise SizingError(f"{HEADROOM_DECK} has a field that the sizing does not fill: {error}") from error
+        raise SizingError(f"{deck} has a field that the sizing does not fill: {error}") from error
+
+
+def render_headroom_deck(process, temperature_c, shift, netlist=NETLIST):
+    if (process, temperature_c, shift) not in HEADROOM_CASES:
+        raise SizingError(f"{(process, temperature_c, shift)!r} is not one of the nine headroom cases")
+    setting = (*HEADROOM_MODELS[(process, temperature_c)], temperature_c, HEADROOM_SUPPLY)
+    return render_opamp_deck(HEADROOM_DECK, setting, netlist, shift=f"{shift / 1000:g}")
 
 
 def headroom_row(process, temperature_c, shift, figures, run):

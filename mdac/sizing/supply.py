@@ -1,9 +1,8 @@
-import string
 from pathlib import Path
 
 from .devices import NETLIST, STAGE, WORK
 from .equations import Budget, SizingError, nonnegative, positive
-from .runs import kit_corners, parse_figures, run_ngspice
+from .runs import parse_figures, render_opamp_deck, run_ngspice
 
 BRANCH_DECK = Path(__file__).resolve().parent / "branches.sp"
 
@@ -42,18 +41,7 @@ def branch_run_name(corner):
 def render_branch_deck(corner, netlist=NETLIST):
     if corner not in SUPPLY_CORNERS:
         raise SizingError(f"{corner!r} is not one of the supply corners {', '.join(SUPPLY_CORNERS)}")
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SizingError(f"{netlist} is missing, run `make netlists` to write the op amp netlist")
-    mos, resistor, capacitor, temperature, supply = SUPPLY_CORNERS[corner]
-    if mos not in kit_corners():
-        raise SizingError(f"corner {mos!r} is not a section of the kit's cornerMOSlv.lib")
-    values = {"netlist": str(netlist), "mos": mos, "res": resistor, "cap": capacitor,
-              "temperature": f"{temperature:g}", "supply": f"{supply:g}"}
-    try:
-        return string.Template(BRANCH_DECK.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise SizingError(f"{BRANCH_DECK} has a field that the sizing does not fill: {error}") from error
+    return render_opamp_deck(BRANCH_DECK, SUPPLY_CORNERS[corner], netlist)
 
 
 def branch_currents(text, run):

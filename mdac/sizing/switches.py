@@ -1,11 +1,10 @@
 import math
-import string
 from dataclasses import dataclass
 from pathlib import Path
 
 from .devices import HEADROOM_MODELS, HEADROOM_SUPPLY, NETLIST, WORK
 from .equations import Check, SizingError, positive
-from .runs import kit_corners, parse_figures, run_ngspice
+from .runs import parse_figures, render_opamp_deck, run_ngspice
 
 # CORNERS
 # MOS, resistor and capacitor sections, temperature in C and supply in V. tt, slow_hot and fast_cold are
@@ -75,19 +74,8 @@ def render_switch_deck(corner, fingers, netlist=NETLIST):
     if corner not in CORNERS:
         raise SizingError(f"{corner!r} is not one of the switch corners {', '.join(CORNERS)}")
     check_fingers(fingers)
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise SizingError(f"{netlist} is missing, run `make netlists` to write the op amp netlist")
-    mos, resistor, capacitor, temperature_c, supply = CORNERS[corner]
-    if mos not in kit_corners():
-        raise SizingError(f"corner {mos!r} is not a section of the kit's cornerMOSlv.lib")
-    values = {"netlist": str(netlist), "mos": mos, "res": resistor, "cap": capacitor,
-              "temperature": f"{temperature_c:g}", "supply": f"{supply:g}", "finger": f"{FINGER_WIDTH:.6g}",
-              "fingers": str(fingers)}
-    try:
-        return string.Template(SWITCH_DECK.read_text()).substitute(values)
-    except (KeyError, ValueError) as error:
-        raise SizingError(f"{SWITCH_DECK} has a field that the sizing does not fill: {error}") from error
+    return render_opamp_deck(SWITCH_DECK, CORNERS[corner], netlist, finger=f"{FINGER_WIDTH:.6g}",
+                             fingers=str(fingers))
 
 
 def agree(first_name, first, second_name, second):
