@@ -9,6 +9,7 @@ from benchdeck import BenchError, run_bench
 from loupgen import cli, resistor as rppd, tech
 from loupgen.errors import ParameterError
 from loupgen.primitives import resistor
+from test_matching import check, findings
 
 ROOT = Path(__file__).parent.parent
 BENCH = ROOT / "loupgen" / "benches" / "resistor.sp"
@@ -25,16 +26,6 @@ SEGMENT_EXTRACTED_TT = 3214.29
 
 def pair():
     return resistor("lg_resistor", {"a": 2, "b": 4}, w=500, l=6000)
-
-
-def check(capsys, *paths):
-    status = cli.main(["check", *map(str, paths)])
-    captured = capsys.readouterr()
-    return status, captured.out, captured.err
-
-
-def findings(out, rule):
-    return [line for line in out.splitlines() if f": {rule}: " in line]
 
 
 def worst(out):

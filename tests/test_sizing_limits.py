@@ -4,15 +4,7 @@ import pytest
 
 from mdac import sizing
 from mdac.sizing import SizingError, equations, runs
-
-
-def flat_runs():
-    frequency = [1e3 * 10 ** (k / 10) for k in range(61)]
-    figures = {name: 0.1 for name in sizing.FIGURES}
-    figures.update(gm1=1e-3, id1=80e-6)
-    return {name: sizing.FirstStageRun(name, setting["corner"], setting["temperature"], setting["supply"],
-                                       dict(figures), frequency, [1e-8] * len(frequency))
-            for name, setting in sizing.RUNS.items()}
+from test_sizing import flat_runs
 
 
 # ONE BIT A STAGE ONLY
