@@ -34,7 +34,8 @@ netlists:
 # and switch cells carry none).
 MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_resistor lg_compose lg_stack
 check: views
-	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds) build/layout/gds/mdac_comp.gds
+	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds) build/layout/gds/mdac_comp.gds \
+		build/layout/gds/mdac_ota.gds
 
 test: $(PYTHON) netlists
 	$(PYTHON) -m pytest -q

@@ -100,11 +100,12 @@ def diffpair(name, kind, w, l, fingers, pattern="abba", body=None, kit=tech.KIT)
                                            order))
 
 
-def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True):
+def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True, body=None):
     """Unmatched devices of one kind and size; devices holds (name, drain, gate, source, fingers) tuples, and
     each device stands on its own diffusion, between two tied-off dummies unless dummies is False. order may
     give the column tracks, the gate tracks and the straps, each a list of nets nearest the diffusion or the
-    ring first, in which a repeated net is a shield; every track then runs the whole row."""
+    ring first, in which a repeated net is a shield; every track then runs the whole row. body defaults to
+    the rail; a PMOS block may instead tie its own NWell to one of its nets."""
     names.check_cell(name)
     check_kit(kit)
     check_device(kind, w, l)
@@ -112,15 +113,22 @@ def block(name, kind, w, l, devices, kit=tech.KIT, order=None, dummies=True):
     if not isinstance(dummies, bool):
         raise ParameterError("dummies", f"{dummies!r} must be True or False")
     rail = RAILS[kind]
-    ports = blocks.port_order(devices, rail)
+    body = rail if body is None else body
+    if body != rail:
+        # An NMOS body is the substrate, so a ptap ring on any other net would short it to VSS.
+        used = {net for device in devices for net in device[1:4]}
+        if kind != "pmos" or body not in used:
+            raise ParameterError("body", f"{body!r} must be the rail {rail}" + (
+                " or a net of the block's devices, which has its own NWell" if kind == "pmos" else ""))
+    ports = blocks.port_order(devices, body)
     names.check_distinct(ports, "devices", "net")
-    return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ports, dummies, order))
+    return Primitive.from_block(blocks.layout(name, kind, w, l, devices, body, ports, dummies, order))
 
 
 def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
     """NMOS or PMOS switch between A (source) and B (drain) with gate G, built as a block of one device. Kind
     "tgate" is a transmission gate, an NMOS switch (gate GN) stacked under a PMOS switch (gate GP) with A and B
-    in common, and fingers may then be a pair (NMOS, PMOS)."""
+    in common, and w and fingers may then each be a pair (NMOS, PMOS)."""
     names.check_cell(name)
     check_kit(kit)
     if kind == "tgate":
@@ -134,21 +142,26 @@ def switch(name, kind, w, l, fingers, dummies=True, kit=tech.KIT):
     return Primitive.from_block(blocks.layout(name, kind, w, l, devices, rail, ["A", "B", "G", rail], dummies))
 
 
+def one_or_pair(parameter, value, what):
+    """A value for both devices of a transmission gate, or a pair (NMOS, PMOS), as a list of two."""
+    if not isinstance(value, (list, tuple)):
+        return [value, value]
+    if len(value) != 2:
+        raise ParameterError(parameter, f"{value!r} must be one {what} for both devices or a pair (NMOS, PMOS)")
+    return list(value)
+
+
 def transmission_gate(name, w, l, fingers, dummies):
-    for kind in RAILS:
-        check_device(kind, w, l)
-    if isinstance(fingers, (list, tuple)):
-        if len(fingers) != 2:
-            raise ParameterError("fingers", f"{fingers!r} must be one count for both devices or a pair (NMOS, PMOS)")
-        counts = list(fingers)
-    else:
-        counts = [fingers, fingers]
+    widths = one_or_pair("w", w, "finger width")
+    for kind, width in zip(RAILS, widths):
+        check_device(kind, width, l)
+    counts = one_or_pair("fingers", fingers, "count")
     for count in counts:
         check_count("fingers", count, least=1, step=1)
     if not isinstance(dummies, bool):
         raise ParameterError("dummies", f"{dummies!r} must be True or False")
-    nmos = switch(f"{name}_n", "nmos", w, l, counts[0], dummies)
-    pmos = switch(f"{name}_p", "pmos", w, l, counts[1], dummies)
+    nmos = switch(f"{name}_n", "nmos", widths[0], l, counts[0], dummies)
+    pmos = switch(f"{name}_p", "pmos", widths[1], l, counts[1], dummies)
     parts = [
         ("N", nmos, {"A": "A", "B": "B", "G": "GN", "VSS": "VSS"}),
         ("P", pmos, {"A": "A", "B": "B", "G": "GP", "VDD": "VDD"}),

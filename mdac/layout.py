@@ -1,6 +1,7 @@
 from loupgen.primitives import block, caparray, compose, diffpair, stack, switch
 
 from mdac.comparator import BLOCKS, CHAIN, CORE, PORTS, RAILS, SIDES, UNIT, UNITS
+from mdac.ota_layout import ota
 
 # CHANNEL
 # The top plates run between VSS shields, so that each half sees the same neighbours and never the other
@@ -74,4 +75,4 @@ def comparator(cell="mdac_comp"):
     parts += [("core", core, {port: port for port in CORE_PORTS}), ("chain", chain, {port: port for port in CHAIN_PORTS})]
     return compose(cell, parts, PORTS, tracks=TRACKS, matched=[("TP", "TN")])
 
-CELLS = {"mdac_comp": comparator}
+CELLS = {"mdac_comp": comparator, "mdac_ota": ota}

@@ -222,3 +222,38 @@ def test_build_writes_block_and_switch(tmp_path):
     for name in ("lg_switch", "lg_block"):
         assert (tmp_path / "gds" / f"{name}.gds").stat().st_size > 0
         assert (tmp_path / "spice" / f"{name}.spice").read_text().startswith(f".subckt {name} ")
+
+
+# OWN BODY
+def test_pmos_block_may_tie_its_well_to_a_net():
+    primitive = block("t", "pmos", 2000, 500, [("MR", "OUT", "OUT", "SRC", 2)], body="SRC")
+    assert primitive.ports == ["OUT", "SRC"]
+    lines = device_lines(primitive)
+    assert lines[0][1:5] == ["OUT", "OUT", "SRC", "SRC"]
+    assert all(fields[4] == "SRC" for fields in lines)
+    assert "VDD" not in primitive.netlist
+
+
+@pytest.mark.parametrize("kind, body", [("pmos", "ELSEWHERE"), ("nmos", "SRC"), ("nmos", "VDD")])
+def test_block_refuses_a_body_off_its_nets(kind, body):
+    with pytest.raises(ParameterError) as error:
+        block("t", kind, 2000, 500, [("MR", "OUT", "OUT", "SRC", 2)], body=body)
+    assert error.value.parameter == "body"
+
+
+def test_rail_as_body_draws_the_default_block():
+    assert block(**BLOCK, body="VDD").netlist == block(**BLOCK).netlist
+
+
+# TRANSMISSION GATE WIDTHS
+def test_tgate_takes_a_width_for_each_device():
+    primitive = switch("t", "tgate", (500, 1000), 130, 1, dummies=False)
+    widths = {fields[5]: fields[6] for fields in device_lines(primitive)}
+    assert widths == {"sg13_lv_nmos": "w=0.5u", "sg13_lv_pmos": "w=1u"}
+
+
+@pytest.mark.parametrize("w", [(500,), (500, 1000, 1000), (500, 145)])
+def test_tgate_refuses_a_bad_width_pair(w):
+    with pytest.raises(ParameterError) as error:
+        switch("t", "tgate", w, 130, 1)
+    assert error.value.parameter == "w"

@@ -63,8 +63,9 @@ def test_console_script_builds_the_design_from_the_project_root(tmp_path):
     result = subprocess.run([*console_script(tmp_path), "build", "--from", "mdac.layout", "--out", str(out)],
                             cwd=ROOT, env=dict(os.environ, PYTHONPATH=""), capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "built mdac_comp\n"
+    assert result.stdout == "built mdac_comp\nbuilt mdac_ota\n"
     assert (out / "gds" / "mdac_comp.gds").stat().st_size > 0
+    assert (out / "gds" / "mdac_ota.gds").stat().st_size > 0
 
 
 def test_console_script_refuses_with_one_line(tmp_path):

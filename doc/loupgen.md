@@ -87,8 +87,8 @@ A block holds MOS devices of one kind and size that are not matched to each othe
 
 - Every device stands on its own diffusion segment, and the segments are placed left to right in the order given, 0.3 um apart, in one row.
 - A device's fingers alternate source and drain columns, starting with a source (S D S D ...), so a device with an even finger count ends on its source and one with an odd count ends on its drain.
-- Each segment has a dummy finger at both ends, with its gate on the rail and both columns on the segment's end net, so LVS drops it.
-- The body is the rail of the kind (VSS for NMOS, VDD for PMOS), tied to the guard ring.
+- Each segment has a dummy finger at both ends, with its gate on the rail and both columns on the segment's end net. LVS drops a dummy only where that end net is the rail (or the body), because one between two columns of a signal net still joins its gate to that net. A schematic without dummies therefore needs dummies=False on every block whose devices end on a signal net, or must list them as mdac_comp's netlist does.
+- The body is the rail of the kind (VSS for NMOS, VDD for PMOS), tied to the guard ring. A PMOS block may instead be given body=NET, one of its own nets, and its ring and NWell are then on that net (a replica of a pair whose well is tied to its source). An NMOS block refuses any body but VSS, because its ptap ring would short the net to the substrate.
 - Every net is a port with a Metal3 pin. The ports are the nets in the order they first appear in the device list (drain, gate, then source of each device), with the rail last.
 - The netlist has one line a device with ng=1 and m set to its finger count, and one line a dummy.
 
@@ -96,14 +96,14 @@ A switch is a block of one device (M) with its source on A, its drain on B and i
 
 A transmission gate (kind tgate) is an NMOS switch with its gate on GN stacked under a PMOS switch with its gate on GP, with A and B in common (see Stack). It conducts over the whole rail while GN is high and GP is low. The stage uses transmission gates for the output reset to VCM and the first-stage short, which are not in the signal path at the sampling instant.
 
-- Both devices take the same finger w and l. fingers is one count for both or a pair (NMOS, PMOS), so a PMOS twice as wide as the NMOS is given as fingers=(2, 4).
+- Both devices take the same finger l. w and fingers are each one value for both or a pair (NMOS, PMOS), so a PMOS twice as wide as the NMOS is given as fingers=(2, 4), or as w=(500, 1000) where each device has one finger (the CMFB switches of mdac_ota).
 - The two switches are cells of their own, NAME_n and NAME_p, placed 2 um apart with the NMOS at the bottom, and their nets are joined on Metal3 spines left of them. dummies applies to both.
 - The ports are A, B, GN, GP, VDD and VSS. The NMOS body is VSS and the PMOS body (its NWell) is VDD.
 
 | Primitive | Parameters | Ports |
 |---|---|---|
-| block | kind (nmos, pmos), w, l, devices as (name, drain, gate, source, fingers), order (see Track order), dummies (default True) | the device nets, then the rail |
-| switch | kind (nmos, pmos, tgate), w, l, fingers (or a pair for tgate), dummies (default True) | A, B, G, the rail; A, B, GN, GP, VDD, VSS for tgate |
+| block | kind (nmos, pmos), w, l, devices as (name, drain, gate, source, fingers), order (see Track order), dummies (default True), body (default the rail) | the device nets, then the body |
+| switch | kind (nmos, pmos, tgate), w and fingers (or a pair of each for tgate), l, dummies (default True) | A, B, G, the rail; A, B, GN, GP, VDD, VSS for tgate |
 
 A block may drop its dummies too (dummies=False), which the comparator's latch rows do to keep their nodes short. A block with many devices is one long row, because rows are not folded yet.
 
@@ -115,7 +115,7 @@ Besides the refusals that every MOS primitive shares (listed under Primitives), 
 - a device named dummy, or dummy followed by digits, because those names are kept for the end dummies;
 - a device or net name that is empty, not a string or holds a space.
 
-A switch refuses a finger count that is not a whole number of at least 1 (naming fingers), a dummies value other than True or False, and a kind other than nmos, pmos and tgate. A transmission gate also refuses a finger pair of more or fewer than two counts (naming fingers), and its w and l are checked as for either device.
+A switch refuses a finger count that is not a whole number of at least 1 (naming fingers), a dummies value other than True or False, and a kind other than nmos, pmos and tgate. A transmission gate also refuses a finger or width pair of more or fewer than two values (naming fingers or w), and each device's w and l are checked as for a switch of its kind.
 
 The matching check does not judge blocks and switches. It fails a file in which no cell carries a marker ("no matched group"), so `make check` is given only the GDS files of the matched reference cells, listed as MATCHED in the Makefile, and a test keeps that list equal to the reference cells that carry a marker.
 ## Composition
