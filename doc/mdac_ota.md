@@ -47,7 +47,7 @@ Two layout faults were found with the loop bench on the extracted cell and mende
 
 ## Results on the extracted cell
 
-`signoff sim signoff/mdac.toml loop` and `signoff sim signoff/mdac.toml opamp` on the extracted cell (capacitance only), from the layout of this section's commit:
+`signoff sim signoff/mdac.toml loop` and `signoff sim signoff/mdac.toml opamp` on the extracted cell (capacitance only), from the layout of commit 8a0d11c:
 
 | Corner | Margin | Crossover | CM margin | Load | Feedback factor |
 |---|---|---|---|---|---|
