@@ -15,13 +15,13 @@ lg_pair_n, lg_pair_p, lg_caps, lg_resistor, lg_switch, lg_tgate, lg_block,
 lg_compose, lg_stack), signed off with DRC, LVS and benches for mirror ratio
 error, pair offset, capacitor group error, resistor ratio error and the
 transmission gate's on-resistance, and the matching check (loupgen check) with
-its two planted faults. Of the stage, the sizing code, the op amp schematic
-(mdac_ota) and the comparator (mdac_comp, schematic and layout) exist. The
-opamp and loop benches run on the schematic at the corners and at three
-crossings, and the comparator bench on the extracted layout at the corners,
-with 40 mismatch samples at tt, and at two crossings. The loop bench draws the
-capacitor network and its switches itself. The switches and capacitor network
-of the stage (mdac_sc), the op amp layout, the stage layout and the stage
+its two planted faults. Of the stage, the sizing code, the op amp (mdac_ota)
+and the comparator (mdac_comp) exist, each as a schematic and a layout. The
+opamp and loop benches run on the extracted op amp at the corners and on its
+schematic at three crossings, and the comparator bench on the extracted layout
+at the corners, with 40 mismatch samples at tt, and at two crossings. The loop
+bench draws the capacitor network and its switches itself. The switches and
+capacitor network of the stage (mdac_sc), the stage layout and the stage
 benches do not exist yet.
 Rows name the test or run that covers them, or the one that is planned.
 
@@ -57,7 +57,7 @@ No requirement was eased by a fix.
        prints the load each output sees (2.02 / 2.17 / 1.87 pF at tt /
        slow_hot / fast_cold on the schematic). With Cc halved it reads 46.6 /
        47.1 / 44.9 degrees. Not built yet: the noise bench, the cc_halved
-       fault run (comes with the op amp layout)
+       fault run (comes when phase_margin passes on the extracted op amp)
    * - DR-2
      - A plain inductor in the DC loop of the opamp bench puts the input
        common mode at 0.6 V instead of about 0.35 V. At slow_hot the tail is

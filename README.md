@@ -1,6 +1,6 @@
 # loupgen
 
-loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies, interleaved rppd resistors), blocks of unmatched MOS devices, MOS switches and transmission gates, and writes each cell's netlist from the same parameters. Several primitives can be composed into one cell, placed in a row and wired on a Metal4 channel below them, or stacked one above another and wired on Metal3 spines beside them, so that nets shared only by the stacked parts stay local. Every primitive has a reference cell that is signed off on its own in DRC and LVS, and the matched cells also in simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, of which the op amp schematic and the comparator (schematic and layout) exist so far.
+loupgen draws matched layout primitives for the IHP SG13G2 PDK (current mirrors, differential pairs, the guard rings around them and common-centroid MIM capacitor arrays with dummies, interleaved rppd resistors), blocks of unmatched MOS devices, MOS switches and transmission gates, and writes each cell's netlist from the same parameters. Several primitives can be composed into one cell, placed in a row and wired on a Metal4 channel below them, or stacked one above another and wired on Metal3 spines beside them, so that nets shared only by the stacked parts stay local. Every primitive has a reference cell that is signed off on its own in DRC and LVS, and the matched cells also in simulation of the extracted layout. The library is proved on the 1.5-bit front stage (MDAC) of a 10-bit, 20 MS/s pipeline converter at 1.2 V, of which the op amp and the comparator (each a schematic and a layout) exist so far.
 
 ## Commands
 
