@@ -127,6 +127,7 @@ Cascode (indirect) compensation into the NMOS cascode source gave high margins, 
 ## Open points
 
 - The layout must be compacted and its first-stage outputs and outputs shortened until the extracted margin reaches 62 degrees, the two halves must be made equal, and the benches' hold must settle on the extracted netlist. dc_gain, opamp_supply, phase_margin and cm_phase_margin stay pending with the extracted figures as their reasons, the cc_halved fault comes when phase_margin passes, and the crossings have not been run on the extracted cell.
+- We tried one other floorplan (bias resistors, the two stacks side by side, Cc, Rz, then the CMFB at the outputs' end; a scratch run, not kept). It left o1p and o1n at 250 and 219 fF and gave 49.3 degrees at fast_cold, so the first-stage outputs' capacitance comes from their spines, which run the height of both stacks between shield spines, and not from the row order. Their devices (the cascodes, M2, MRA and MRB, Cc) must stand together in one short stretch.
 - The loop bench draws the capacitor network and its switches itself until mdac_sc exists, and its bootstrapped gates are ideal. Its references are ideal too, because through their 25 ohm the CMFB transient stopped on a PH1 edge at three of five corners (timestep too small at the reference node), and the 25 ohm acts on the loop only near 12 GHz.
 - The margins above are for the comparators' budget of 0.12 pF each. The extracted comparator puts 0.18 to 0.20 pF on each input. With 0.195 pF each (`signoff sim signoff/mdac.toml loop --schematic --at comparator_cap=0.195p`) the load rises by 0.15 pF and the bench gives 70.3 / 71.4 / 66.8 degrees at tt / slow_hot / fast_cold, with the crossover at 69 MHz at slow_hot.
 - The sizing's loop model (doc/mdac_sizing.md), solved node by node from an operating point of this netlist, gives 74.2 / 75.6 / 69.1 degrees at tt / slow_hot / fast_cold and 46.7 / 47.1 / 44.6 degrees with Cc halved, within 2.3 degrees of the bench at tt. Its check of the amplify window does not close at slow_hot (26.4 ns against 23.5 ns), because the rising output slews at 51 V/us through the second stage's PMOS load. By our estimate (not run), closing it takes about 270 uA in each PMOS load, which puts the supply near 98 % of 1 mA at fast_cold, or a Cc near 0.5 pF, which gives up the 62-degree target and raises the op amp noise term by about a fifth. The op amp therefore needs a slew-enhanced or class-AB second stage, unless the stage transient shows the check's slew term (the whole 0.36 V step taken as slewing) to be too pessimistic.
