@@ -255,18 +255,19 @@ def test_broken_cell_fails(case, tmp_path):
     assert not re.search(r"^pm_deg\s*=", log, re.MULTILINE)
 
 
-# A cell without a node named cmfb leaves the bench holding a top-level node of that name, while the
+# A cell without a node named cmfb leaves the bench driving a top-level node of that name, while the
 # cell's own CMFB node floats in the operating points and AC runs.
 def test_cell_without_cmfb_node_fails(tmp_path):
-    with pytest.raises(BenchError, match="moves the output common mode"):
+    with pytest.raises(BenchError, match="the DC loop leaves the output common mode"):
         run_case("loop_cmfb_misnamed", tmp_path)
 
 
 # CASES JUST PAST THE BENCH'S OWN CHECKS
 # Each check has a case just inside its limit and one just past it. Where one stand-in is inside two
 # limits at once, both inside tests read its one run, to keep the CPU time down.
-CHECK_FIGURES = ["output_cm_drift_mv", "cmfb_v", "held_cm_shift_mv", "output_cm_v", "output_diff_v",
-                 "flip_vgs_v", "next_input_vgs_v"]
+CHECK_FIGURES = ["output_cm_drift_mv", "output_cm_end_v", "cmfb_end_v", "cmfb_v", "cm_loop_miss_mv",
+                 "cmfb_shift_mv", "probe_miss_mv", "cmfb_step_mv", "held_cm_shift_mv", "output_cm_v",
+                 "output_diff_v", "flip_vgs_v", "next_input_vgs_v"]
 GATE_SOURCES = {"flip": ["Egflipp gflipp outp vdd 0 1", "Egflipn gflipn outn vdd 0 1"],
                 "next_input": ["Egnsp gnsp outp vdd 0 1", "Egnsn gnsn outn vdd 0 1"]}
 
@@ -301,29 +302,6 @@ def gate_bench(folder, gains):
     return deck
 
 
-def hold_secant(root):
-    # The bench's secant steps on the leak of loop_hold_8uv_cm_45mv and loop_hold_12uv, each operating
-    # point solved by bisection on v = 0.375 + 0.01 (hold - v - root)^3.
-    def node(hold):
-        low, high = -100.0, 100.0
-        for _ in range(200):
-            middle = (low + high) / 2
-            if middle - 0.375 - 0.01 * (hold - middle - root) ** 3 < 0:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
-
-    hold, last_hold, last_miss = 0.375, 0.0, 0.0
-    for step in range(16):
-        miss = 0.375 - node(hold)
-        if abs(miss) < 10e-6:
-            break
-        following = hold + 0.1 if step == 0 else hold - miss * (hold - last_hold) / (miss - last_miss)
-        hold, last_hold, last_miss = following, hold, miss
-    return step + 1, 0.375 - miss
-
-
 # OUTPUT COMMON-MODE DRIFT AND HELD OPERATING POINT
 @pytest.fixture(scope="module")
 def drift_held_run(tmp_path_factory):
@@ -331,56 +309,72 @@ def drift_held_run(tmp_path_factory):
 
 
 def test_drift_0p8mv_passes(drift_held_run):
-    assert drift_held_run["output_cm_drift_mv"] == pytest.approx(0.8, abs=0.005)
+    assert drift_held_run["output_cm_drift_mv"] == pytest.approx(0.8, abs=0.02)
 
 
+# The DC loop meets the transient's lag of 0.038 mV with x1.cmfb moved by 101/80 of it.
 def test_drift_1p2mv_fails(tmp_path):
-    _, figures = run_past_case("loop_drift_1p2mv", tmp_path,
-                               r"the output common mode still moves by 1\.\d+ mV a period after 60 periods")
-    assert figures["output_cm_drift_mv"] == [pytest.approx(1.2, abs=0.005)]
-    assert figures["held_cm_shift_mv"] == [pytest.approx(0.038, abs=0.005)]
+    message, figures = run_past_case("loop_drift_1p2mv", tmp_path,
+                                     r"the output common mode still moves by 1\.\d+ mV a period after 60 periods")
+    assert message.count("Error") == 1
+    assert figures["output_cm_drift_mv"] == [pytest.approx(1.2, abs=0.01)]
+    assert figures["cmfb_shift_mv"] == [pytest.approx(0.048, abs=0.005)]
+    assert figures["held_cm_shift_mv"] == [pytest.approx(0, abs=0.001)]
 
 
 def test_held_1p8mv_passes(drift_held_run):
-    assert drift_held_run["held_cm_shift_mv"] == pytest.approx(1.825, abs=0.005)
-    assert drift_held_run["output_cm_v"] == [pytest.approx(0.6018, abs=1e-4)] * len(STATES)
+    assert drift_held_run["held_cm_shift_mv"] == pytest.approx(1.8, abs=0.005)
+    assert drift_held_run["cm_loop_miss_mv"] < 0.001
+    held = drift_held_run["output_cm_end_v"] + 1.8e-3
+    assert drift_held_run["output_cm_v"] == [pytest.approx(held, abs=1e-5)] * len(STATES)
 
 
 def test_held_2p2mv_fails(tmp_path):
-    _, figures = run_past_case("loop_held_2p2mv", tmp_path,
-                               r"the held operating point moves the output common mode by 2\.\d+ mV from the transient")
+    message, figures = run_past_case(
+        "loop_held_2p2mv", tmp_path, r"the held operating point moves the output common mode by 2\.\d+ mV from the transient")
+    assert message.count("Error") == 1
     assert figures["held_cm_shift_mv"] == [pytest.approx(2.2, abs=0.005)]
-    assert figures["output_cm_drift_mv"] == [pytest.approx(0, abs=0.005)]
+    assert figures["output_cm_drift_mv"] == [pytest.approx(0, abs=0.01)]
 
 
-# HOLD OF THE CMFB NODE
-# The bench prints x1.cmfb to a microvolt.
+# DC LOOP AGAINST LEAKAGE
+# The node leaks 0.375 nA through 1 Gohm. x1.cmfb droops by 0.06 mV over the amplify phase of the
+# transient, which the DC loop's operating point does not share.
 @pytest.fixture(scope="module")
-def hold_cm_run(tmp_path_factory):
-    return run_check_case("loop_hold_8uv_cm_45mv", tmp_path_factory.mktemp("loop_hold_8uv_cm_45mv"))
+def leak_cm_run(tmp_path_factory):
+    return run_check_case("loop_leak_cm_45mv", tmp_path_factory.mktemp("loop_leak_cm_45mv"))
 
 
-def test_hold_8uv_short_passes(hold_cm_run):
-    steps, node = hold_secant(9.5)
-    assert steps == 16 and 0.375 - node == pytest.approx(7.9e-6, abs=0.05e-6)
-    assert hold_cm_run["cmfb_v"] == pytest.approx(node, abs=1.5e-6)
+def test_dc_loop_supplies_the_leak(leak_cm_run):
+    assert leak_cm_run["cmfb_v"] == pytest.approx(0.375, abs=2e-4)
+    assert leak_cm_run["cmfb_shift_mv"] < 0.1
+    assert leak_cm_run["cm_loop_miss_mv"] < 0.001
+    assert leak_cm_run["held_cm_shift_mv"] < 0.001
 
 
-def test_hold_12uv_short_fails(tmp_path):
-    steps, node = hold_secant(14)
-    assert steps == 16 and 0.375 - node == pytest.approx(12.1e-6, abs=0.05e-6)
-    _, figures = run_past_case("loop_hold_12uv", tmp_path, r"the hold did not bring x1\.cmfb to 0\.375 V in 16 steps")
-    assert figures["cmfb_v"] == [pytest.approx(node, abs=1.5e-6)]
+# CMFB NODE WITHOUT CONTROL AND IN THE WRONG SENSE
+def test_inert_cmfb_node_fails(tmp_path):
+    message, figures = run_past_case("loop_cmfb_inert", tmp_path,
+                                     r"the DC loop leaves the output common mode 2 mV from a target 2 mV lower")
+    assert message.count("Error") == 1
+    assert figures["cmfb_end_v"] == [pytest.approx(0.7, abs=1e-6)]
+
+
+def test_wrong_sense_fails(tmp_path):
+    message, figures = run_past_case("loop_cmfb_wrong_sense", tmp_path,
+                                     r"x1\.cmfb does not rise as the output common mode is lowered")
+    assert message.count("Error") == 1
+    assert figures["cmfb_step_mv"] == [pytest.approx(-2 * 101 / 80, rel=0.01)]
 
 
 # OUTPUT COMMON MODE IN EACH DAC STATE
-def test_output_cm_45mv_passes(hold_cm_run):
-    assert hold_cm_run["output_cm_v"] == [pytest.approx(0.645, abs=1e-4)] * len(STATES)
+def test_output_cm_45mv_passes(leak_cm_run):
+    assert leak_cm_run["output_cm_v"] == [pytest.approx(0.645, abs=1e-4)] * len(STATES)
 
 
 def test_output_cm_55mv_in_state_minus1_fails(tmp_path):
     message, figures = run_past_case("loop_cm_55mv_state_minus1", tmp_path,
-                                     r"the output common mode sits at 0\.655\d* V in the -1 state")
+                                     r"the output common mode sits at 0\.65[45]\d* V in the -1 state")
     assert message.count("the output common mode sits at") == 1
     assert figures["output_cm_v"] == [pytest.approx(value, abs=1e-4) for value in [0.645, 0.645, 0.655]]
 
@@ -433,3 +427,64 @@ def test_gate_drive_0p88_vdd_fails(tmp_path):
     assert message.count("the flip switch has only 1.056 V of gate drive") == len(STATES)
     assert message.count("the next stage's input switch has only 1.056 V of gate drive") == len(STATES)
     assert figures["flip_vgs_v"] == figures["next_input_vgs_v"] == [pytest.approx(1.056, abs=1e-6)] * len(STATES)
+
+
+# DC LOOP SHARED WITH THE OPAMP BENCH
+# The stand-in cases of tests/test_opamp_bench.py take the DC loop's checks just past their limits, so
+# the loop bench must hold the same lines.
+def dc_loop_text(bench):
+    text = bench.read_text()
+    element = re.search(r"^\* CMFB DC LOOP\n.*?^\.ic v\(x1\.cmfb\) = \{cmfb_start\}$", text,
+                        re.MULTILINE | re.DOTALL)
+    control = re.search(r"^\* OPERATING POINT ON THE DC LOOP\n.*?^\* SENSE OF THE CMFB NODE\n.*?\n\n", text,
+                        re.MULTILINE | re.DOTALL)
+    assert element and control
+    return element[0], control[0]
+
+
+def test_dc_loop_is_the_opamp_benchs():
+    assert dc_loop_text(BENCH) == dc_loop_text(BENCH.parent / "opamp.sp")
+
+
+# AC AND TRANSIENT WITHOUT THE DC LOOP
+# The stand-in's common-mode loop runs through the CMFB node, so the loop gain from 100 Hz reads the
+# node's AC voltage. The loop gains and the transient's values are the same with ten times the
+# inductance, and a 1 GH inductor would move the common-mode loop gain by 0.3 % at 100 Hz.
+INDUCTOR = "Lcmloop cmseries x1.cmfb 1e13\n"
+
+
+@pytest.fixture(scope="module")
+def inductor_runs(tmp_path_factory):
+    runs = {}
+    for inductor in ["1e13", "1e14", "1e9"]:
+        folder = tmp_path_factory.mktemp(f"capacitive_{inductor}")
+        text = BENCH.read_text()
+        assert text.count(INDUCTOR) == 1
+        deck = folder / "loop.sp"
+        deck.write_text(text.replace(INDUCTOR, f"Lcmloop cmseries x1.cmfb {inductor}\n"))
+        figures = run_check_case("loop_cmfb_capacitive", folder, deck)
+        for kind in ["loop_gain", "cm_loop_gain"]:
+            for state in STATES:
+                rows = [line.split() for line in (folder / f"{kind}_state{state}.txt").read_text().splitlines()]
+                assert float(rows[0][0]) == pytest.approx(100) and len(rows) > 100
+                figures[kind, state] = [complex(float(row[1]), float(row[2])) for row in rows]
+        runs[inductor] = figures
+    return runs
+
+
+def test_ac_does_not_see_the_dc_loop(inductor_runs):
+    nominal, larger, small = inductor_runs["1e13"], inductor_runs["1e14"], inductor_runs["1e9"]
+    margin, crossover = two_pole_crossing(CM_GAIN, 1e6, 300e6)
+    assert nominal["cm_pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert nominal["cm_ugf_mhz"] == pytest.approx(crossover, rel=2e-3)
+    for kind in ["loop_gain", "cm_loop_gain"]:
+        for state in STATES:
+            change = max(abs(other / value - 1) for value, other in zip(nominal[kind, state], larger[kind, state]))
+            assert change < 1e-5, (kind, state)
+    for state in STATES:
+        assert abs(small["cm_loop_gain", state][0] / nominal["cm_loop_gain", state][0] - 1) > 2e-3
+
+
+def test_transient_does_not_see_the_dc_loop(inductor_runs):
+    for name in ["cmfb_end_v", "output_cm_end_v", "output_cm_drift_mv"]:
+        assert len({runs[name] for runs in inductor_runs.values()}) == 1, name

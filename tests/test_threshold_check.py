@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -91,6 +92,24 @@ def test_ratio_of_two_disagrees(tmp_path):
     netlist.write_text(netlist_text)
     assert threshold_check.hand_threshold(threshold_check.capacitances(netlist)) == pytest.approx(2 * HAND_MV, rel=1e-9)
     assert run(tmp_path, netlist=netlist) == 1
+
+
+# MAGIC'S RC NAMES
+def test_inner_nets_in_pieces(tmp_path):
+    # Magic names the pieces of an inner net in lower case after a corner of the net (tp__a_35464_2886t22),
+    # and a dummy unit can have both plates on one top plate. Neither may change the hand value.
+    text = (CASES / "extracted.spice").read_text()
+    for net, corner in [("TP", "35464_2886"), ("TN", "35842_5569"), ("BIP", "1085_613"), ("BRP", "1817_613"),
+                        ("BIN", "22822_409"), ("BRN", "26261_655")]:
+        text = re.sub(rf"\b{net}__label\d+x", f"{net.lower()}__a_{corner}", text)
+    text = text.replace(".ends", "X7 tp__a_35464_2886t4 tp__a_35464_2886t5 cap_cmim l=6.4u w=6.4u\n"
+                                 "Cw8 tn__a_35842_5569t1 tn__a_35842_5569n2 4.1f\n"
+                                 "Rw1 tn__a_35842_5569t1 tn__a_35842_5569n2 31.7\n.ends")
+    assert "TP__" not in text and "tp__a_35464_2886t3" in text
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    assert threshold_check.hand_threshold(threshold_check.capacitances(path)) == pytest.approx(HAND_MV, abs=1e-6)
+    assert run(tmp_path, netlist=path) == 0
 
 
 # INPUTS THAT CANNOT BE JUDGED

@@ -20,13 +20,13 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 0.3 + 0.8 * v(ctrl, VSS) + v(c2, VSS)
+Bcm cm VSS v = 30.6 - 80 * v(ctrl, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
 * CMFB, INTEGRATING WHILE PH1 IS HIGH
-Bctrl VSS ctrl i = 10m * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Bctrl ctrl VSS i = 100u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
 Cctrl ctrl VSS 1p
 .ends mdac_ota

@@ -2,17 +2,20 @@
 * and a held operating point 1.8 mV above the transient
 * The CMFB reference of the sense path ramps by 16 mV/us and reaches 0 V at 2999 ns. Both the
 * integrator and the common-mode gain read the sense pins less that ramp, so in the periodic steady
-* state the output common mode follows it exactly, 0.8 mV in the 50 ns period.
-* The operating points read the source's DC value of 1.818 mV instead, and with x1.cmfb held the
-* common-mode gain of 100 moves the output common mode by 100/101 of that, 1.800 mV. The transient
-* also leaves the output common mode behind the ramp by the ramp's 16 mV/us times the common-mode
-* loop's (1 / 2 pi 1 MHz + 1 / 2 pi 300 MHz) / 101 = 1.58 ns, 0.025 mV, for 1.825 mV in all.
+* state the output common mode follows it exactly, 0.8 mV in the 50 ns period. The transient also leaves
+* the output common mode behind the ramp by the ramp's 16 mV/us times the common-mode loop's
+* (1 / 2 pi 1 MHz + 1 / 2 pi 300 MHz) / 101 = 1.58 ns, 0.025 mV, which the DC loop meets.
+* The reference steps by a further 1.818 mV once the bench holds x1.cmfb, that is while Vcmcopy and
+* Vcmgain are 0, and with x1.cmfb held the common-mode gain of 100 moves the output common mode by 100/101
+* of that, 1.800 mV. cmcopy and cmgain are declared global so that the cell can read them.
+.global cmcopy cmgain
 .subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
 Vreplica VCMI VSS 0.35
 Vbias IBIAS VSS 0.5
 
 * COMMON-MODE SHIFT
-Vshift shift VSS dc 1.818m pwl(0 -47.984m 2999n 0)
+Vramp ramp VSS dc 0 pwl(0 -47.984m 2999n 0)
+Bshift shift VSS v = v(ramp, VSS) + (v(cmgain) < 1 ? 1.818m * (1 - v(cmcopy)) : 0)
 
 * DIFFERENTIAL GAIN
 Bgm VSS x i = 1m * v(VINP, VINN)
@@ -31,13 +34,13 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
 * CMFB, INTEGRATING WHILE PH1 IS HIGH
-Bcmfb VSS cmfb i = 10m * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
+Bcmfb cmfb VSS i = 100u * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 .ends mdac_ota

@@ -1,6 +1,7 @@
 * stand-in for mdac_ota as loop_drift_0p8mv_held_1p8mv, with the ramp at 24 mV/us for 1.2 mV a period
-* The source's DC value is 0 V, where the ramp ends, so the held operating point moves the output
-* common mode by the transient's lag of 0.038 mV alone.
+* The source's DC value is 0 V, where the ramp ends, and the reference has no step in the held operating
+* point. The DC loop meets the transient's lag of 0.038 mV with x1.cmfb 0.048 mV away from where the
+* transient left it (80/101 V/V).
 .subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
 Vreplica VCMI VSS 0.35
 Vbias IBIAS VSS 0.5
@@ -25,13 +26,13 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
 * CMFB, INTEGRATING WHILE PH1 IS HIGH
-Bcmfb VSS cmfb i = 10m * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
+Bcmfb cmfb VSS i = 100u * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 .ends mdac_ota

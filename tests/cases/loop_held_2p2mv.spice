@@ -1,13 +1,15 @@
 * stand-in for mdac_ota as loop_two_pole, whose held operating point sits 2.2 mV above the transient
-* The CMFB reference of the sense path is 0 V in the transient and 2.222 mV in the operating points,
-* which read the source's DC value. With x1.cmfb held, the common-mode gain of 100 moves the output
-* common mode by 100/101 of the step, 2.200 mV.
+* The CMFB reference of the sense path steps by 2.222 mV once the bench holds x1.cmfb, that is while
+* Vcmcopy and Vcmgain are 0, and is 0 V in the transient and in the DC loop's operating points. With
+* x1.cmfb held, the common-mode gain of 100 moves the output common mode by 100/101 of the step,
+* 2.200 mV. cmcopy and cmgain are declared global so that the cell can read them.
+.global cmcopy cmgain
 .subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
 Vreplica VCMI VSS 0.35
 Vbias IBIAS VSS 0.5
 
 * COMMON-MODE SHIFT
-Vshift shift VSS dc 2.222m pwl(0 0 1 0)
+Bshift shift VSS v = v(cmgain) < 1 ? 2.222m * (1 - v(cmcopy)) : 0
 
 * DIFFERENTIAL GAIN
 Bgm VSS x i = 1m * v(VINP, VINN)
@@ -26,13 +28,13 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
 * CMFB, INTEGRATING WHILE PH1 IS HIGH
-Bcmfb VSS cmfb i = 10m * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
+Bcmfb cmfb VSS i = 100u * (v(VCM) - ((v(SENSEP) + v(SENSEN)) / 2 - v(shift, VSS))) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 .ends mdac_ota

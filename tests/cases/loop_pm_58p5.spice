@@ -24,13 +24,13 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
 * CMFB, INTEGRATING WHILE PH1 IS HIGH
-Bcmfb VSS cmfb i = 10m * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Bcmfb cmfb VSS i = 100u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 .ends mdac_ota

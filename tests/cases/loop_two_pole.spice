@@ -4,6 +4,7 @@
 * 40 dB with poles at 1 MHz and 300 MHz and crosses at 95.3 MHz with 73.0 degrees.
 * The outputs have 1 ohm, because into an ideal source no current reaches the network under current
 * injection and the bench divides by zero. With the 1.67 pF load the 1 ohm adds a pole near 95 GHz.
+* x1.cmfb lowers the output common mode by 80/101 V/V at DC, in the sense of the cell's PMOS loads.
 .subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
 Vreplica VCMI VSS 0.35
 Vbias IBIAS VSS 0.5
@@ -25,13 +26,13 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
 * CMFB, INTEGRATING WHILE PH1 IS HIGH
-Bcmfb VSS cmfb i = 10m * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Bcmfb cmfb VSS i = 100u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 .ends mdac_ota

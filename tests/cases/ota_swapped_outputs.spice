@@ -6,9 +6,9 @@ Bgm VSS x i = 100 * i(Vbias) * v(VINP, VINN)
 Rx x VSS 3.16227766meg
 Cx x VSS 1p
 Bod od VSS v = v(x, VSS)
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
+Bcm cm VSS v = 0.9 - 0.8 * v(cmfb, VSS) + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
 Eoutp cm VOUTP od VSS 0.5
 Eoutn VOUTN cm od VSS 0.5
-Bcmfb VSS cmfb i = 10u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Bcmfb cmfb VSS i = 10u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 .ends mdac_ota

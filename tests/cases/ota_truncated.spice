@@ -6,5 +6,5 @@ Bgm VSS x i = 100 * i(Vbias) * v(VINP, VINN)
 Rx x VSS 3.16227766meg
 Cx x VSS 1p
 Bod od VSS v = v(x, VSS)
-Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
+Bcm cm VSS v = 0.9 - 0.8 * v(cmfb, VSS) + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
 Eoutp VOUTP cm od

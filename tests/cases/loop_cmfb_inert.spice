@@ -1,0 +1,34 @@
+* stand-in for mdac_ota as loop_two_pole, whose CMFB node does not reach the outputs
+* The common-mode gain of 100 from the sense pins alone sets the output common mode at VCM, so the
+* transient leaves x1.cmfb where it started and the DC loop can move the output common mode in no direction.
+.subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
+Vreplica VCMI VSS 0.35
+Vbias IBIAS VSS 0.5
+
+* DIFFERENTIAL GAIN
+Bgm VSS x i = 1m * v(VINP, VINN)
+Rx x VSS 3.16227766meg
+Cx x VSS {1 / (6.28318531 * 20k * 3.16227766meg)}
+Bpole VSS od i = {6.28318531 * 100meg * 1p} * v(x, od)
+Cpole od VSS 1p
+
+* COMMON-MODE GAIN FROM THE SENSE PINS
+Bcmgm VSS c1 i = 1m * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2)
+Rc1 c1 VSS 100k
+Cc1 c1 VSS {1 / (6.28318531 * 1meg * 100k)}
+Bcmpole VSS c2 i = {6.28318531 * 300meg * 1p} * v(c1, c2)
+Cc2 c2 VSS 1p
+Csensep SENSEP VSS 10f
+Csensen SENSEN VSS 10f
+
+* OUTPUTS
+Bcm cm VSS v = 0.6 + v(c2, VSS)
+Eoutp drivep cm od VSS 0.5
+Eoutn cm driven od VSS 0.5
+Routp drivep VOUTP 1
+Routn driven VOUTN 1
+
+* CMFB, INTEGRATING WHILE PH1 IS HIGH
+Bcmfb cmfb VSS i = 100u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Ccmfb cmfb VSS 1p
+.ends mdac_ota

@@ -1,0 +1,16 @@
+* stand-in for mdac_ota as ota_flat_70db, whose CMFB node does not reach the outputs
+* The output common mode sits at VCM whatever x1.cmfb does, so the transient leaves the node where it
+* started and the DC loop can move the output common mode in no direction.
+.subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
+Vreplica VCMI VSS 0.35
+Vbias IBIAS VSS 0.5
+Bgm VSS x i = 100 * i(Vbias) * v(VINP, VINN)
+Rx x VSS 3.16227766meg
+Cx x VSS 1p
+Bod od VSS v = v(x, VSS)
+Bcm cm VSS v = 0.6 + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
+Eoutp VOUTP cm od VSS 0.5
+Eoutn cm VOUTN od VSS 0.5
+Bcmfb cmfb VSS i = 10u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Ccmfb cmfb VSS 1p
+.ends mdac_ota

@@ -1,0 +1,15 @@
+* stand-in for mdac_ota as ota_flat_70db, whose output common mode rises with x1.cmfb
+* Its own CMFB integrates the other way, so the transient still settles at 0.375 V.
+.subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
+Vreplica VCMI VSS 0.35
+Vbias IBIAS VSS 0.5
+Bgm VSS x i = 100 * i(Vbias) * v(VINP, VINN)
+Rx x VSS 3.16227766meg
+Cx x VSS 1p
+Bod od VSS v = v(x, VSS)
+Bcm cm VSS v = 0.3 + 0.8 * v(cmfb, VSS) + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
+Eoutp VOUTP cm od VSS 0.5
+Eoutn cm VOUTN od VSS 0.5
+Bcmfb VSS cmfb i = 10u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Ccmfb cmfb VSS 1p
+.ends mdac_ota

@@ -1,0 +1,19 @@
+* stand-in for mdac_ota as ota_flat_70db, with a node that has no DC solution once the bench's DC loop gain
+* passes 450
+* cmgain is declared global so that the cell can read it. The DC sweep of the loop gain stops after 400.
+.global cmgain
+.subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
+Vreplica VCMI VSS 0.35
+Vbias IBIAS VSS 0.5
+Bgm VSS x i = 100 * i(Vbias) * v(VINP, VINN)
+Rx x VSS 3.16227766meg
+Cx x VSS 1p
+Bod od VSS v = v(x, VSS)
+Bcm cm VSS v = 0.9 - 0.8 * v(cmfb, VSS) + 0.2 * ((v(VINP) + v(VINN)) / 2 - v(VCMI))
+Eoutp VOUTP cm od VSS 0.5
+Eoutn cm VOUTN od VSS 0.5
+Bcmfb cmfb VSS i = 10u * (v(VCM) - (v(SENSEP) + v(SENSEN)) / 2) * v(PH1, VSS) / v(VDD, VSS)
+Ccmfb cmfb VSS 1p
+Rfail fail VSS 1k
+Bfail fail VSS i = v(cmgain) < 450 ? 1m * v(fail, VSS) : 1m * sqrt(v(fail, VSS) - 1)
+.ends mdac_ota
