@@ -32,7 +32,7 @@ netlists:
 
 # The check fails a file with no matched group, so it is given only the cells that carry a marker (the block
 # and switch cells carry none).
-MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_resistor lg_compose lg_stack
+MATCHED := lg_mirror_n lg_mirror_p lg_pair_n lg_pair_p lg_caps lg_resistor lg_compose lg_stack lg_rows
 check: views
 	$(PYTHON) -m loupgen.cli check $(MATCHED:%=build/gds/%.gds) build/layout/gds/mdac_comp.gds \
 		build/layout/gds/mdac_ota.gds

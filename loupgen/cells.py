@@ -1,4 +1,4 @@
-from .primitives import block, caparray, compose, diffpair, mirror, resistor, stack, switch
+from .primitives import block, caparray, compose, diffpair, mirror, mirrored, resistor, stack, switch
 
 UNIT_125F = 9080  # side of a 125.1 fF cap_cmim at 1.5 fF/um2 and 0.04 fF/um, on Magic's 10 nm grid
 
@@ -29,6 +29,25 @@ def stack_reference():
     return stack("lg_stack", parts, ["INP", "INN", "OUT", "BIAS", "VDD", "VSS"])
 
 
+def rows_reference():
+    """A pair between two mirrored reset switches under the channel, its tail and the array of its loads over it."""
+    tail = mirror("lg_rows_tail", "nmos", w=2000, l=1000, fingers=4, ratios=(1,))
+    caps = caparray("lg_rows_caps", {"c1": 2, "c2": 2}, 5000, {"c1": "TOP1", "c2": "TOP2"})
+    pair = diffpair("lg_rows_pair", "nmos", w=2000, l=500, fingers=4, pattern="abba")
+    reset = switch("lg_rows_reset", "nmos", w=1000, l=130, fingers=2)
+    above = [
+        ("TAIL", tail, {"IN": "BIAS", "OUT": "TAIL", "VSS": "VSS"}),
+        ("CAPS", caps, {"TOP1": "OUT1", "TOP2": "OUT2", "C1": "B1", "C2": "B2", "VSS": "VSS"}),
+    ]
+    below = [
+        ("RESET1", mirrored("lg_rows_reset_left", reset), {"A": "RST", "B": "OUT1", "G": "PH", "VSS": "VSS"}),
+        ("PAIR", pair, {"G1": "INP", "G2": "INN", "D1": "OUT1", "D2": "OUT2", "S": "TAIL", "VSS": "VSS"}),
+        ("RESET2", reset, {"A": "RST", "B": "OUT2", "G": "PH", "VSS": "VSS"}),
+    ]
+    return compose("lg_rows", above, ["INP", "INN", "OUT1", "OUT2", "BIAS", "RST", "PH", "B1", "B2", "VSS"],
+                   below=below, matched=[("OUT1", "OUT2")])
+
+
 REFERENCE = {
     "lg_mirror_n": lambda: mirror("lg_mirror_n", "nmos", w=2000, l=1000, fingers=2, ratios=(2,)),
     "lg_mirror_p": lambda: mirror("lg_mirror_p", "pmos", w=2000, l=1000, fingers=4, ratios=(1,), cascode=True),
@@ -43,4 +62,5 @@ REFERENCE = {
         ("MA", "OUTA", "IN", "VDD", 2), ("MB", "OUTB", "OUTA", "VDD", 3), ("MC", "VDD", "IN", "OUTB", 1)]),
     "lg_compose": compose_reference,
     "lg_stack": stack_reference,
+    "lg_rows": rows_reference,
 }

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from . import names, tech
-from .draw import Drawing
+from .draw import Drawing, Pin
 from .errors import ParameterError
 from .mos import check_kit
 from .primitive import Primitive
@@ -16,6 +16,7 @@ TRACK_LEAST = 1000  # a track that only one riser reaches still meets Mn.d
 PAD_LENGTH = 800  # Metal2 and Metal3 landing pads, Mn.d
 SHIELD_OFFSET = 1000  # first shield strap, left of the first part
 SHIELD_PITCH = 2 * TRACK_PITCH
+AXES = {"vertical": kdb.Trans.M90, "horizontal": kdb.Trans.M0}
 
 # RISER RULES
 # layer: least riser width, space, wide space, width above which the wide space applies
@@ -43,32 +44,73 @@ class Riser:
     metal: str
     left: int  # composed cell, nm
     right: int
-    top: int
+    end: int  # far end on the pin: its top for a part above the channel, its bottom for one below
+    track: int  # centre of the track it steps onto
+    up: bool = False  # from a part below the channel
 
     @property
     def centre(self):
         return tech.snap((self.left + self.right) / 2)
 
+    def span(self):
+        """Lowest and highest y of the riser on its own layer."""
+        via = STEPS[self.metal][0]
+        if self.up:
+            return self.end, self.track + via_end(via)
+        return self.track - via_end(via), self.end
 
-def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=()):
+
+def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=(), below=()):
     """Parts side by side above a Metal4 channel with one track a net; parts lists (instance, primitive,
-    connections), and connections maps every port of the primitive to a net of the composed cell. tracks
-    orders the channel from the parts down; a net named more than once there gets shield tracks. matched
-    lists groups of nets whose tracks are drawn over the same span, such as the two halves of a
-    differential net."""
+    connections), and connections maps every port of the primitive to a net of the composed cell. below
+    lists a second row of parts in the same form, placed under the channel and centred on the first, whose
+    pins rise to it. tracks orders the channel from the upper parts down; a net named more than once there
+    gets shield tracks. matched lists groups of nets whose tracks are drawn over the same span, such as the
+    two halves of a differential net."""
     check_kit(kit)
     names.check_cell(name)
     check_parts(name, parts)
-    nets = check_nets(parts, ports)
+    if not isinstance(below, (list, tuple)):
+        raise ParameterError("below", f"{below!r} must list (instance, primitive, connections) triples")
+    if below:
+        check_parts(name, list(parts) + list(below))
+    everything = list(parts) + list(below)
+    nets = check_nets(everything, ports)
     order = check_tracks(tracks, nets)
     groups = check_matched(matched, nets, order)
-    text = netlist(name, parts, ports)
+    text = netlist(name, everything, ports)
 
     drawing = Drawing(name)
-    risers = place(drawing, parts)
+    track_y = channel(order)
+    risers = place(drawing, parts, below, track_y)
     check_crossings(risers)
-    route(drawing, risers, ports, order, groups)
+    route(drawing, risers, ports, order, track_y, groups)
     return Primitive(name, list(ports), drawing, text)
+
+
+def mirrored(name, part, about="vertical"):
+    """A copy of the part mirrored about a vertical axis (left and right exchanged) or a horizontal one, with
+    the same ports; its netlist wraps the part's own subcircuit."""
+    names.check_cell(name)
+    if not isinstance(part, Primitive):
+        raise ParameterError("part", f"{part!r} is a {type(part).__name__}, not a loupgen Primitive")
+    if part.name == name:
+        raise ParameterError("name", f"the mirrored cell needs a name of its own, not the part's {name}")
+    if about not in AXES:
+        raise ParameterError("about", f"{about!r} must be one of {', '.join(AXES)}")
+    if part.drawing.cell.bbox().empty():
+        raise ParameterError("part", f"part {part.name} has no shapes")
+
+    drawing = Drawing(name)
+    source = copy_cell(drawing.layout, part.drawing.cell)
+    transform = kdb.Trans(AXES[about])
+    drawing.cell.insert(kdb.CellInstArray(source.cell_index(), transform))
+    for pin in part.drawing.pins:
+        box = transform * kdb.Box(*pin.box)
+        drawing.pins.append(Pin(pin.net, pin.metal, (box.left, box.bottom, box.right, box.top)))
+    text = part.netlist.rstrip("\n") + "\n"
+    text += f".subckt {name} {' '.join(part.ports)}\nX{part.name} {' '.join(part.ports)} {part.name}\n.ends {name}\n"
+    return Primitive(name, list(part.ports), drawing, text)
 
 
 # CHECKS
@@ -155,9 +197,9 @@ def check_matched(matched, nets, order):
     return groups
 
 
-def blocked(part, pin, left, right):
-    """Shapes of another net on the pin's layer that a riser from the pin to the part's bottom edge would
-    overlap or come closer to than the layer's spacing, in the part's own frame."""
+def blocked(part, pin, left, right, up=False):
+    """Shapes of another net on the pin's layer that a riser from the pin to the part's bottom edge (top edge
+    when up) would overlap or come closer to than the layer's spacing, in the part's own frame."""
     layout, cell = part.drawing.layout, part.drawing.cell
     index = layout.find_layer(*tech.METALS[pin.metal])
     metal = kdb.Region() if index is None else kdb.Region(cell.begin_shapes_rec(index))
@@ -166,7 +208,7 @@ def blocked(part, pin, left, right):
     # Shapes touching the pin carry its net, even when the pin's net leaves them on another layer.
     foreign = metal.not_interacting(kdb.Region(kdb.Box(*pin.box)))
     _, space, wide_space, wide = RULES[pin.metal]
-    bottom, top = cell.bbox().bottom, pin.box[3]
+    bottom, top = (pin.box[1], cell.bbox().top) if up else (cell.bbox().bottom, pin.box[3])
     reach = wide_space if right - left > wide else space
     hits = foreign.overlapping(kdb.Region(kdb.Box(left - reach, bottom, right + reach, top)))
     broad = foreign.interacting(foreign.sized(-(wide // 2)))
@@ -175,23 +217,26 @@ def blocked(part, pin, left, right):
 
 
 def check_crossings(risers):
-    """Risers and landing pads of different nets on one layer must keep the layer's spacing."""
+    """Risers and landing pads of different nets on one layer must keep the layer's spacing where they run
+    side by side."""
     spans = []
     for riser in risers:
-        spans.append((riser.metal, riser.left, riser.right, riser))
+        spans.append((riser.metal, riser.left, riser.right, *riser.span(), riser))
         metal = riser.metal
         while STEPS[metal][1] != "Metal4":
             metal = STEPS[metal][1]
             half = pad_width(metal) // 2
-            spans.append((metal, riser.centre - half, riser.centre + half, riser))
-    for index, (metal, left, right, riser) in enumerate(spans):
-        for other_metal, other_left, other_right, other in spans[index + 1:]:
+            length = pad_width(metal) if metal == "Metal5" else PAD_LENGTH
+            spans.append((metal, riser.centre - half, riser.centre + half, riser.track - length // 2,
+                          riser.track + length // 2, riser))
+    for index, (metal, left, right, low, high, riser) in enumerate(spans):
+        for other_metal, other_left, other_right, other_low, other_high, other in spans[index + 1:]:
             if other_metal != metal or other.net == riser.net:
                 continue
             _, space, wide_space, wide = RULES[metal]
             reach = wide_space if max(right - left, other_right - other_left) > wide else space
             gap = max(other_left - right, left - other_right)
-            if gap < reach:
+            if gap < reach and max(other_low - high, low - other_high) < reach:
                 raise ParameterError("parts", f"the risers of {riser.instance}.{riser.port} and "
                                               f"{other.instance}.{other.port} come {gap} nm apart on {metal}, "
                                               f"under the {reach} nm it needs")
@@ -226,23 +271,55 @@ def insert(drawing, instance, part, corner):
     return shift, box
 
 
-def place(drawing, parts):
-    """Places the parts left to right with their bottoms at y = 0, and returns a riser for every port."""
+def channel(order):
+    """Each track's net and centre, from the upper parts down."""
+    half = tech.MN_WIDTH // 2
+    return [(net, -CHANNEL_GAP - half - index * TRACK_PITCH) for index, net in enumerate(order)]
+
+
+def row_width(parts):
+    return sum(part.drawing.cell.bbox().width() for _, part, _ in parts) + PART_GAP * (len(parts) - 1)
+
+
+def place(drawing, parts, below, track_y):
+    """Places the parts left to right with their bottoms at y = 0, and those below the channel with their tops
+    CHANNEL_GAP under its lowest track, centred on the row above; returns a riser for every port. A riser
+    from above steps onto its net's first track, one from below onto its last."""
+    first, last = {}, {}
+    for net, y in track_y:
+        first.setdefault(net, y)
+        last[net] = y
     risers = []
     x = 0
     for instance, part, connections in parts:
         shift, box = insert(drawing, instance, part, (x, 0))
         for port in part.ports:
-            metal, left, right, top = access(instance, part, port)
-            risers.append(Riser(instance, port, connections[port], metal, left + shift.x, right + shift.x,
-                                top + shift.y))
+            metal, left, right, end = access(instance, part, port)
+            net = connections[port]
+            risers.append(Riser(instance, port, net, metal, left + shift.x, right + shift.x, end + shift.y,
+                                first[net]))
+        x += box.width() + PART_GAP
+    if not below:
+        return risers
+
+    top = track_y[-1][1] - tech.MN_WIDTH // 2 - CHANNEL_GAP
+    x = tech.snap((row_width(parts) - row_width(below)) / 2)
+    for instance, part, connections in below:
+        box = part.drawing.cell.bbox()
+        shift, _ = insert(drawing, instance, part, (x, top - box.height()))
+        for port in part.ports:
+            metal, left, right, end = access(instance, part, port, up=True)
+            net = connections[port]
+            risers.append(Riser(instance, port, net, metal, left + shift.x, right + shift.x, end + shift.y,
+                                last[net], up=True))
         x += box.width() + PART_GAP
     return risers
 
 
-def access(instance, part, port):
-    """Layer, left, right and top of the riser from the lowest pin of the port that can drop straight down."""
-    pins = sorted((pin for pin in part.drawing.pins if pin.net == port), key=lambda pin: pin.box[1])
+def access(instance, part, port, up=False):
+    """Layer, left, right and far end of the riser from the lowest pin of the port that can drop straight
+    down, or with up from the highest that can rise straight up."""
+    pins = sorted((pin for pin in part.drawing.pins if pin.net == port), key=lambda pin: -pin.box[3] if up else pin.box[1])
     if not pins:
         raise ParameterError("parts", f"part {instance} ({part.name}) draws no pin for its port {port}")
     reasons = []
@@ -255,15 +332,15 @@ def access(instance, part, port):
         if right - left < least:
             left = tech.snap((left + right - least) / 2)
             right = left + least
-        hits = blocked(part, pin, left, right)
+        hits = blocked(part, pin, left, right, up)
         if hits.is_empty():
-            return pin.metal, left, right, pin.box[3]
+            return pin.metal, left, right, pin.box[1] if up else pin.box[3]
         where = hits.bbox()
         reasons.append(f"{pin.metal} of another net at ({where.left / 1000:g}, {where.bottom / 1000:g}; "
-                       f"{where.right / 1000:g}, {where.top / 1000:g}) um lies below its pin or too close to the "
-                       "way down")
-    raise ParameterError("parts", f"pin {port} of part {instance} ({part.name}) cannot be reached straight down: "
-                                  + "; ".join(reasons))
+                       f"{where.right / 1000:g}, {where.top / 1000:g}) um lies {'above' if up else 'below'} its "
+                       f"pin or too close to the way {'up' if up else 'down'}")
+    raise ParameterError("parts", f"pin {port} of part {instance} ({part.name}) cannot be reached straight "
+                                  f"{'up' if up else 'down'}: " + "; ".join(reasons))
 
 
 # CHANNEL
@@ -285,19 +362,19 @@ def draw_via(drawing, via, x, y):
         drawing.via(via, x, y)
 
 
-def route(drawing, risers, ports, order, groups=None):
+def route(drawing, risers, ports, order, track_y, groups=None):
     half = tech.MN_WIDTH // 2
-    track_y = [(net, -CHANNEL_GAP - half - index * TRACK_PITCH) for index, net in enumerate(order)]
     first_y = {}
     for net, y in track_y:
         first_y.setdefault(net, y)
 
     # RISERS
-    # Each riser drops on its pin's own layer to its net's first track and steps onto Metal4 there.
+    # Each riser runs on its pin's own layer to its track and steps onto Metal4 there.
     for riser in risers:
-        y = first_y[riser.net]
+        y = riser.track
         via, upper = STEPS[riser.metal]
-        drawing.box(tech.METALS[riser.metal], riser.left, y - via_end(via), riser.right, riser.top)
+        low, high = riser.span()
+        drawing.box(tech.METALS[riser.metal], riser.left, low, riser.right, high)
         while True:
             draw_via(drawing, via, riser.centre, y)
             if upper == "Metal4":
@@ -315,8 +392,9 @@ def route(drawing, risers, ports, order, groups=None):
     repeated = [net for net in dict.fromkeys(order) if order.count(net) > 1]
     widest = max(riser.centre for riser in risers) + end
     spans = {}
+    leftmost = min(0, drawing.cell.bbox().left)
     for index, net in enumerate(repeated):
-        x = -SHIELD_OFFSET - index * SHIELD_PITCH
+        x = leftmost - SHIELD_OFFSET - index * SHIELD_PITCH
         ys = [y for name, y in track_y if name == net]
         drawing.box(tech.METAL3, x - half, min(ys) - end, x + half, max(ys) + end)
         for y in ys:

@@ -209,11 +209,18 @@ def resistor(name, groups, w, l, connection="series", pattern="abba", kit=tech.K
     return Primitive(name, ports, drawing, rppd.netlist(name, ports, row, w, l))
 
 
-def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=()):
+def compose(name, parts, ports, kit=tech.KIT, tracks=None, matched=(), below=()):
     """Primitives side by side in one cell, wired below them on a Metal4 channel; parts lists (instance name,
-    primitive, connections from its ports to nets of the cell), tracks may order the channel and repeat a
-    net as a shield, and matched lists groups of nets whose tracks span the same length."""
-    return composition.compose(name, parts, ports, kit, tracks, matched)
+    primitive, connections from its ports to nets of the cell), below may list a second row under the
+    channel whose pins rise to it, tracks may order the channel and repeat a net as a shield, and matched
+    lists groups of nets whose tracks span the same length."""
+    return composition.compose(name, parts, ports, kit, tracks, matched, below)
+
+
+def mirrored(name, part, about="vertical"):
+    """The part mirrored about a vertical axis (left and right exchanged) or a horizontal one, as a cell of its
+    own with the same ports, for the second half of a symmetric floorplan or a row under a channel."""
+    return composition.mirrored(name, part, about)
 
 
 def stack(name, parts, ports, kit=tech.KIT, spines=None, gap=stacking.PART_GAP):

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from loupgen.primitives import block, caparray, compose, diffpair, mirror, resistor, stack, switch
+from loupgen.primitives import block, caparray, compose, diffpair, mirror, mirrored, resistor, stack, switch
 
 from mdac.sizing.devices import OTA
 
@@ -41,46 +41,53 @@ class Part:
 
 
 # MOS DEVICES
-# Two stacks, each bottom to top: the first stage, and the second stage with the bias and the PH1 inverter. A
-# block whose devices end on a signal net draws no dummies, because an end dummy there has its channel between
-# two columns of that net and LVS keeps it as a device. The tail is four rows of 24 fingers, which keeps the
-# stack as narrow as the pair.
-FIRST = [
-    Part("short", "nmos", [("MSH", "o1p", "PH1", "o1n")], "switch", dummies=False),
-    Part("nload", "nmos", [("MBSP", "gnp", "xp", "VSS"), ("MLPA", "xp", "o1p", "VSS"), ("MLPB", "xp", "o1n", "VSS"),
-                           ("MLNA", "xn", "o1p", "VSS"), ("MLNB", "xn", "o1n", "VSS"), ("MBSN", "gnn", "xn", "VSS")]),
-    Part("ncascode", "nmos", [("MNCP", "o1p", "gnp", "xp"), ("MNCN", "o1n", "gnn", "xn")], dummies=False),
-    Part("pbias", "pmos", [("MBIP", "gnp", "vbp", "VDD"), ("MBIN", "gnn", "vbp", "VDD")], dummies=False),
+# Each half of the first and second stage is one stack drawn with the positive side's nets, and the negative
+# half is its mirror image with the nets exchanged. From the bottom: the bias of the NMOS cascode's booster,
+# the second stage's PMOS load, the NMOS devices and the PMOS cascode, so that the first-stage output and the
+# output stand nearest the channel above. A block whose devices end on a signal net draws no dummies,
+# because an end dummy there has its channel between two columns of that net and LVS keeps it as a device.
+HALF = [
+    Part("pbias", "pmos", [("MBIP", "gnp", "vbp", "VDD")], dummies=False),
+    Part("load1", "pmos", [("M2LP", "VOUTP", "cmfb", "VDD", 18)]),
+    Part("load2", "pmos", [("M2LP", "VOUTP", "cmfb", "VDD", 18)]),
+    Part("nmos", "nmos", [("MBSP", "gnp", "xp", "VSS"), ("M2P", "VOUTP", "o1p", "VSS"), ("MRA", "vrefd", "o1p", "VSS"),
+                          ("MNCP", "o1p", "gnp", "xp")], dummies=False),
+    Part("cascode", "pmos", [("MCP", "o1p", "pcm", "yp")], dummies=False),
+]
+HALF_PORTS = ["o1p", "VOUTP", "xp", "yp", "pcm", "cmfb", "vrefd", "vbp", "VDD", "VSS"]
+HALF_SPINES = ["o1p", "VOUTP", "VSS", "xp", "gnp", "VDD", "yp", "pcm", "cmfb", "vrefd", "vbp"]
+INNER_NEGATIVE = {"gnp": "gnn"}  # the schematic's name of the half's inner net on the negative side
+NEGATIVE = {"o1p": "o1n", "VOUTP": "VOUTN", "xp": "xn", "gnp": "gnn", "yp": "yn", "SENSEP": "SENSEN", "rpa": "rna",
+            "rpb": "rnb"}
+
+# The first stage's shared devices stand on the axis, the common-mode load and the short nearest the channel.
+CENTRE = [
     *[Part(f"tail{index}", "pmos", [("MT", "st", "vbp", "VDD", 24)]) for index in range(1, 5)],
     Part("pair", "pmos", [("M1P", "yp", "VINP", "st"), ("M1N", "yn", "VINN", "st")], "diffpair", body="S",
          connections={"G1": "VINP", "G2": "VINN", "D1": "yp", "D2": "yn", "S": "st"}),
-    Part("pcascode", "pmos", [("MCP", "o1p", "pcm", "yp"), ("MCN", "o1n", "pcm", "yn")], dummies=False),
+    Part("nload", "nmos", [("MLPA", "xp", "o1p", "VSS"), ("MLPB", "xp", "o1n", "VSS"), ("MLNB", "xn", "o1n", "VSS"),
+                           ("MLNA", "xn", "o1p", "VSS")]),
+    Part("short", "nmos", [("MSH", "o1p", "PH1", "o1n")], "switch", dummies=False),
 ]
-FIRST_PORTS = ["VINP", "VINN", "o1p", "o1n", "PH1", "vbp", "pcm", "VDD", "VSS"]
-# From the parts outwards. Each input and each first-stage output stands between rails, because with the
-# spines in port order VINN ran beside o1p, and 18 fF from the first stage's output back to its input
-# turned the loop positive below 100 kHz.
-FIRST_SPINES = ["VSS", "gnp", "xp", "VSS", "xn", "gnn", "VSS", "yp", "st", "yn", "VDD", "VINP", "VDD", "VINN", "VDD",
-                "PH1", "VSS", "o1p", "VSS", "o1n", "VSS", "vbp", "VDD", "pcm", "VDD"]
+CENTRE_PORTS = ["VINP", "VINN", "o1p", "o1n", "yp", "yn", "xp", "xn", "PH1", "vbp", "VDD", "VSS"]
+# Each input stands between rails, away from the first-stage outputs, whose coupling back to the inputs
+# turned the loop positive below 100 kHz in the first layout.
+CENTRE_SPINES = ["o1p", "VSS", "o1n", "VSS", "xp", "xn", "yp", "yn", "VDD", "st", "VDD", "VINP", "VDD", "VINN", "VDD", "vbp",
+                 "PH1"]
 
-SECOND = [
+BIAS = [
     Part("nbias", "nmos", [("MB0", "IBIAS", "IBIAS", "VSS"), ("MB1", "vbp", "IBIAS", "VSS"),
                            ("MB3", "VCMI", "IBIAS", "VSS"), ("MB5", "pcm", "IBIAS", "VSS")], "mirror",
          connections={"IN": "IBIAS", "OUT1": "vbp", "OUT2": "VCMI", "OUT3": "pcm", "VSS": "VSS"}),
-    Part("nref", "nmos", [("MRA", "vrefd", "o1p", "VSS"), ("MRB", "vrefd", "o1n", "VSS")], dummies=False),
-    Part("nsecond", "nmos", [("M2P", "VOUTP", "o1p", "VSS"), ("M2N", "VOUTN", "o1n", "VSS")]),
     Part("inverter_n", "nmos", [("MI1", "ph1b", "PH1", "VSS")], dummies=False),
     Part("inverter_p", "pmos", [("MI2", "ph1b", "PH1", "VDD")], dummies=False),
     Part("pdiode", "pmos", [("MB2", "vbp", "vbp", "VDD")]),
     Part("pdiodes", "pmos", [("MB6", "pcm", "pcm", "ycas"), ("MRL", "vref", "vref", "VDD")], dummies=False),
-    Part("psecondp", "pmos", [("M2LP", "VOUTP", "cmfb", "VDD")]),
-    Part("psecondn", "pmos", [("M2LN", "VOUTN", "cmfb", "VDD")]),
     Part("replica", "pmos", [("MB4", "VCMI", "VCMI", "srep")], body="srep"),
 ]
-SECOND_PORTS = ["VOUTP", "VOUTN", "VCMI", "IBIAS", "PH1", "o1p", "o1n", "vbp", "pcm", "ph1b", "cmfb", "vref", "vrefd",
-                "srep", "ycas", "VDD", "VSS"]
-SECOND_SPINES = ["VSS", "o1p", "VSS", "o1n", "VSS", "VOUTP", "VSS", "VOUTN", "VSS", "cmfb", "VDD", "vref", "vrefd", "VSS",
-                 "vbp", "VDD", "pcm", "VDD", "VCMI", "srep", "ycas", "VDD", "IBIAS", "VSS", "PH1", "VSS", "ph1b", "VSS"]
+BIAS_PORTS = ["VCMI", "IBIAS", "PH1", "vbp", "pcm", "ph1b", "vref", "srep", "ycas", "VDD", "VSS"]
+BIAS_SPINES = ["VSS", "vbp", "VDD", "pcm", "VDD", "VCMI", "srep", "ycas", "vref", "IBIAS", "VSS", "PH1", "VSS", "ph1b",
+               "VSS"]
 
 # CMFB SWITCHES
 # Every switch is a transmission gate of one cell: (NMOS, PMOS) names, A, B, NMOS gate, PMOS gate.
@@ -95,7 +102,7 @@ SWITCHES = {
 # caparray needs an even unit count a group, so each capacitor is drawn as units of equal area in parallel,
 # whose side is the table's area split over the units on Magic's 10 nm grid.
 CAPACITORS = {  # array: (groups as OTA name: top plate, bottom plate), units a group
-    "cc": ({"CCP": ("o1p", "zp"), "CCN": ("o1n", "zn")}, 16),
+    "cc": ({"CCP": ("o1p", "zp"), "CCN": ("o1n", "zn")}, 8),
     "cs": ({"CSP": ("SENSEP", "cmfb"), "CSN": ("SENSEN", "cmfb")}, 8),
     "cr": ({"CRP": ("rpa", "rpb"), "CRN": ("rna", "rnb")}, 8),
 }
@@ -110,13 +117,16 @@ RESISTORS = {  # primitive: (OTA names with their ends, segments a group)
 }
 
 # CHANNEL
-# Each first-stage output runs between VSS shields, and the other pairs take neighbouring tracks over one span.
-# The bias gates vbp and pcm and the replica's VCMI stand between rails and away from the clocks, because
-# 31 fF from ph1b to vbp moved the tail's bias by about 3 mV on average in the transient.
-TRACKS = ["VSS", "o1p", "VSS", "o1n", "VSS", "VINP", "VINN", "VSS", "zp", "zn", "VOUTP", "VOUTN", "VSS", "SENSEP",
-          "SENSEN", "rpa", "rna", "rpb", "rnb", "cmfb", "vref", "vrefd", "VCM", "VCMI", "VSS", "IBIAS", "srep", "ycas",
-          "VDD", "vbp", "VDD", "pcm", "VSS", "PH1", "VSS", "ph1b", "VSS"]
-MATCHED = [("VINP", "VINN"), ("zp", "zn"), ("VOUTP", "VOUTN"), ("SENSEP", "SENSEN"), ("rpa", "rna"), ("rpb", "rnb")]
+# From the upper row down. The first-stage outputs and the outputs stand in the middle, where the risers
+# from both rows are shortest, each output beside its own sense net and each first-stage output between
+# VSS shields. The inputs stand between VDD shields at the bottom, far from the first-stage outputs, and
+# the clocks between rails, away from the bias gates.
+TRACKS = ["zp", "VSS", "zn", "srep", "ycas", "IBIAS", "VCMI", "VDD", "vbp", "pcm", "VSS", "VOUTP", "SENSEP", "VSS",
+          "o1p", "VSS", "o1n", "VSS", "VOUTN", "SENSEN", "VSS", "vref", "vrefd", "cmfb", "rpa", "rpb", "rna", "rnb",
+          "PH1", "VSS", "ph1b", "VSS", "VCM", "xp", "VSS", "xn", "VSS", "yp", "VDD", "yn", "VDD", "VINP", "VDD",
+          "VINN", "VDD"]
+MATCHED = [("VINP", "VINN"), ("zp", "zn"), ("VOUTP", "VOUTN"), ("SENSEP", "SENSEN"), ("rpa", "rna"), ("rpb", "rnb"),
+           ("o1p", "o1n"), ("xp", "xn"), ("yp", "yn")]
 
 
 def unit_side(table_name, units):
@@ -149,12 +159,17 @@ def drawn(cell, spec):
     return primitive, {port: port for port in primitive.ports}
 
 
-def ota(cell="mdac_ota"):
-    first = stack(f"{cell}_first", [(spec.name, *drawn(cell, spec)) for spec in FIRST], FIRST_PORTS,
-                  spines=FIRST_SPINES)
-    second = stack(f"{cell}_second", [(spec.name, *drawn(cell, spec)) for spec in SECOND], SECOND_PORTS,
-                   spines=SECOND_SPINES)
+def joined(ports, side):
+    return {port: NEGATIVE.get(port, port) if side == "N" else port for port in ports}
 
+
+def ota(cell="mdac_ota"):
+    half = stack(f"{cell}_half", [(spec.name, *drawn(cell, spec)) for spec in HALF], HALF_PORTS, spines=HALF_SPINES)
+    centre = stack(f"{cell}_centre", [(spec.name, *drawn(cell, spec)) for spec in CENTRE], CENTRE_PORTS,
+                   spines=CENTRE_SPINES)
+    bias = stack(f"{cell}_bias", [(spec.name, *drawn(cell, spec)) for spec in BIAS], BIAS_PORTS, spines=BIAS_SPINES)
+
+    # CMFB SWITCHES
     # One transmission gate cell serves every CMFB switch.
     n_w, n_l = (nm(value) for value in OTA["CMFB_SWITCH_N"][:2])
     p_w, p_l = (nm(value) for value in OTA["CMFB_SWITCH_P"][:2])
@@ -162,21 +177,20 @@ def ota(cell="mdac_ota"):
         raise AssertionError("the CMFB switches need one length for both devices")
     fingers = (OTA["CMFB_SWITCH_N"][2], OTA["CMFB_SWITCH_P"][2])
     gate = switch(f"{cell}_tgate", "tgate", (n_w, p_w), n_l, fingers, dummies=False)
-    switches = {}
-    for side, entries in SWITCHES.items():
-        switches[side] = [(f"{nmos[:2].lower()}{side.lower()}", gate,
-                           {"A": a, "B": b, "GN": gn, "GP": gp, "VDD": "VDD", "VSS": "VSS"})
-                          for nmos, _, a, b, gn, gp in entries]
+    left_gate = mirrored(f"{cell}_tgate_left", gate)
+    switches = {side: [(f"{nmos[:2].lower()}{side.lower()}", gate if side == "N" else left_gate,
+                        {"A": a, "B": b, "GN": gn, "GP": gp, "VDD": "VDD", "VSS": "VSS"})
+                       for nmos, _, a, b, gn, gp in entries] for side, entries in SWITCHES.items()}
 
     arrays = {}
     for name, (groups, units) in CAPACITORS.items():
         sides = {group.lower(): unit_side(group, units) for group in groups}
         tops = {group.lower(): top for group, (top, _) in groups.items()}
         primitive = caparray(f"{cell}_{name}", {group: units for group in sides}, sides, tops)
-        joined = {top: top for top, _ in groups.values()}
-        joined.update({group: bottom for group, (_, bottom) in groups.items()})
-        joined["VSS"] = "VSS"
-        arrays[name] = (name, primitive, joined)
+        connections = {top: top for top, _ in groups.values()}
+        connections.update({group: bottom for group, (_, bottom) in groups.items()})
+        connections["VSS"] = "VSS"
+        arrays[name] = (name, primitive, connections)
 
     resistors = {}
     for name, (groups, segments) in RESISTORS.items():
@@ -186,19 +200,22 @@ def ota(cell="mdac_ota"):
             raise AssertionError(f"{name} needs one segment size for {list(groups)}")
         primitive = resistor(f"{cell}_{name}", {group.lower(): segments for group in groups}, widths.pop(),
                              lengths.pop())
-        joined = {"VSS": "VSS"}
+        connections = {"VSS": "VSS"}
         for group, ends in groups.items():
-            joined.update({f"{group}1": ends[0], f"{group}2": ends[1]})
-        resistors[name] = (name, primitive, joined)
+            connections.update({f"{group}1": ends[0], f"{group}2": ends[1]})
+        resistors[name] = (name, primitive, connections)
 
     # FLOORPLAN
-    # The switches of the two sides stand mirrored about the refresh capacitors they serve, so both of their
-    # plates take tracks of one span.
-    parts = switches["P"] + [arrays["cr"]] + switches["N"][::-1] + [arrays["cs"]]
-    parts += [("first", first, {port: port for port in FIRST_PORTS}), arrays["cc"], resistors["rz"]]
-    parts += [("second", second, {port: port for port in SECOND_PORTS})]
-    parts += [resistors["rref"], resistors["rrep"], resistors["rcas"]]
-    return compose(cell, parts, PORTS, tracks=TRACKS, matched=MATCHED)
+    # Under the channel, the two halves stand mirrored about the first stage's shared devices, with their
+    # spines towards the axis, and the CMFB switches of each side stand outside its half. Above the channel
+    # the compensation capacitors and resistors stand over the axis, the CMFB capacitors and the bias
+    # beside them.
+    left_half = mirrored(f"{cell}_half_left", half)
+    below = [*switches["P"][::-1], ("halfp", left_half, joined(HALF_PORTS, "P")),
+             ("centre", centre, joined(CENTRE_PORTS, "P")), ("halfn", half, joined(HALF_PORTS, "N")), *switches["N"]]
+    above = [arrays["cs"], resistors["rz"], arrays["cc"], ("bias", bias, joined(BIAS_PORTS, "P")), arrays["cr"],
+             resistors["rref"], resistors["rrep"], resistors["rcas"]]
+    return compose(cell, above, PORTS, tracks=TRACKS, matched=MATCHED, below=below)
 
 
 CELLS = {"mdac_ota": ota}

@@ -57,8 +57,15 @@ def flat(text, top):
 
 
 def local(nodes):
-    """Nets under their own names; the op amp's stacks keep the schematic's names for their inner nets."""
-    return [node.rsplit("/", 1)[-1] for node in nodes]
+    """Nets under their own names; the op amp's stacks keep the schematic's names for their inner nets, and the
+    negative half, drawn as the positive one, takes the negative side's name for its inner net."""
+    names = []
+    for node in nodes:
+        *path, net = node.split("/")
+        if "Xhalfn" in path:
+            net = ota_layout.INNER_NEGATIVE.get(net, net)
+        names.append(net)
+    return names
 
 
 def mos(devices):

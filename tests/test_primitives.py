@@ -11,7 +11,7 @@ from loupgen.primitives import diffpair, guardring, mirror
 
 NMOS_MIRROR = dict(name="t", kind="nmos", w=2000, l=1000, fingers=2, ratios=(2,))
 PAIR = dict(name="t", kind="nmos", w=2000, l=500, fingers=4)
-MOS_CELLS = [name for name in REFERENCE if not name.startswith(("lg_caps", "lg_compose", "lg_stack", "lg_tgate", "lg_resistor"))]
+MOS_CELLS = [name for name in REFERENCE if not name.startswith(("lg_caps", "lg_compose", "lg_stack", "lg_tgate", "lg_resistor", "lg_rows"))]
 
 
 def region(primitive, spec):

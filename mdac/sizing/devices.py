@@ -17,7 +17,7 @@ OTA = {
     "MBSP": ("2u", "0.5u", 2), "MBSN": ("2u", "0.5u", 2), "MBIP": ("2.5u", "1u", 1), "MBIN": ("2.5u", "1u", 1),
     # second stage and compensation
     "M2P": ("2u", "0.5u", 12), "M2N": ("2u", "0.5u", 12), "M2LP": ("2.5u", "0.5u", 36), "M2LN": ("2.5u", "0.5u", 36),
-    "RZP": ("0.5u", "6u"), "RZN": ("0.5u", "6u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
+    "RZP": ("0.5u", "4.5u"), "RZN": ("0.5u", "4.5u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
     # CMFB reference and switched capacitors
     "MRA": ("2u", "0.5u", 1), "MRB": ("2u", "0.5u", 1), "RREF": ("0.5u", "6.1u"), "MRL": ("2.5u", "0.5u", 6),
     "MI1": ("1u", "0.13u", 1), "MI2": ("2u", "0.13u", 1),
@@ -70,7 +70,7 @@ STAGE = {
     "reference_settling": 40e-6,
     "gm2": 2e-3,
     "first_stage_cap": (0.1e-12, 0.15e-12),
-    "nulling_resistor": (2860.0, 3550.0),  # rppd 0.5 um / 6 um at fast_cold and slow_hot
+    "nulling_resistor": (2190.0, 2690.0),  # rppd 0.5 um / 4.5 um at fast_cold and slow_hot
     "second_stage": 380e-6,
     "boosters": 80e-6,
     "cmfb_and_bias": 100e-6,

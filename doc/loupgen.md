@@ -120,7 +120,7 @@ A switch refuses a finger count that is not a whole number of at least 1 (naming
 The matching check does not judge blocks and switches. It fails a file in which no cell carries a marker ("no matched group"), so `make check` is given only the GDS files of the matched reference cells, listed as MATCHED in the Makefile, and a test keeps that list equal to the reference cells that carry a marker.
 ## Composition
 
-`compose(name, parts, ports, tracks=None)` places several primitives in one cell and wires them. Each part is an instance name, a primitive and a map from each of its ports to a net of the new cell.
+`compose(name, parts, ports, tracks=None, matched=(), below=())` places several primitives in one cell and wires them. Each part is an instance name, a primitive and a map from each of its ports to a net of the new cell. `below` may give a second row in the same form, under the channel (see Two rows).
 
 - Each part is copied into the layout as its own cell and placed as an instance, so the matching check still finds the mirrors, pairs and arrays inside by their markers.
 - The parts stand in one row, left to right in the given order, with their bottom edges aligned and 3 um between their bounding boxes. This clears NWell of another net (1.8 um, NW.b1) and TopMetal1 (1.64 um).
@@ -158,6 +158,17 @@ compose refuses, naming the parameter:
 
 Because a composed cell has its pins on Metal4, it cannot itself be a part of another composition.
 
+### Two rows
+
+A cell drawn in two dimensions puts a second row of parts under the channel, so that the channel serves both rows.
+
+- The lower row is laid out left to right with 3 um between bounding boxes, as the upper one, with its top edges 2 um under the lowest track and its middle on the middle of the upper row. A row that is symmetric in itself therefore stands on the same vertical axis as the other.
+- Each pin of a lower part is reached by a riser straight up on its own layer, from the highest pin of the port whose way up to the part's top edge is clear, to the last track of its net. Risers from above land on the first track of their net. A net with shield tracks thus joins the upper row on its top track and the lower row on its bottom track.
+- Risers and pads of different nets on one layer are compared where they run side by side in both directions. A riser from above that runs down past the track of a riser from below at the same place is refused, so the track order must put the nets that only the upper row uses at the top, those of both rows in the middle and those of the lower row alone at the bottom. A riser's length is then the distance from its row to its track, and the nets that both rows use should stand where the two lengths are shortest.
+- compose also refuses a `below` that is not a list, and a pin of a lower part that cannot be reached straight up (parts).
+
+`mirrored(name, part, about="vertical")` returns a copy of a primitive mirrored about a vertical axis (left and right exchanged) or, with `about="horizontal"`, turned over top to bottom, as a cell of its own with the same ports. Its netlist is the part's own with a subcircuit of the new name that instantiates it. The second half of a symmetric floorplan is the first half mirrored and joined to the other side's nets, so both halves are one drawing. A part turned over top to bottom brings pins that were reached from below to its top, for a lower row. mirrored refuses a name that is not letters, digits and underscores or that is the part's own (name), a part that is not a primitive or has no shapes (part), and an axis other than the two (about).
+
 ## Stack
 
 `stack(name, parts, ports, spines=None, gap=2000)` places MOS primitives (mirrors, pairs, blocks, switches) one above another and wires them beside themselves, so that nets between the parts never reach a composition's channel. It takes parts and connections as compose does.
@@ -189,6 +200,7 @@ stack refuses, naming the parameter, what compose refuses about names, parts, co
 | lg_switch | NMOS switch, 2 um / 0.13 um fingers, 4 fingers | dummy, 4 fingers, dummy | A B G VSS | 40.7 um2 |
 | lg_tgate | transmission gate, 2 um / 0.13 um fingers, 2 NMOS and 4 PMOS fingers (4 um / 8 um) | NMOS switch under PMOS switch, a dummy at both ends of each | A B GN GP VDD VSS | 150.0 um2 |
 | lg_block | PMOS block, 2 um / 0.13 um fingers, MA (OUTA IN VDD) 2 fingers, MB (OUTB OUTA VDD) 3, MC (VDD IN OUTB) 1 | one segment a device, a dummy at both ends of each | OUTA IN OUTB VDD | 86.7 um2 |
+| lg_rows | an NMOS pair (2 um / 0.5 um, 4 a half) between two NMOS reset switches (1 um / 0.13 um, 2 fingers), the left one mirrored, under the channel, and an NMOS 1:1 tail mirror and a two-group array of the pair's loads (2 units of 5 um a group) over it | tail and array above, switches and pair below | INP INN OUT1 OUT2 BIAS RST PH B1 B2 VSS | 3800.9 um2 |
 | lg_stack | a five-transistor amplifier: an NMOS 1:1 tail mirror (2 um / 1 um, 4 fingers each), an NMOS pair (2 um / 0.5 um, 4 a half) and a PMOS 1:1 load mirror (2 um / 1 um, 4 fingers each) | tail, pair, load from the bottom up | INP INN OUT BIAS VDD VSS | 529.0 um2 |
 | lg_compose | an NMOS 1:1 mirror (2 um / 1 um, 4 fingers each) feeding the common source of an NMOS pair (2 um / 1 um, 4 a half), and an array of two groups of two 5 um units whose top plates are the pair's gates | mirror, pair, array in one row | IN1 IN2 OUT1 OUT2 BIAS B1 B2 VSS | 4065 um2 |
 
