@@ -480,3 +480,25 @@ note, doc/mdac_sizing.md, names the commit).
        2.19 ns with 56 mV and 1.11 ns with 90 mV, with a case worked by
        hand in tests/test_sizing_skew.py. Not built yet: the clocks bench,
        which measures the skew
+   * - DR-30
+     - The extracted op amp of the first layout rang in the amplify window
+       at slow_hot and left 0.50 to 0.58 LSB of dynamic error, and its two
+       halves were unequal.
+     - serious
+     - No class-AB stage. The op amp is drawn again in two rows about one
+       channel, its halves mirrored about the input pair, tail and bias,
+       and Rz is shortened from 6 um to 4.5 um, because the pole of Rz and
+       the first-stage output's capacitance set the extracted margin.
+     - the phase_margin row on the extracted cell (loop bench) and the
+       cc_halved fault where it is planted. Not built yet: the settling row
+       of our own and the stage bench at slow_hot (a study deck,
+       mdac/study/settling.sp, exists outside CI)
+   * - DR-31
+     - The sizing's slew term does not match the transient of the drawn
+       network, which had no output reset to VCM.
+     - minor
+     - The outputs reset to VCM in PH1, and the sizing's slew and settling
+       check is to be held to the settling transient at slow_hot.
+     - Not built yet: the settling bench and its sizing test; the study
+       deck mdac/study/settling.sp prints the output step and the rising
+       slope at the start of amplify

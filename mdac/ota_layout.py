@@ -119,11 +119,13 @@ RESISTORS = {  # primitive: (OTA names with their ends, segments a group)
 # CHANNEL
 # From the upper row down. The first-stage outputs and the outputs stand in the middle, where the risers
 # from both rows are shortest, each output beside its own sense net and each first-stage output between
-# VSS shields. The inputs stand between VDD shields at the bottom, far from the first-stage outputs, and
-# the clocks between rails, away from the bias gates.
+# VSS shields. The CMFB nets run most of the channel's width, and each stands between VSS shields, because
+# side by side they coupled about 45 fF from one switched plate to the next, and with cmfb beside rpa
+# the transient settled the output common mode 140 mV high. The inputs stand between VDD shields at the
+# bottom, far from the first-stage outputs, and the clocks between rails, away from the bias gates.
 TRACKS = ["zp", "VSS", "zn", "srep", "ycas", "IBIAS", "VCMI", "VDD", "vbp", "pcm", "VSS", "VOUTP", "SENSEP", "VSS",
-          "o1p", "VSS", "o1n", "VSS", "VOUTN", "SENSEN", "VSS", "vref", "vrefd", "cmfb", "rpa", "rpb", "rna", "rnb",
-          "PH1", "VSS", "ph1b", "VSS", "VCM", "xp", "VSS", "xn", "VSS", "yp", "VDD", "yn", "VDD", "VINP", "VDD",
+          "o1p", "VSS", "o1n", "VSS", "VOUTN", "SENSEN", "VSS", "vref", "VSS", "vrefd", "VSS", "cmfb", "VSS", "rpa",
+          "VSS", "rpb", "VSS", "rna", "VSS", "rnb", "VSS", "PH1", "VSS", "ph1b", "VSS", "VCM", "xp", "VSS", "xn", "VSS", "yp", "VDD", "yn", "VDD", "VINP", "VDD",
           "VINN", "VDD"]
 MATCHED = [("VINP", "VINN"), ("zp", "zn"), ("VOUTP", "VOUTN"), ("SENSEP", "SENSEN"), ("rpa", "rna"), ("rpb", "rnb"),
            ("o1p", "o1n"), ("xp", "xn"), ("yp", "yn")]

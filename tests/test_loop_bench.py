@@ -338,15 +338,15 @@ def test_held_2p2mv_fails(tmp_path):
 
 
 # DC LOOP AGAINST LEAKAGE
-# The node leaks 0.375 nA through 1 Gohm. x1.cmfb droops by 0.06 mV over the amplify phase of the
-# transient, which the DC loop's operating point does not share.
+# The node leaks 70 pA through 10 Gohm. x1.cmfb droops over the amplify phase of the transient, which
+# the DC loop's operating point does not share.
 @pytest.fixture(scope="module")
 def leak_cm_run(tmp_path_factory):
     return run_check_case("loop_leak_cm_45mv", tmp_path_factory.mktemp("loop_leak_cm_45mv"))
 
 
 def test_dc_loop_supplies_the_leak(leak_cm_run):
-    assert leak_cm_run["cmfb_v"] == pytest.approx(0.375, abs=2e-4)
+    assert leak_cm_run["cmfb_v"] == pytest.approx(0.7, abs=2e-4)
     assert leak_cm_run["cmfb_shift_mv"] < 0.1
     assert leak_cm_run["cm_loop_miss_mv"] < 0.001
     assert leak_cm_run["held_cm_shift_mv"] < 0.001

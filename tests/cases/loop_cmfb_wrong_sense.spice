@@ -1,5 +1,5 @@
 * stand-in for mdac_ota as loop_two_pole, whose output common mode rises with x1.cmfb
-* Its own CMFB integrates the other way, so the transient still settles near 0.375 V.
+* Its own CMFB integrates the other way, so the transient still settles near 0.7 V.
 .subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
 Vreplica VCMI VSS 0.35
 Vbias IBIAS VSS 0.5
@@ -21,7 +21,7 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = -29.4 + 80 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = -55.4 + 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1

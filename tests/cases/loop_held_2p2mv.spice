@@ -28,7 +28,7 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 56.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1

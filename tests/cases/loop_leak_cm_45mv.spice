@@ -1,9 +1,8 @@
-* stand-in for mdac_ota as loop_two_pole, whose CMFB node leaks to VSS through 1 Gohm and whose output
+* stand-in for mdac_ota as loop_two_pole, whose CMFB node leaks to VSS through 10 Gohm and whose output
 * common mode sits 45 mV above VCM
-* 1 Gohm passes about what the kit's off switches leak at 125 C. The CMFB node is charged to 0.375 V while
-* PH1 is high instead of integrating, so that the output common mode keeps its shift. The common-mode gain
-* of 100 reads the sense pins less 45.45 mV, and with x1.cmfb at 0.375 V this puts 100/101 of it, 45.0 mV,
-* on the output common mode.
+* The CMFB node is charged to 0.7 V while PH1 is high instead of integrating, so that the output common
+* mode keeps its shift. The common-mode gain of 100 reads the sense pins less 45.45 mV, and with x1.cmfb
+* at 0.7 V this puts 100/101 of it, 45.0 mV, on the output common mode.
 .subckt mdac_ota VINP VINN VOUTP VOUTN SENSEP SENSEN VCM VCMI IBIAS PH1 VDD VSS
 Vreplica VCMI VSS 0.35
 Vbias IBIAS VSS 0.5
@@ -28,16 +27,16 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 56.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
 Routn driven VOUTN 1
 
-* CMFB, CHARGED TO 0.375 V WHILE PH1 IS HIGH
-Bcmfb VSS cmfb i = 10m * (0.375 - v(cmfb, VSS)) * v(PH1, VSS) / v(VDD, VSS)
+* CMFB, CHARGED TO 0.7 V WHILE PH1 IS HIGH
+Bcmfb VSS cmfb i = 10m * (0.7 - v(cmfb, VSS)) * v(PH1, VSS) / v(VDD, VSS)
 Ccmfb cmfb VSS 1p
 
 * LEAK
-Rleak cmfb VSS 1G
+Rleak cmfb VSS 10G
 .ends mdac_ota

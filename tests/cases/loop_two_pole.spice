@@ -1,4 +1,4 @@
-* stand-in for mdac_ota: 70 dB with poles at 20 kHz and 100 MHz, CMFB settles near 0.375 V
+* stand-in for mdac_ota: 70 dB with poles at 20 kHz and 100 MHz, CMFB settles near 0.7 V, where the bench starts it
 * With the bench's feedback factor of 0.4908 the loop gain crosses 0 dB at 29.75 MHz, where the poles
 * take 90.0 and 16.6 degrees, so the margin is 73.5 degrees. The common-mode loop from the sense pins has
 * 40 dB with poles at 1 MHz and 300 MHz and crosses at 95.3 MHz with 73.0 degrees.
@@ -26,7 +26,7 @@ Csensep SENSEP VSS 10f
 Csensen SENSEN VSS 10f
 
 * OUTPUTS
-Bcm cm VSS v = 30.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
+Bcm cm VSS v = 56.6 - 80 * v(cmfb, VSS) + v(c2, VSS)
 Eoutp drivep cm od VSS 0.5
 Eoutn cm driven od VSS 0.5
 Routp drivep VOUTP 1
