@@ -42,6 +42,7 @@ test: $(PYTHON) netlists
 
 # Each reference pair is its own variant, because a sigma row takes one offset a sample.
 # The comparator threshold is compared with a hand calculation from the extracted capacitances of that run.
+# signoff/mdac-ota-crossings.toml runs the op amp's loop bench at the two crossings that keep a row.
 signoff: views
 	@status=0; $(MAKE) --no-print-directory signoff-library || status=1; \
 	$(MAKE) --no-print-directory signoff-stage || status=1; \
@@ -56,6 +57,7 @@ signoff-library: views
 signoff-stage: views
 	@status=0; signoff run signoff/mdac.toml || status=1; \
 	$(PYTHON) -m mdac.threshold_check || status=1; \
+	signoff run signoff/mdac-ota-crossings.toml || status=1; \
 	exit $$status
 
 benchmark: $(PYTHON)

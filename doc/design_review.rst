@@ -17,7 +17,8 @@ error, pair offset, capacitor group error, resistor ratio error and the
 transmission gate's on-resistance, and the matching check (loupgen check) with
 its two planted faults. Of the stage, the sizing code, the op amp (mdac_ota)
 and the comparator (mdac_comp) exist, each as a schematic and a layout. The
-opamp and loop benches run on the extracted op amp at the corners and on its
+opamp, loop and settling benches run on the extracted op amp at the corners,
+the loop bench also at two crossings, the opamp and loop benches on its
 schematic at three crossings, and the comparator bench on the extracted layout
 at the corners, with 40 mismatch samples at tt, and at two crossings. The loop
 bench draws the capacitor network and its switches itself. The switches and
@@ -486,19 +487,24 @@ note, doc/mdac_sizing.md, names the commit).
        halves were unequal.
      - serious
      - No class-AB stage. The op amp is drawn again in two rows about one
-       channel, its halves mirrored about the input pair, tail and bias,
-       and Rz is shortened from 6 um to 4.5 um, because the pole of Rz and
-       the first-stage output's capacitance set the extracted margin.
-     - the phase_margin row on the extracted cell (loop bench) and the
-       cc_halved fault where it is planted. Not built yet: the settling row
-       of our own and the stage bench at slow_hot (a study deck,
-       mdac/study/settling.sp, exists outside CI)
+       channel, its halves mirrored about the input pair, tail and bias.
+       Rz and the NMOS across it are sized in DR-32.
+     - the phase_margin and opamp_settling rows on the extracted cell
+       (loop and settling benches) and the cc_halved fault where it is
+       planted. Not built yet: the stage bench at slow_hot
    * - DR-31
      - The sizing's slew term does not match the transient of the drawn
        network, which had no output reset to VCM.
      - minor
      - The outputs reset to VCM in PH1, and the sizing's slew and settling
        check is to be held to the settling transient at slow_hot.
-     - Not built yet: the settling bench and its sizing test; the study
-       deck mdac/study/settling.sp prints the output step and the rising
-       slope at the start of amplify
+     - the settling bench and tests/test_sizing_settling.py, which holds
+       the sizing's slew and settling times to it (listed misses while they
+       differ by over 10 %)
+   * - DR-32
+     - Extracted margin 58.0 and 59.9 degrees at two crossings: an rppd Rz
+       does not follow 1/gm2.
+     - minor
+     - Rz of 5.2 um with an NMOS across it, gate at VDD.
+     - crossing_phase_margin row; slow_devices_fast_passives stays out of
+       reach (59.4 degrees)

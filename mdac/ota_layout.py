@@ -89,6 +89,9 @@ BIAS_PORTS = ["VCMI", "IBIAS", "PH1", "vbp", "pcm", "ph1b", "vref", "srep", "yca
 BIAS_SPINES = ["VSS", "vbp", "VDD", "pcm", "VDD", "VCMI", "srep", "ycas", "vref", "IBIAS", "VSS", "PH1", "VSS", "ph1b",
                "VSS"]
 
+# The devices across Rz stand beside it, one block for both sides.
+NULLING = Part("nulling", "nmos", [("MZP", "zp", "VDD", "VOUTP"), ("MZN", "zn", "VDD", "VOUTN")], dummies=False)
+
 # CMFB SWITCHES
 # Every switch is a transmission gate of one cell: (NMOS, PMOS) names, A, B, NMOS gate, PMOS gate.
 SWITCHES = {
@@ -210,12 +213,12 @@ def ota(cell="mdac_ota"):
     # FLOORPLAN
     # Under the channel, the two halves stand mirrored about the first stage's shared devices, with their
     # spines towards the axis, and the CMFB switches of each side stand outside its half. Above the channel
-    # the compensation capacitors and resistors stand over the axis, the CMFB capacitors and the bias
-    # beside them.
+    # the compensation capacitors, the resistors and the devices across them stand over the axis, the CMFB
+    # capacitors and the bias beside them.
     left_half = mirrored(f"{cell}_half_left", half)
     below = [*switches["P"][::-1], ("halfp", left_half, joined(HALF_PORTS, "P")),
              ("centre", centre, joined(CENTRE_PORTS, "P")), ("halfn", half, joined(HALF_PORTS, "N")), *switches["N"]]
-    above = [arrays["cs"], resistors["rz"], arrays["cc"], ("bias", bias, joined(BIAS_PORTS, "P")), arrays["cr"],
+    above = [arrays["cs"], resistors["rz"], (NULLING.name, *drawn(cell, NULLING)), arrays["cc"], ("bias", bias, joined(BIAS_PORTS, "P")), arrays["cr"],
              resistors["rref"], resistors["rrep"], resistors["rcas"]]
     return compose(cell, above, PORTS, tracks=TRACKS, matched=MATCHED, below=below)
 

@@ -301,3 +301,29 @@ def test_crossings_share_the_stage_configuration():
     assert stage["include"] == crossings["include"] == "signoff/mdac.design.toml"
     assert stage["name"] == crossings["name"]
     assert "cell" not in crossings and "bench" not in crossings and "corner" not in stage
+
+
+def test_op_amp_crossings_are_the_stage_crossings():
+    # signoff/mdac-ota-crossings.toml runs the loop bench alone in CI, so its corners, cell, bench and limit
+    # must be the stage's own.
+    import tomllib
+    from pathlib import Path
+    folder = Path(__file__).parent.parent / "signoff"
+
+    def read(name):
+        return tomllib.loads((folder / name).read_text())
+
+    ota = read("mdac-ota-crossings.toml")
+    limits, design, crossings = read("mdac.limits.toml"), read("mdac.design.toml"), read("mdac-crossings.toml")
+    corners = {corner["name"]: corner for corner in limits["corner"] + crossings["corner"]}
+    for corner in ota["corner"]:
+        assert corner == corners[corner["name"]]
+    assert {corner["name"] for corner in ota["corner"]} == {"tt", "slow_devices_fast_passives", "fast_hot_low"}
+    assert ota["kind"] == limits["kind"] and ota["kit"] == limits["kit"]
+    assert ota["cell"] == [cell for cell in design["cell"] if cell["name"] == "mdac_ota"]
+    assert ota["bench"] == [bench for bench in design["bench"] if bench["name"] == "loop"]
+    (row,) = ota["spec"]
+    (limit,) = [spec for spec in limits["spec"] if spec["name"] == "phase_margin"]
+    assert (row["figure"], row["min"], row["unit"], row["cell"]) == (limit["figure"], limit["min"], limit["unit"],
+                                                                     limit["cell"])
+    assert row["corners"] == ["slow_devices_fast_passives", "fast_hot_low"]

@@ -15,9 +15,10 @@ OTA = {
     "MSH": ("1u", "0.13u", 1),
     # gain boosters of the NMOS cascodes
     "MBSP": ("2u", "0.5u", 2), "MBSN": ("2u", "0.5u", 2), "MBIP": ("2.5u", "1u", 1), "MBIN": ("2.5u", "1u", 1),
-    # second stage and compensation
+    # second stage and compensation; MZP and MZN stand across RZP and RZN, gate at VDD
     "M2P": ("2u", "0.5u", 12), "M2N": ("2u", "0.5u", 12), "M2LP": ("2.5u", "0.5u", 36), "M2LN": ("2.5u", "0.5u", 36),
-    "RZP": ("0.5u", "4.5u"), "RZN": ("0.5u", "4.5u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
+    "RZP": ("0.5u", "5.2u"), "RZN": ("0.5u", "5.2u"), "CCP": ("21.55u", "21.55u"), "CCN": ("21.55u", "21.55u"),
+    "MZP": ("0.5u", "2u", 1), "MZN": ("0.5u", "2u", 1),
     # CMFB reference and switched capacitors
     "MRA": ("2u", "0.5u", 1), "MRB": ("2u", "0.5u", 1), "RREF": ("0.5u", "6.1u"), "MRL": ("2.5u", "0.5u", 6),
     "MI1": ("1u", "0.13u", 1), "MI2": ("2u", "0.13u", 1),
@@ -70,7 +71,7 @@ STAGE = {
     "reference_settling": 40e-6,
     "gm2": 2e-3,
     "first_stage_cap": (0.1e-12, 0.15e-12),
-    "nulling_resistor": (2190.0, 2690.0),  # rppd 0.5 um / 4.5 um at fast_cold and slow_hot
+    "nulling_resistor": (2190.0, 3000.0),  # rppd 0.5 um / 5.2 um with MZP across it, at fast_cold and slow_hot
     "second_stage": 380e-6,
     "boosters": 80e-6,
     "cmfb_and_bias": 100e-6,

@@ -29,8 +29,8 @@ Cinp inp 0 1
 Cinn inn 0 1
 
 * RZ SENSE
-* Rz carries no DC current in the op amp, so 1 uA is driven through each one to read its resistance at
-* the corner. The outputs absorb it and move by well under a millivolt.
+* Rz and the device across it carry no DC current in the op amp, so 1 uA is driven through each pair to
+* read their resistance at the corner. The outputs absorb it and move by well under a millivolt.
 Izp 0 x1.zp dc 1u
 Izn 0 x1.zn dc 1u
 
@@ -46,7 +46,7 @@ echo "output_diff_v = $$&output_diff_v"
 let cc_f = @c.x1.xccp.c1[capacitance]
 let sense_f = @c.x1.xcsp.c1[capacitance]
 let refresh_f = @c.x1.xcrp.c1[capacitance]
-let rz_ohm = @n.x1.xrzp.nr1[v] / @n.x1.xrzp.nr1[ibody]
+let rz_ohm = (v(x1.zp) - v(outp)) / 1u
 echo "cc_f = $$&cc_f"
 echo "sense_f = $$&sense_f"
 echo "refresh_f = $$&refresh_f"

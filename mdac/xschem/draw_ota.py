@@ -53,8 +53,10 @@ GROUPS = {
         ("M2LP", P, "VOUTP cmfb VDD VDD"),
         ("M2LN", P, "VOUTN cmfb VDD VDD"),
         ("RZP", "rppd", "VOUTP zp"),
+        ("MZP", N, "zp VDD VOUTP VSS"),
         ("CCP", "cap_cmim", "o1p zp"),
         ("RZN", "rppd", "VOUTN zn"),
+        ("MZN", N, "zn VDD VOUTN VSS"),
         ("CCN", "cap_cmim", "o1n zn"),
     ],
     "CMFB REFERENCE": [
