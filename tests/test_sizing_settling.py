@@ -103,8 +103,8 @@ def slow_hot(tmp_path_factory):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the op amp needs 28.0 ns at slow_hot with the bench's step and slope: 5.6 ns slewing "
-                          "0.317 V at 56 V/us, 0.5 ns DAC and 8.11 time constants of 2.70 ns (58.9 MHz)")
+                   reason="the op amp needs 27.0 ns at slow_hot with the bench's step and slope: 5.6 ns slewing "
+                          "0.318 V at 57 V/us, 0.5 ns DAC and 8.11 time constants of 2.58 ns (61.7 MHz)")
 def test_op_amp_settles_in_the_window(slow_hot):
     assert slow_hot.budget.closes, settling.note_lines(slow_hot)
 
@@ -114,8 +114,8 @@ def test_op_amp_settles_in_the_window(slow_hot):
 # slewing slope, so it spans the sizing's slewing and DAC terms. Its settling time runs from PH2 rise
 # until the differential output stays within 0.03 % of Vref of its 500 ns value, as the sizing's total.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the sizing's total is 28.0 ns at slow_hot against the bench's 24.6 ns (14 % long): its "
-                          "8.11 time constants of 2.70 ns settle from the whole of Vref, while after slewing "
+                   reason="the sizing's total is 27.0 ns at slow_hot against the bench's 21.0 ns (28 % long): its "
+                          "8.11 time constants of 2.58 ns settle from the whole of Vref, while after slewing "
                           "much less is left")
 def test_settling_time_held_to_the_bench(slow_hot):
     bench = slow_hot.bench.figures["settle_ns"] * 1e-9
@@ -123,8 +123,8 @@ def test_settling_time_held_to_the_bench(slow_hot):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the bench slews for 7.41 ns from PH2 rise at slow_hot, the sizing's step over slope "
-                          "and DAC terms give 6.12 ns (17 % short): the rising side leaves the ramp gradually "
+                   reason="the bench slews for 7.24 ns from PH2 rise at slow_hot, the sizing's step over slope "
+                          "and DAC terms give 6.08 ns (16 % short): the rising side leaves the ramp gradually "
                           "and starts about 1 ns late, after the kick at PH2 rise")
 def test_slew_time_held_to_the_bench(slow_hot):
     bench = slow_hot.bench.figures["slew_ns"] * 1e-9
@@ -136,7 +136,7 @@ def test_slew_time_held_to_the_bench(slow_hot):
 # scaled to cross over at the loop bench's crossover. The closed loop is then second order, and its
 # slower decay rate takes the differential error left at the end of slewing, twice the bench's slope over
 # the crossover's angular frequency, to the PH2E fall. At slow_hot on the schematic the estimate is
-# 0.057 LSB against the bench's 0.112 LSB. A time constant off by 2 moves it by a factor of about 50,
+# 0.013 LSB against the bench's 0.0086 LSB. A time constant off by 2 moves it by a factor of about 50,
 # and the test allows a factor of 3.
 def hand_error_lsb(bench):
     crossover = 2 * math.pi * bench.loop["ugf_mhz"] * 1e6
