@@ -16,7 +16,7 @@ The front stage is a differential flip-around MDAC with Cs = Cf = C, sized with 
 | Amplify window, slew and DAC allowance | 23.5 ns, 3.5 ns |
 | Output step at the start of amplify | 0.36 V a side |
 | Op amp gain over the swing | 74 dB |
-| gm2, C1, Rz | 2 mS a side, 0.1 and 0.15 pF, 2.86 and 3.55 kohm |
+| gm2, C1, Rz | 2 mS a side, 0.1 and 0.15 pF, 2.19 and 3 kohm |
 
 ## Capacitors, feedback factor and load
 
@@ -48,13 +48,13 @@ The op amp term takes the noise bandwidth of the loop bench's zero state, the in
 
 | Case | Loop run | Feedback factor | Noise bandwidth | f gm1 / (4 Cc) | Op amp run | gm1 | n white | Flicker | n | Smallest vds - vdss |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sizing | loop_noise_sizing | 0.353 | 158.2 MHz | 150.7 MHz | opamp_noise_sizing | 1.074 mS | 4.21 | 4.7% | 4.41 | -36 mV (XMLPA) |
-| slow_hot | loop_noise_slow_hot | 0.374 | 131.6 MHz | 120.4 MHz | opamp_noise_slow_hot | 0.991 mS | 3.72 | 6.7% | 3.97 | -32 mV (XMT) |
+| sizing | loop_noise_sizing | 0.353 | 145.5 MHz | 150.7 MHz | opamp_noise_sizing | 1.074 mS | 4.21 | 4.7% | 4.41 | -36 mV (XMLPA) |
+| slow_hot | loop_noise_slow_hot | 0.374 | 119.8 MHz | 120.4 MHz | opamp_noise_slow_hot | 0.991 mS | 3.72 | 6.7% | 3.97 | -32 mV (XMT) |
 
 | Case, measured loop | Sampled | Op amp | Total | Of limit | Status |
 |---|---|---|---|---|---|
-| Sizing case, 125 C | 122 uV | 195 uV | 230 uV | 94.3% | closes |
-| slow_hot, 125 C | 110 uV | 166 uV | 199 uV | 81.7% | closes |
+| Sizing case, 125 C | 122 uV | 187 uV | 223 uV | 91.5% | closes |
+| slow_hot, 125 C | 110 uV | 158 uV | 193 uV | 79.1% | closes |
 
 The budgets with the measured loop are the ones that count. The single-pole rows above are kept to show how far the hand term was off.
 
@@ -148,22 +148,22 @@ The loop model solves the differential half circuit node by node at each frequen
 
 | Corner | gm1 | gm PMOS cascode | gm NMOS cascode | gm2 | C at yp | C1 | Cc | Rz | Load | f | Crossover | Margin | Margin, Cc halved | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.27 mS | 1.29 mS | 1.19 mS | 1.90 mS | 232 fF | 228 fF | 0.700 pF | 3.19 kohm | 2.01 pF | 0.327 | 110.1 MHz | 74.2 degrees | 46.7 degrees | operating_point_tt |
-| slow_hot | 0.99 mS | 1.03 mS | 0.88 mS | 1.40 mS | 229 fF | 228 fF | 0.770 pF | 3.55 kohm | 2.20 pF | 0.338 | 68.3 MHz | 75.6 degrees | 47.1 degrees | operating_point_slow_hot |
-| fast_cold | 1.56 mS | 1.58 mS | 1.49 mS | 2.43 mS | 238 fF | 236 fF | 0.630 pF | 2.86 kohm | 1.81 pF | 0.315 | 161.6 MHz | 69.1 degrees | 44.6 degrees | operating_point_fast_cold |
+| tt | 1.27 mS | 1.29 mS | 1.19 mS | 1.90 mS | 232 fF | 228 fF | 0.700 pF | 2.59 kohm | 2.01 pF | 0.327 | 92.6 MHz | 74.6 degrees | 45.3 degrees | operating_point_tt |
+| slow_hot | 0.99 mS | 1.03 mS | 0.88 mS | 1.40 mS | 229 fF | 228 fF | 0.770 pF | 3.00 kohm | 2.20 pF | 0.338 | 61.7 MHz | 73.2 degrees | 45.2 degrees | operating_point_slow_hot |
+| fast_cold | 1.56 mS | 1.58 mS | 1.49 mS | 2.43 mS | 238 fF | 236 fF | 0.630 pF | 2.19 kohm | 1.81 pF | 0.315 | 125.9 MHz | 73.6 degrees | 43.8 degrees | operating_point_fast_cold |
 
 The loop bench (mdac/benches/loop.sp) is the measure. tests/test_sizing_loop_model.py runs both at tt on the same netlist and holds the model's margin within 5 degrees of the bench's, its crossover within 10% and its load within 5%.
 
 ## Slewing and settling
 
-The check is made at slow_hot with the sizing's capacitors 10% high and the real load, 2.28 pF a side with the CMFB capacitors, the comparators' input capacitance and the op amp's own output capacitance. The first stage delivers 86.6 uA a side through Cc (0.770 pF), and on the rising edge the second stage's PMOS load carries 156.8 uA for Cc and the load alone (run operating_point_slow_hot). That gives 51 V/us rising and 112 V/us falling. The time constant is 1 / (2 pi fc) with fc the loop model's crossover at slow_hot, 68.3 MHz.
+The check is made at slow_hot with the sizing's capacitors 10% high. The step and the slope are the settling bench's at slow_hot on the schematic (0.318 V, the largest step of a side, and 57.0 V/us on the rising side, from `python -m mdac.sizing.bench_result build/sz/sch build/sz/loop_sh`, run signoff sim signoff/mdac.toml settling --schematic --out build/sz/sch; signoff sim signoff/mdac.toml loop --schematic --corner slow_hot --out build/sz/loop_sh). The bench measured 7.24 ns of slewing from PH2 rise and settled into 0.03% of Vref after 21.01 ns. By hand, with the real load of 2.28 pF a side, the first stage delivers 86.6 uA a side through Cc (0.770 pF) and the rising side's PMOS load carries 156.8 uA (run operating_point_slow_hot), which gives 51 V/us rising and 112 V/us falling. The time constant is 1 / (2 pi fc) with fc the loop model's crossover at slow_hot, 61.7 MHz.
 
 | Term | Time | Of the window |
 |---|---|---|
-| Slewing 0.36 V, rising edge | 7.01 ns | 29.8% |
+| Slewing 0.32 V at 57 V/us, settling bench | 5.58 ns | 23.7% |
 | DAC switches | 0.50 ns | 2.1% |
-| Linear settling, 8.11 time constants of 2.33 ns | 18.89 ns | 80.4% |
-| **Total** | **26.40 ns** | **112.4%** |
+| Linear settling, 8.11 time constants of 2.58 ns | 20.91 ns | 89.0% |
+| **Total** | **26.99 ns** | **114.9%** |
 
 The window is 23.5 ns, so the budget does not close.
 
@@ -203,16 +203,16 @@ The first row is the figure of DR-29, about 3 ns. The whole comparator error of 
 |---|---|---|---|
 | Crossover at slow_hot | at least 64.6 MHz | 79.5 MHz (run slow_hot) | met |
 | First stage in saturation in the noise deck | every vds - vdsat above 0 | -328 mV, PMOS cascode (run tt_125) | not met |
-| Phase margin with Cc, loop model | at least 60 degrees | 69.1 degrees, the least (run operating_point_fast_cold) | met |
-| Phase margin with Cc halved, loop model | under 60 degrees, so the fault fails | 47.1 degrees, the most (run operating_point_slow_hot) | met |
-| Slewing and settling at slow_hot | at most 23.5 ns | 26.4 ns (run operating_point_slow_hot) | not met |
+| Phase margin with Cc, loop model | at least 60 degrees | 73.2 degrees, the least (run operating_point_slow_hot) | met |
+| Phase margin with Cc halved, loop model | under 60 degrees, so the fault fails | 45.3 degrees, the most (run operating_point_tt) | met |
+| Slewing and settling at slow_hot | at most 23.5 ns | 27.0 ns (run operating_point_slow_hot) | not met |
 | Top-plate switch time constant with Cs + Cf | at most 0.5 ns at every corner | 0.459 ns at fast_hot_low, 9 fingers (run top_plate_switch_fast_hot_low_9f) | met |
 | Op amp in saturation in its own noise run | every first-stage vds - vdsat above 0 | XMT -31 mV, XMLPA -36 mV, XMLPB -36 mV, XMLNA -36 mV, XMLNB -36 mV (case sizing); XMT -32 mV (case slow_hot) | not met |
 | Swing gain in the headroom cases | at least 74 dB in each of the 9 cases | 75.8 dB, the least (run headroom_ff_125C_cm-42mV) | met |
 
 ## Headroom and gain
 
-The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 75cb82d, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
+The op amp must show at least 74 dB over the swing at ss -40 C, ss 125 C and ff 125 C, all at 1.08 V, with its input common mode moved by -42, 0 and +42 mV. The rows were made by `python -m mdac.sizing` at commit 6a52885, from ngspice 45 runs of mdac/sizing/headroom.sp on the schematic netlist build/spice/mdac_ota.spice. The Run column names each run's folder under build/sizing.
 
 The same nine cases were also run through the signed-off opamp bench, with its real switched-capacitor CMFB, by `signoff sim signoff/mdac-crossings.toml opamp --schematic --at cm_shift=-0.042,0,0.042` at slow_cold, slow_devices_fast_passives and fast_hot_low, and the three CI corners by `signoff sim signoff/mdac.toml opamp --schematic`. Those figures are in the op amp note. Where the conditions are the same (ss -40 C against slow_cold, ff 125 C against fast_hot_low, ss 125 C at zero shift against slow_hot) they agree with the table below within 0.8 dB. The crossing slow_devices_fast_passives takes bcs passives, which the table's ss 125 C rows do not, and reads up to 3 dB higher.
 
