@@ -218,8 +218,9 @@ def ota(cell="mdac_ota"):
     left_half = mirrored(f"{cell}_half_left", half)
     below = [*switches["P"][::-1], ("halfp", left_half, joined(HALF_PORTS, "P")),
              ("centre", centre, joined(CENTRE_PORTS, "P")), ("halfn", half, joined(HALF_PORTS, "N")), *switches["N"]]
-    above = [arrays["cs"], resistors["rz"], (NULLING.name, *drawn(cell, NULLING)), arrays["cc"], ("bias", bias, joined(BIAS_PORTS, "P")), arrays["cr"],
-             resistors["rref"], resistors["rrep"], resistors["rcas"]]
+    above = [arrays["cs"], resistors["rz"], (NULLING.name, *drawn(cell, NULLING)), arrays["cc"],
+             ("bias", bias, joined(BIAS_PORTS, "P")), arrays["cr"], resistors["rref"], resistors["rrep"],
+             resistors["rcas"]]
     return compose(cell, above, PORTS, tracks=TRACKS, matched=MATCHED, below=below)
 
 

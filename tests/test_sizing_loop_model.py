@@ -149,3 +149,35 @@ def test_model_agrees_with_the_loop_bench_at_tt(tmp_path):
     assert model.load.total * 1e12 == pytest.approx(bench["load_state_pf"][zero], rel=0.05)
     assert model.load.feedback == pytest.approx(bench["feedback_state"][zero], rel=0.15)
     assert model.halved.degrees < 60
+
+
+# RZ SENSE AGAINST A SECOND SIMULATION
+# The operating point reads Rz with the NMOS across it as the drop from a 1 uA drive. The same pair of
+# devices alone, at the output common mode the run reports, must give the same resistance within 2 %; a
+# reading of the rppd alone would be 7 % high at tt (2.78 against 2.59 kohm), and a doubled one 100 %.
+def test_rz_sense_matches_the_pair_alone(tmp_path):
+    from mdac.sizing import OTA
+    from mdac.sizing.runs import run_ngspice
+    point = loop_model.run_operating_point("tt", tmp_path / "point", NETLIST)
+    w, l = OTA["RZP"]
+    mw, ml, _ = OTA["MZP"]
+    level = point.figures["output_cm_v"]
+    deck = f"""Rz and the NMOS across it alone
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.temp 27
+Vout out 0 {level}
+Izp 0 z dc 1u
+XRZ out z 0 rppd w={w} l={l} b=0 m=1
+XMZ z vdd out 0 sg13_lv_nmos w={mw} l={ml} ng=1 m=1
+Vdd vdd 0 1.2
+.control
+op
+let pair_ohm = (v(z) - v(out)) / 1u
+echo "pair_ohm = $&pair_ohm"
+.endc
+.end
+"""
+    output = run_ngspice("pair.sp", deck, tmp_path / "pair")
+    [pair] = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("pair_ohm =")]
+    assert point.figures["rz_ohm"] == pytest.approx(pair, rel=0.02)

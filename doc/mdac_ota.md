@@ -23,7 +23,7 @@ mdac_ota is a two-stage, fully differential, Miller-compensated op amp for the 1
 - PMOS cascodes. 24 fingers of 2.5 um / 0.5 um a side. Their gate comes from a second replica, six cascode fingers of the same size at 20 uA (the cascodes' current density) under a longer resistor, so the pair's drain sits a fixed drop (about 0.4 V more) below VDD and the pair keeps its drain-source voltage at every corner. The cascodes were 32 fingers of 2.5 um / 1 um, whose 80 um2 of gate area put a pole at the pair's drain close enough to cost about 10 degrees of margin (DR-23).
 - NMOS side. Each side's load is split in two halves of four fingers, one gated by each first-stage output. The loads therefore hold the first-stage output common mode at the gate voltage the second stage needs, and the second stage's current follows the first stage's by its finger ratio (12 against 8). The NMOS cascodes are gain-boosted by a single NMOS common-source amplifier each (regulated cascode), whose 2 uA bias sets the load's drain at one low-density Vgs.
 - Second stage. NMOS common source of 12 fingers 2 um / 0.5 um per side, about 170 uA at tt, with PMOS loads of 36 fingers 2.5 um / 0.5 um gated by the CMFB.
-- Compensation. Cc of 0.7 pF (a 21.55 um cap_cmim) in series with Rz (rppd 0.5 um / 6 um, 3.19 kohm at tt, 3.55 kohm at slow_hot and 2.86 kohm at fast_cold) from each output back to the first-stage output. Rz is a nulling resistor: its zero, at 1 / (Cc (Rz - 1/gm2)), sits near the output pole that gm2 and the 1.9 to 2.2 pF of load set, so the loop falls at 20 dB a decade through the crossover.
+- Compensation. Cc of 0.7 pF (a 21.55 um cap_cmim) from each first-stage output to the junction zp, and from zp to the output Rz (rppd 0.5 um / 5.2 um) with an NMOS of 0.5 um / 2 um across it (MZP and MZN), its gate at VDD. Rz is a nulling resistor: its zero, at 1 / (Cc (Rz - 1/gm2)), sits near the output pole that gm2 and the 1.9 to 2.2 pF of load set, so the loop falls at 20 dB a decade through the crossover. 1/gm2 grows with slow devices and heat, while an rppd follows only the resistor corner. The NMOS conducts more where gm2 is high (fast devices and cold, and through its gate at high supply) and little where gm2 is low, where the rppd bounds the pair. Together they read 2.59 / 3.00 / 2.19 kohm at tt / slow_hot / fast_cold (the sizing's operating point, doc/mdac_sizing.md). A longer Rz would give the slow_devices_fast_passives crossing its 60 degrees but costs the settling at slow_hot, which differs from it only in the passives (doc/attempts).
 - CMFB. Switched capacitors: 0.2 pF sense capacitors from SENSEP and SENSEN to the control node cmfb, and 0.1 pF refresh capacitors that take VCM against a reference in PH1 and sit beside the sense capacitors otherwise. The reference vref is a sixth-size replica of the second stage, gated by both first-stage outputs, so the control node settles where the loads need it and the output common mode lands within a few millivolts of VCM.
 - First-stage short. An NMOS switch between the first-stage outputs, on while PH1 is high, so that the first stage never saturates against the reset of the outputs while the loop is open.
 
@@ -33,71 +33,76 @@ The plan asked for gain boosting of both cascodes (four boosters). The PMOS casc
 
 ![mdac_ota](mdac_ota.png)
 
-The cell is one composed row, 46678 um2, wired on compose's Metal4 channel. From left to right it holds the positive side's CMFB switches, the refresh capacitors CR, the negative side's switches (mirrored about CR), the sense capacitors CS, the first-stage stack, Cc, Rz, the second-stage stack and the bias resistors RREF, RREP and RCAS. The picture is rendered from build/layout/gds/mdac_ota.gds by scripts/render_cell.py.
+The cell is drawn in two rows about one Metal4 channel, 47399 um2, by compose with a lower row under the channel. The picture is rendered from build/layout/gds/mdac_ota.gds by scripts/render_cell.py.
 
+- Under the channel, from left to right: the positive side's four CMFB transmission gates, the positive half, the first stage's shared stack, the negative half and the negative side's four transmission gates. Each half is one stack drawn with the positive side's nets, and the positive half is its mirror image, so that both stand mirrored about the shared stack with their spines towards it. From the bottom, a half holds the booster's PMOS source, the second stage's PMOS loads (two blocks of 18 fingers), the NMOS block (booster, second stage, CMFB reference device and NMOS cascode) and the PMOS cascode, so that the first-stage output and the output stand nearest the channel. The shared stack holds the tail (four blocks of 24 fingers), the input pair, the split NMOS loads and the first-stage short.
+- Above the channel, from left to right: the sense capacitors CS, Rz, the block of MZP and MZN, Cc, the bias stack (the IBIAS mirror MB0, MB1, MB3 and MB5 as one 1:1:2:2 mirror, the PH1 inverter, the PMOS bias diodes and the VCMI replica in its own NWell tied to srep), the refresh capacitors CR and the bias resistors RREF, RREP and RCAS.
 - The input pair is a loupgen diffpair (cross pattern, with dummies) in its own NWell tied to its common source and in its own guard ring.
-- The first-stage stack holds, bottom to top, the first-stage short, the split NMOS loads with the boosters, the NMOS cascodes, the booster bias, the tail (four rows of 24 fingers), the pair and the PMOS cascodes. The second-stage stack holds the IBIAS mirror (MB0, MB1, MB3, MB5 as one 1:1:2:2 mirror), the CMFB reference, the second stage and its loads, the PH1 inverter, the PMOS bias diodes and the VCMI replica in its own NWell tied to srep.
-- Cc, CS and CR are cap_cmim arrays with dummies, each a pair of groups, drawn as 16, 8 and 8 equal units a capacitor (caparray needs an even unit count). Rz is one resistor primitive of two groups, and the bias resistors are resistor primitives of 1, 2 and 4 segments.
-- The CMFB switches are one transmission gate cell (0.5 um NMOS, 1 um PMOS) placed eight times.
-- Each first-stage output and each input stands between rails on the stacks' spines and in the channel, and the bias gates vbp and pcm and VCMI stand between rails away from the clocks.
+- Cc, CS and CR are cap_cmim arrays with dummies, each a pair of groups of eight equal units (caparray needs an even unit count). Rz is one resistor primitive of two groups of two 2.6 um segments, and the bias resistors are resistor primitives of 1, 2 and 4 segments. The CMFB switches are one transmission gate cell (0.5 um NMOS, 1 um PMOS) placed eight times.
+- In the channel the first-stage outputs and the outputs stand in the middle, each first-stage output between VSS shields. Each CMFB net stands between VSS shields too, because side by side they coupled about 45 fF from one switched plate to the next and the transient settled the output common mode 140 mV high. The inputs stand between VDD shields at the bottom, far from the first-stage outputs, and the clocks between rails away from the bias gates.
 
-`signoff run signoff/mdac.toml` finds the cell clean in DRC (antenna and density rules not run) and LVS (59 devices and 12 ports), and `loupgen check` judges nine groups with no violation (every centroid at 0.00% of its pitch).
+In the CI run on a clean clone of commit 3b33ec0, `signoff run signoff/mdac.toml` finds the cell clean in DRC (antenna and density rules not run) and LVS, and `make check` finds no violation in any matched group of the cell.
 
-Two layout faults were found with the loop bench on the extracted cell and mended. With the spines in port order, VINN ran beside o1p on the first stack, and 18 fF from the first stage's output back to its input turned the loop positive below 100 kHz. In the channel, ph1b ran beside vbp, and 31 fF of clock coupling moved the tail's bias by about 3 mV on average in the transient, which left the held operating point 60 to 90 mV off the transient's output common mode.
+Magic's extraction in that run (capacitance only) puts 142 fF of wiring on o1p and 118 fF on o1n, 104 and 107 fF on VOUTP and VOUTN, and 126 and 111 fF on SENSEP and SENSEN (sums of the extracted capacitors on each net). The 24 fF between o1p and o1n is all capacitance to VSS; an extraction of the Cc array alone in an earlier session gave its first group 51 fF against 31 fF, from the plate bus and riser that run beside the array's outer columns.
 
 ## Results on the extracted cell
 
-`signoff sim signoff/mdac.toml loop` and `signoff sim signoff/mdac.toml opamp` on the extracted cell (capacitance only), from the layout of commit 8a0d11c:
+The loop, opamp and settling benches on the extracted cell (capacitance only): `signoff run signoff/mdac.toml` at the corners and `signoff run signoff/mdac-ota-crossings.toml` at the two crossings it keeps, both in the CI run on a clean clone of commit 3b33ec0, and `signoff sim signoff/mdac-crossings.toml loop --corner NAME` at slow_cold and fast_devices_slow_passives on the same cell at commit 7a77e3a.
 
-| Corner | Margin | Crossover | CM margin | Load | Feedback factor |
-|---|---|---|---|---|---|
-| tt | 55.5 degrees | 100.5 MHz | 106.6 degrees | 2.31 pF | 0.350 |
-| slow_hot | 61.3 degrees (run voided) | 65.7 MHz | 103.6 degrees (run voided) | 2.44 pF | 0.363 |
-| fast_cold | 50.2 degrees | 134.2 MHz | 110.1 degrees | 2.16 pF | 0.334 |
+| Case | Margin | Crossover | CM margin | Load | DC gain | Swing gain | Supply | Input CM error | Settling error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 64.1 degrees | 93.4 MHz | 101.6 degrees | 2.24 pF | 91.9 dB | 90.9 dB | 617 uA | 0.8 mV | 0.030 LSB |
+| slow_hot | 65.5 degrees | 62.5 MHz | 99.3 degrees | 2.38 pF | 82.3 dB | 79.8 dB | 577 uA | 11.0 mV | 0.136 LSB |
+| fast_cold | 61.8 degrees | 122.2 MHz | 104.6 degrees | 2.10 pF | 95.9 dB | 95.2 dB | 676 uA | 8.2 mV | 0.013 LSB |
+| slow_devices_fast_passives | 59.4 degrees | 61.8 MHz | 92.2 degrees | 2.07 pF | | | | | |
+| fast_hot_low | 61.0 degrees | 66.9 MHz | 97.2 degrees | 2.09 pF | | | | | |
+| fast_devices_slow_passives | 60.5 degrees | 133.5 MHz | 107.7 degrees | 2.41 pF | | | | | |
+| slow_cold | no value | | | | | | | | |
 
-The margin misses 60 degrees at tt and fast_cold, against 71.9 / 73.1 / 68.3 degrees on the schematic. The layout adds about 0.3 pF to each output (the output, sense and feedback tracks run the length of the 400 um row) and about 0.22 to 0.24 pF of wiring to each first-stage output, which is twice the 0.1 to 0.15 pF that the sizing allows for C1. Both move the output pole and the pole of Rz and C1 toward the crossover. The two sides are not equal either (o1p 240 fF against o1n 220 fF, SENSEP 112 fF against SENSEN 87 fF). At slow_hot the hold of the CMFB node did not settle within 10 uV in 16 steps, because the operating point of the extracted netlist moves by about 0.1 mV from step to step, and the bench voids the run.
+The margin meets 60 degrees at the corners and at two of the three crossings. At slow_devices_fast_passives it is 0.6 degrees short, and the row crossing_phase_margin lists it as out of reach with the records of three attempts (doc/attempts). At slow_cold the loop bench gives no value: the output common mode ends its 60-period transient at 0.458 V, 0.14 V under VCM and still rising by 0.7 mV a period, where the schematic ends at 0.592 V.
 
-The opamp bench prints 91.9 / 82.3 / 95.8 dB of DC gain and 615 / 576 / 672 uA of supply, but fails its own input common-mode check at every corner (14.6 / 16.2 / 16.6 mV against 10 mV): with the CMFB node held at the transient's value, the extracted cell's operating point still leaves the output common mode about 15 mV from where the transient had it. Its rows stay pending.
+The opamp bench fails its own input common-mode check at slow_hot (11.0 mV against 10 mV): there the switched-capacitor CMFB settles the output common mode 11 mV under VCM, so its figures at slow_hot are printed but not taken, and dc_gain and opamp_supply stay pending. The settling error is the opamp_settling row (limit 0.15 LSB).
 
 ## Results on the schematic
 
-Opamp bench (mdac/benches/opamp.sp) through `signoff run signoff/mdac.toml` and `signoff sim signoff/mdac.toml opamp --schematic` at the three corners, and through `signoff sim signoff/mdac-crossings.toml opamp --schematic --corner NAME --at cm_shift=-0.042,0,0.042` at three crossings, all on the netlist of commit 66656b8 with signoff 1.6c. The supply is the current from VDD in the amplify state, including the 10 uA that IBIAS takes.
+Opamp bench (mdac/benches/opamp.sp) through `signoff sim signoff/mdac.toml opamp --schematic` at the three corners, and through `signoff sim signoff/mdac-crossings.toml opamp --schematic --corner NAME --at cm_shift=-0.042,0,0.042` at three crossings, all on the netlist of commit 7a77e3a with signoff 1.6c. The supply is the current from VDD in the amplify state, including the 10 uA that IBIAS takes.
 
 | Corner | CM shift | DC gain | Swing gain | Input CM error | Supply |
 |---|---|---|---|---|---|
 | tt | 0 | 92.0 dB | 91.0 dB | 2.4 mV | 616 uA |
-| slow_hot | 0 | 82.5 dB | 80.1 dB | 6.1 mV | 577 uA |
-| fast_cold | 0 | 95.9 dB | 95.2 dB | 1.0 mV | 673 uA |
-| slow_cold | -42, 0, +42 mV | 85.8, 87.7, 89.4 dB | 84.5, 86.4, 88.1 dB | 7.1, 6.9, 6.7 mV | 530, 521, 501 uA |
-| fast_hot_low | -42, 0, +42 mV | 79.2, 80.3, 81.1 dB | 76.6, 77.7, 78.7 dB | 6.3, 6.1, 5.6 mV | 704, 680, 633 uA |
-| slow_devices_fast_passives | -42, 0, +42 mV | 81.5, 84.5, 86.7 dB | 79.2, 82.2, 84.5 dB | 6.2, 6.0, 5.3 mV | 585, 561, 517 uA |
+| slow_hot | 0 | 82.5 dB | 79.9 dB | 6.3 mV | 577 uA |
+| fast_cold | 0 | 95.9 dB | 95.2 dB | 0.9 mV | 673 uA |
+| slow_cold | -42, 0, +42 mV | 85.8, 87.7, 89.4 dB | 84.3, 86.3, 88.0 dB | 7.3, 7.2, 6.9 mV | 530, 521, 501 uA |
+| fast_hot_low | -42, 0, +42 mV | 79.2, 80.3, 81.1 dB | 76.2, 77.3, 78.2 dB | 6.3, 6.1, 5.5 mV | 704, 680, 633 uA |
+| slow_devices_fast_passives | -42, 0, +42 mV | 81.5, 84.5, 86.7 dB | 78.9, 82.0, 84.2 dB | 6.1, 5.8, 5.3 mV | 585, 561, 517 uA |
 
 The limits are 66 dB for the DC gain and 74 dB (stretch) for the swing gain, and the bench fails a run whose input common-mode error passes 10 mV. The supply row of our own (opamp_supply) holds the op amp to 720 uA, its share of the stage's 1 mA in the sizing's supply table (first stage 160 uA, second stage 380 uA, boosters 80 uA, CMFB, replicas and bias 100 uA). Every run meets all three. The weakest swing point is always the -0.5 V end, where the negative output is near VDD and its PMOS load leaves saturation first. The nine headroom cases of the sizing (doc/mdac_sizing.md) give at least 75.8 dB of swing gain, at ff 125 C with the input common mode 42 mV low.
 
 ## Loop gain
 
-The loop bench (mdac/benches/loop.sp) holds the op amp in the amplify state of the stage. Until mdac_sc exists the bench draws Cs and Cf (four 9.08 um cap_cmim units each), the flip, DAC, input and top-plate switches with the kit's devices, and the next stage in its sampling state (its 2C behind its input switches, its top plates on VCMI), with the next stage's two comparators as 2 x 0.12 pF (INPUT_CAP of mdac/comparator.py) and 0.13 pF of wiring on each output. Bootstrapped switches take their gate from an ideal source at the node plus VDD. The CMFB settles in a 60-period transient with PH1 clocked, and its control node is then held as in the opamp bench.
+The loop bench (mdac/benches/loop.sp) holds the op amp in the amplify state of the stage. Until mdac_sc exists the bench draws Cs and Cf (four 9.08 um cap_cmim units each), the flip, DAC, input and top-plate switches with the kit's devices, and the next stage in its sampling state (its 2C behind its input switches, its top plates on VCMI), with the next stage's two comparators as 2 x 0.12 pF (INPUT_CAP of mdac/comparator.py) and 0.13 pF of wiring on each output. Bootstrapped switches take their gate from an ideal source at the node plus VDD. The CMFB settles in a 60-period transient with PH1 clocked, and its control node's operating point is then found as in the opamp bench (Bench notes).
 
 Two probes break the loop. The differential one sits between the op amp outputs and the network, and the common-mode one between the outputs and SENSEP and SENSEN. Each takes a voltage and a current injection (antiphase for the differential loop, in phase for the common mode), and the loop gain is Middlebrook's combination (Tv Ti - 1) / (Tv + Ti + 2). Every fall of the loop gain through 0 dB is a crossover, and the margin is the least of them. This runs in each DAC state, and pm_deg and cm_pm_deg are the least over the three. The bench also prints the load each output sees and the feedback factor, both at 10 MHz from the current-injection run.
 
-Figures from `signoff run signoff/mdac.toml` on the netlist of commit 66656b8 (signoff 1.6c), and from `signoff sim signoff/mdac-crossings.toml loop --schematic --corner NAME` for the crossings:
+Figures from `signoff sim signoff/mdac.toml loop --schematic` on the netlist of commit 7a77e3a (signoff 1.6c), and from `signoff sim signoff/mdac-crossings.toml loop --schematic --corner NAME` for the crossings:
 
 | Corner | Margin | Crossover | CM margin | CM crossover | Load | Feedback factor |
 |---|---|---|---|---|---|---|
-| tt | 71.9 degrees | 110.8 MHz | 109.0 degrees | 36.6 MHz | 2.02 pF | 0.360 |
-| slow_hot | 73.1 degrees | 71.0 MHz | 105.7 degrees | 28.0 MHz | 2.17 pF | 0.374 |
-| fast_cold | 68.3 degrees | 154.9 MHz | 112.0 degrees | 45.1 MHz | 1.87 pF | 0.344 |
-| slow_cold | 70.4 degrees | 131.3 MHz | 114.9 degrees | | | |
-| fast_hot_low | 67.6 degrees | 75.5 MHz | 104.9 degrees | | | |
-| slow_devices_fast_passives | 66.2 degrees | 68.5 MHz | 99.7 degrees | | | |
+| tt | 71.3 degrees | 95.0 MHz | 107.3 degrees | 35.5 MHz | 2.02 pF | 0.360 |
+| slow_hot | 70.6 degrees | 64.5 MHz | 104.3 degrees | 27.3 MHz | 2.17 pF | 0.374 |
+| fast_cold | 69.6 degrees | 125.2 MHz | 109.8 degrees | 43.5 MHz | 1.87 pF | 0.344 |
+| slow_cold | 74.2 degrees | 111.4 MHz | 113.4 degrees | 28.8 MHz | 2.09 pF | 0.369 |
+| fast_hot_low | 64.5 degrees | 71.1 MHz | 103.5 degrees | 31.0 MHz | 1.87 pF | 0.351 |
+| slow_devices_fast_passives | 63.1 degrees | 65.3 MHz | 98.6 degrees | 27.4 MHz | 1.87 pF | 0.355 |
+| fast_devices_slow_passives | 72.3 degrees | 136.4 MHz | 112.7 degrees | 44.0 MHz | 2.18 pF | 0.364 |
 
-The zero state is the weakest at every corner, because its bootstrapped switch to VCM adds the most resistance in series with Cs (the other two states give 73.7 / 75.2 / 69.8 degrees at tt / slow_hot / fast_cold). The closed loop shows no peaking. The limits are 60 degrees for the margin (our design target is 62) and 45 degrees for the common mode.
+The zero state is the weakest at every corner, because its bootstrapped switch to VCM adds the most resistance in series with Cs (the other two states give up to 72.9 / 72.5 / 70.9 degrees at tt / slow_hot / fast_cold). The limits are 60 degrees for the margin (our design target is 62) and 45 degrees for the common mode.
 
-The feedback factor is 0.34 to 0.37, not the 0.42 of the sizing, because the input pair's gate capacitance (about 0.35 pF a side) is larger than the 0.2 pF the sizing allows for the whole summing node. The load is 1.9 to 2.2 pF, of which 0.3 pF are the CMFB's own capacitors.
+The feedback factor is 0.34 to 0.37, not the 0.42 of the sizing, because the input pair's gate capacitance (about 0.35 pF a side) is larger than the 0.2 pF the sizing allows for the whole summing node. The load is 1.9 to 2.2 pF on the schematic and 2.1 to 2.4 pF on the extracted cell, of which 0.3 pF are the CMFB's own capacitors.
 
-With Cc halved (15.24 um cap_cmim) the same bench gives 46.6 / 47.1 / 44.9 degrees at tt / slow_hot / fast_cold, so the cc_halved fault, planted with the layout, fails the row by a wide margin.
+With Cc halved, the sizing's loop model (doc/mdac_sizing.md) gives 45.3 / 45.2 / 43.8 degrees at tt / slow_hot / fast_cold, against 74.6 / 73.2 / 73.6 with Cc. The cc_halved fault is written (tests/faults/cc_halved.patch) but not yet run through this bench.
 
-The bench's margin is held at tt by a second method (tests/test_loop_second_method.py). The deck mdac/study/loop_gate_break.sp breaks the loop at the op amp's input gates instead and terminates the network's summing nodes with a second mdac_ota biased like the first. Both methods gave 71.9 degrees and 110.8 MHz on this netlist and agree within 0.01 degrees on the other netlists we tried.
+tests/test_loop_second_method.py holds the bench's margin at tt to a second method within 2 degrees and its crossover within 5 %. The deck mdac/study/loop_gate_break.sp breaks the loop at the op amp's input gates instead and terminates the network's summing nodes with a second mdac_ota biased like the first.
 
 ## Compensation study
 
@@ -120,14 +125,16 @@ Cascode (indirect) compensation into the NMOS cascode source gave high margins, 
 
 ## Bench notes
 
-- The bench settles the switched-capacitor CMFB in an 80-period transient with PH1 clocked, then holds cmfb through a 1 Tohm resistor at the value the transient ended with. The kit's off switches leak far more than 1 Tohm passes (up to about 0.7 nA at 125 C), so the hold source is found by secant steps, up to 16, until the node sits within 10 uV of the transient's value.
-- Once cmfb is held, nothing regulates the output common mode, and the op amp's common-mode gain through the tail's output resistance is above one. A level shift alone would then latch the DC loop at a rail. The bench therefore keeps the inputs at VCMI plus the shift in every analysis and checks where the level shift alone would put them, which is the output common-mode error.
+- The opamp and loop benches settle the switched-capacitor CMFB in a transient with PH1 clocked (80 periods in the opamp bench, 60 in the loop bench), in which a behavioural source copies the CMFB node, so that the loop around it carries no current. A DC-only common-mode loop then finds the node's operating point: through a 1e13 H inductor, which the AC analyses do not see, a DC sweep raises the loop's gain from 0 to 1000 until the output common mode meets the transient's end value. Each bench fails a run where the transient still drifts, where the sweep stops early, or where the operating point leaves the node or the output common mode over 1 mV from the transient's.
+- In the opamp bench nothing else regulates the output common mode, and the op amp's common-mode gain through the tail's output resistance is above one. A level shift alone would then latch the DC loop at a rail. The bench therefore keeps the inputs at VCMI plus the shift in every analysis and checks where the level shift alone would put them, which is the output common-mode error.
 - Both inputs sit on grounded 1 F capacitors and the AC is a current into VINP. With a capacitor hung on a voltage source the transient took about a hundred times longer in ngspice 45.
 
 ## Open points
 
-- The layout must be compacted and its first-stage outputs and outputs shortened until the extracted margin reaches 62 degrees, the two halves must be made equal, and the benches' hold must settle on the extracted netlist. dc_gain, opamp_supply, phase_margin and cm_phase_margin stay pending with the extracted figures as their reasons, the cc_halved fault comes when phase_margin passes, and the crossings have not been run on the extracted cell.
-- We tried one other floorplan (bias resistors, the two stacks side by side, Cc, Rz, then the CMFB at the outputs' end; a scratch run, not kept). It left o1p and o1n at 250 and 219 fF and gave 49.3 degrees at fast_cold, so the first-stage outputs' capacitance comes from their spines, which run the height of both stacks between shield spines, and not from the row order. Their devices (the cascodes, M2, MRA and MRB, Cc) must stand together in one short stretch.
+- The crossing slow_devices_fast_passives misses 60 degrees by 0.6 degrees on the extracted cell, listed as out of reach (crossing_phase_margin). At slow_cold on the extracted cell the output common mode settles 0.14 V under VCM and the loop bench gives no value; the cause is not found yet.
+- The opamp bench's input common-mode check misses at slow_hot on the extracted cell (11.0 mV against 10 mV), so dc_gain and opamp_supply stay pending.
+- The cell is 47399 um2 against the aim of 15000 um2, and its first-stage outputs carry 142 and 118 fF of wiring against 0.1 pF, unequal because of the Cc array. Both need square capacitor arrays with equal groups.
+- The cell is extracted without wire resistance in CI, because the benches with "rc" take about three times the CPU time (71 CPU-minutes for the opamp and loop benches on the first layout). The op amp's benches are over their 12 CPU-minute share of CI: the three at the corners took about 27 CPU-minutes in an earlier CI run, and the loop bench at the two crossings takes 4.7 more (`signoff run signoff/mdac-ota-crossings.toml`, timed here).
 - The loop bench draws the capacitor network and its switches itself until mdac_sc exists, and its bootstrapped gates are ideal. Its references are ideal too, because through their 25 ohm the CMFB transient stopped on a PH1 edge at three of five corners (timestep too small at the reference node), and the 25 ohm acts on the loop only near 12 GHz.
-- The margins above are for the comparators' budget of 0.12 pF each. The extracted comparator puts 0.18 to 0.20 pF on each input. With 0.195 pF each (`signoff sim signoff/mdac.toml loop --schematic --at comparator_cap=0.195p`) the load rises by 0.15 pF and the bench gives 70.3 / 71.4 / 66.8 degrees at tt / slow_hot / fast_cold, with the crossover at 69 MHz at slow_hot.
-- The sizing's loop model (doc/mdac_sizing.md), solved node by node from an operating point of this netlist, gives 74.2 / 75.6 / 69.1 degrees at tt / slow_hot / fast_cold and 46.7 / 47.1 / 44.6 degrees with Cc halved, within 2.3 degrees of the bench at tt. Its check of the amplify window does not close at slow_hot (26.4 ns against 23.5 ns), because the rising output slews at 51 V/us through the second stage's PMOS load. By our estimate (not run), closing it takes about 270 uA in each PMOS load, which puts the supply near 98 % of 1 mA at fast_cold, or a Cc near 0.5 pF, which gives up the 62-degree target and raises the op amp noise term by about a fifth. The op amp therefore needs a slew-enhanced or class-AB second stage, unless the stage transient shows the check's slew term (the whole 0.36 V step taken as slewing) to be too pessimistic.
+- The margins above are for the comparators' budget of 0.12 pF each; the extracted comparator puts 0.18 to 0.20 pF on each input (comparator_input_cap stays pending).
+- The sizing's check of the amplify window does not close at slow_hot (27.0 ns against 23.5 ns, doc/mdac_sizing.md), while the settling bench on the schematic settles in 21.0 ns with 0.009 LSB of error and on the extracted cell leaves 0.136 LSB. The check takes the whole step after slewing as linear settling from Vref, and tests/test_sizing_settling.py lists the difference as a miss.
