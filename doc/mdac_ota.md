@@ -80,7 +80,7 @@ The limits are 66 dB for the DC gain and 74 dB (stretch) for the swing gain, and
 
 ## Loop gain
 
-The loop bench (mdac/benches/loop.sp) holds the op amp in the amplify state of the stage. Until mdac_sc exists the bench draws Cs and Cf (four 9.08 um cap_cmim units each), the flip, DAC, input and top-plate switches with the kit's devices, and the next stage in its sampling state (its 2C behind its input switches, its top plates on VCMI), with the next stage's two comparators as 2 x 0.12 pF (INPUT_CAP of mdac/comparator.py) and 0.13 pF of wiring on each output. Bootstrapped switches take their gate from an ideal source at the node plus VDD. The CMFB settles in a 60-period transient with PH1 clocked, and its control node's operating point is then found as in the opamp bench (Bench notes).
+The loop bench (mdac/benches/loop.sp) holds the op amp in the amplify state of the stage. Until mdac_sc exists the bench draws Cs and Cf (four 9.08 um cap_cmim units each) and their switches with the kit's devices, all of 2 um / 0.13 um fingers: the flip and input switches (NMOS, 5 fingers), the DAC switches (PMOS 5 fingers, NMOS 3 fingers and the bootstrapped switch to VCM 5 fingers) and the top-plate switch (10 fingers). It draws the next stage in its sampling state: its 2C behind its bootstrapped input switches (5 fingers), its top plates on VCMI through its top-plate switch (10 fingers, gate at VDD), its two comparators as 2 x 0.12 pF (INPUT_CAP of mdac/comparator.py), and 0.13 pF of wiring on each output. The margin depends on the next stage's switches, and with its capacitors straight on the outputs it fails 60 degrees at fast_cold, so mdac_sc keeps these sizes or is checked again in this bench. Bootstrapped switches take their gate from an ideal source at the node plus VDD. The CMFB settles in a 60-period transient with PH1 clocked, and its control node's operating point is then found as in the opamp bench (Bench notes).
 
 Two probes break the loop. The differential one sits between the op amp outputs and the network, and the common-mode one between the outputs and SENSEP and SENSEN. Each takes a voltage and a current injection (antiphase for the differential loop, in phase for the common mode), and the loop gain is Middlebrook's combination (Tv Ti - 1) / (Tv + Ti + 2). Every fall of the loop gain through 0 dB is a crossover, and the margin is the least of them. This runs in each DAC state, and pm_deg and cm_pm_deg are the least over the three. The bench also prints the load each output sees and the feedback factor, both at 10 MHz from the current-injection run.
 
@@ -131,9 +131,9 @@ Cascode (indirect) compensation into the NMOS cascode source gave high margins, 
 
 ## Open points
 
-- The crossing slow_devices_fast_passives misses 60 degrees by 0.6 degrees on the extracted cell, listed as out of reach (crossing_phase_margin). At slow_cold on the extracted cell the output common mode settles 0.14 V under VCM and the loop bench gives no value; the cause is not found yet.
-- The opamp bench's input common-mode check misses at slow_hot on the extracted cell (11.0 mV against 10 mV), so dc_gain and opamp_supply stay pending.
-- The cell is 47399 um2 against the aim of 15000 um2, and its first-stage outputs carry 142 and 118 fF of wiring against 0.1 pF, unequal because of the Cc array. Both need square capacitor arrays with equal groups.
+- On the extracted cell the margin at slow_devices_fast_passives stays short of 60 degrees (out of reach, crossing_phase_margin), and at slow_cold the output common mode settles under VCM for a cause not found yet (Results on the extracted cell).
+- The opamp bench's input common-mode check misses at slow_hot on the extracted cell, so dc_gain and opamp_supply stay pending.
+- The cell's area and its first-stage outputs' wiring (Layout) miss the aims of 15000 um2 and 0.1 pF, and the two outputs are unequal because of the Cc array. Both need square capacitor arrays with equal groups.
 - The cell is extracted without wire resistance in CI, because the benches with "rc" take about three times the CPU time (71 CPU-minutes for the opamp and loop benches on the first layout). The op amp's benches are over their 12 CPU-minute share of CI: the three at the corners took about 27 CPU-minutes in an earlier CI run, and the loop bench at the two crossings takes 4.7 more (`signoff run signoff/mdac-ota-crossings.toml`, timed here).
 - The loop bench draws the capacitor network and its switches itself until mdac_sc exists, and its bootstrapped gates are ideal. Its references are ideal too, because through their 25 ohm the CMFB transient stopped on a PH1 edge at three of five corners (timestep too small at the reference node), and the 25 ohm acts on the loop only near 12 GHz.
 - The margins above are for the comparators' budget of 0.12 pF each; the extracted comparator puts 0.18 to 0.20 pF on each input (comparator_input_cap stays pending).
